@@ -1,0 +1,38 @@
+# ------------------------------------------------------------------------------------------
+# Makefile - set-up, library build and tests for irna
+# ------------------------------------------------------------------------------------------
+
+PYTHON  ?= python3.11
+VENV    := .venv
+BIN     := $(VENV)/bin
+JOBS    ?= $(shell nproc)
+CONFIG  ?= signoff/irna.toml
+CI_CONFIG ?= signoff/irna-ci.toml
+
+export OMP_NUM_THREADS := 1
+
+.PHONY: setup lib test unit ci-lib signoff-ci pending
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+# Main job: whole configured library at tt, then sign-off
+lib: setup
+	$(BIN)/irna characterise $(CONFIG) --jobs $(JOBS)
+	signoff run $(CONFIG)
+
+# Tests: unit tests, CI sample built afresh, sign-off of the sample, open items
+test: setup
+	$(BIN)/python -m pytest -q
+	$(BIN)/irna characterise $(CI_CONFIG) --jobs $(JOBS)
+	$(BIN)/python -m irna.prove.paths $(CI_CONFIG)
+	signoff run $(CI_CONFIG)
+	$(BIN)/irna pending signoff/pending
+
+unit: setup
+	$(BIN)/python -m pytest -q

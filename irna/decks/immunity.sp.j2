@@ -1,0 +1,207 @@
+* irna immunity {{ cell }}: glitch height H(W, C) by geometric bisection
+{% include "_cell.sp.j2" %}
+
+.control
+set wr_singlescale
+let vdd = {{ vdd|n }}
+let te = {{ edge|n }}
+let t0 = {{ start|n }}
+let tfar = 1
+let resolution = {{ resolution|n }}
+let maxtran = {{ max_transients }}
+let maxwiden = {{ max_widen }}
+let warmspan = {{ warm_span|n }}
+
+{% for task in tasks %}
+* ---- pin {{ task.pin }}, side state {{ task.state }}, {{ task.kind }} ----
+{% for pin, level in task.levels.items() %}
+alter @v{{ pin|lower }}[pwl] = [ 0 {{ level|n }} 1 {{ level|n }} ]
+{% endfor %}
+let base = {{ task.base|n }}
+let sign = {{ task.sign }}
+let thrlo = {{ task.fail_below|n }}
+let thrhi = {{ task.fail_above|n }}
+let firstlo = {{ task.first_lo|n }}
+compose pw values {{ task.widths|map('n')|join(' ') }}
+compose pc values {{ task.loads|map('n')|join(' ') }}
+compose pstop values {{ task.stops|map('n')|join(' ') }}
+compose pmax values {{ task.steps|map('n')|join(' ') }}
+compose pwarm values {{ task.warm|join(' ') }}
+compose pguess values {{ task.guess|map('n')|join(' ') }}
+let npts = length(pw)
+let res = pw * 0
+let rstat = pw * 0
+let j = 0
+while j lt npts
+  let w = pw[j]
+  let c = pc[j]
+  let tstop = pstop[j]
+  let tmax = pmax[j]
+  alter cload = $&c
+
+  * glitch corners: trapezoid with edges te, or a triangle with edges w when w <= te
+  if w gt te
+    let t1 = t0 + te
+    let t2 = t0 + w
+    let t3 = t0 + w + te
+  else
+    let t1 = t0 + w
+    let t2 = t1
+    let t3 = t0 + 2 * w
+  end
+
+  let h = vdd
+  let lo = firstlo
+  let hi = vdd
+  let phase = 0
+  let ntran = 0
+  let widen = 0
+  let step = warmspan
+  let done = 0
+  let code = 0
+  let value = 0
+  let tendmin = 1e30
+  while done eq 0
+    if phase eq 3
+      if hi - lo le resolution * 1.000001
+        let code = 1
+        let value = hi
+        let done = 1
+      else
+        let h = sqrt(lo * hi)
+      end
+    end
+    if done eq 0
+      if ntran ge maxtran
+        let code = 4
+        let value = hi
+        let done = 1
+      end
+    end
+    if done eq 0
+
+      * one transient at height h
+      let level = base + sign * h
+      if w gt te
+        alter @v{{ task.pin|lower }}[pwl] = [ 0 $&base $&t0 $&base $&t1 $&level $&t2 $&level $&t3 $&base $&tfar $&base ]
+      else
+        alter @v{{ task.pin|lower }}[pwl] = [ 0 $&base $&t0 $&base $&t1 $&level $&t3 $&base $&tfar $&base ]
+      end
+      tran $&tmax $&tstop 0 $&tmax
+      set tp = $curplot
+      setplot const
+      let ymin = vecmin({$tp}.v({{ output|lower }}) + ({$tp}.time lt t0) * 10)
+      let ymax = vecmax({$tp}.v({{ output|lower }}) - ({$tp}.time lt t0) * 10)
+      let tend = {$tp}.time[length({$tp}.time) - 1]
+      destroy all
+      let ntran = ntran + 1
+      if tend lt tendmin
+        let tendmin = tend
+      end
+      let fail = (ymin lt thrlo) | (ymax gt thrhi)
+
+      * bracket rules
+      if phase eq 0
+        if fail eq 0
+          let code = 2
+          let value = vdd
+          let done = 1
+        else
+          let hi = vdd
+          let guess = pguess[j]
+          let warm = pwarm[j] - 1
+          if warm ge 0
+            if rstat[warm] eq 1
+              let guess = res[warm]
+            end
+          end
+          if guess gt 0
+            let lo = guess - warmspan
+            if lo lt firstlo
+              let lo = firstlo
+            end
+            if guess + warmspan lt vdd
+              let hi = guess + warmspan
+              let phase = 1
+              let h = hi
+            else
+              let phase = 2
+              let h = lo
+            end
+          else
+            let lo = firstlo
+            let phase = 2
+            let h = lo
+          end
+        end
+      else
+        if phase eq 1
+          if fail eq 1
+            let hi = h
+            let phase = 2
+            let h = lo
+          else
+            let lo = h
+            let widen = widen + 1
+            let step = step * 2
+            if h + step ge vdd
+              let hi = vdd
+              let phase = 3
+            else
+              let hi = h + step
+              let h = hi
+            end
+          end
+        else
+          if phase eq 2
+            if fail eq 0
+              let phase = 3
+            else
+              let hi = h
+              if lo le firstlo
+                let code = 3
+                let value = h
+                let done = 1
+              else
+                let widen = widen + 1
+                let step = step * 2
+                let lo = h - step
+                if lo lt firstlo
+                  let lo = firstlo
+                end
+                let h = lo
+              end
+            end
+          else
+            if fail eq 1
+              let hi = h
+            else
+              let lo = h
+            end
+          end
+        end
+      end
+      if widen gt maxwiden
+        let code = 3
+        let value = h
+        let done = 1
+      end
+    end
+  end
+
+  let res[j] = value
+  let rstat[j] = code
+  let wps = w * 1e12
+  let cff = c * 1e15
+  let hmv = value * 1000
+  let tendps = tendmin * 1e12
+  let tstopps = tstop * 1e12
+  echo irna-point pin={{ task.pin }} state={{ task.state }} kind={{ task.kind }} index=$&j w_ps=$&wps c_ff=$&cff h_mv=$&hmv code=$&code ntran=$&ntran tend_ps=$&tendps tstop_ps=$&tstopps >> results.txt
+  let j = j + 1
+end
+destroy all
+
+{% endfor %}
+echo {{ done }} >> results.txt
+.endc
+.end

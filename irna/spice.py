@@ -1,0 +1,216 @@
+# ------------------------------------------------------------------------------------------
+# spice.py - deck rendering, ngspice runs, cache and result parsing
+# ------------------------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import hashlib
+import math
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+import jinja2
+
+DECKS = Path(__file__).parent / "decks"
+RESULTS = "results.txt"
+DONE = "irna-done"
+
+# An aborted transient prints only the last two of these, yet reaches the closing marker
+ABORT_WORDS = ("Error", "error:", "failed", "singular", "aborted", "Timestep too small",
+               "trouble with node")
+
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+set noaskquit
+"""
+
+
+class SpiceError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------------------
+# Rendering
+# ------------------------------------------------------------------------------------------
+
+@lru_cache(maxsize=None)
+def environment() -> jinja2.Environment:
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                              trim_blocks=True, lstrip_blocks=True)
+
+
+def render(template: str, **values) -> str:
+    return environment().get_template(template).render(**values)
+
+
+def number(value: float) -> str:
+    if not math.isfinite(value):
+        raise SpiceError(f"non-finite value {value} in a deck")
+    return f"{value:.9g}"
+
+
+environment().filters["n"] = number
+
+
+# ------------------------------------------------------------------------------------------
+# Result parsing
+# ------------------------------------------------------------------------------------------
+
+@dataclass
+class Record:
+    tag: str
+    fields: dict
+
+    def __getitem__(self, key):
+        return self.fields[key]
+
+
+@dataclass
+class Schema:
+    """Result lines a deck may print: tag -> {field: type}."""
+    records: dict
+    stop_field: str | None = "tstop_ps"
+    end_field: str | None = "tend_ps"
+
+
+def check_log(text: str, origin: str) -> None:
+    for number_, line in enumerate(text.splitlines(), 1):
+        for word in ABORT_WORDS:
+            if word in line:
+                raise SpiceError(f"{origin}: line {number_} reports '{word}': {line.strip()}")
+
+
+def parse_results(text: str, schema: Schema, origin: str) -> list[Record]:
+    lines = text.splitlines()
+    if not lines or lines[-1].strip() != DONE:
+        raise SpiceError(f"{origin}: closing marker '{DONE}' missing")
+    records = []
+    for number_, line in enumerate(lines[:-1], 1):
+        words = line.split()
+        if not words or words[0] not in schema.records:
+            raise SpiceError(f"{origin}: unparsed result line {number_}: {line.strip()!r}")
+        types = schema.records[words[0]]
+        values = {}
+        for word in words[1:]:
+            key, sep, value = word.partition("=")
+            if not sep or key not in types:
+                raise SpiceError(f"{origin}: line {number_} has an unknown field {word!r}")
+            if types[key] is float:
+                try:
+                    parsed = float(value)
+                except ValueError:
+                    raise SpiceError(f"{origin}: line {number_} field {key} is not a number: "
+                                     f"{value!r}") from None
+                if not math.isfinite(parsed):
+                    raise SpiceError(f"{origin}: line {number_} field {key} is {value}")
+                values[key] = parsed
+            else:
+                values[key] = value
+        missing = [key for key in types if key not in values]
+        if missing:
+            raise SpiceError(f"{origin}: line {number_} lacks {', '.join(missing)}")
+        stop, end = schema.stop_field, schema.end_field
+        if stop in values and end in values:
+            # t_end is printed with six digits, so allow one part in 1e5
+            if values[end] < values[stop] * (1 - 1e-5):
+                raise SpiceError(f"{origin}: line {number_} transient stopped at "
+                                 f"{values[end]} ps of {values[stop]} ps")
+        records.append(Record(words[0], values))
+    return records
+
+
+# ------------------------------------------------------------------------------------------
+# Runner and cache
+# ------------------------------------------------------------------------------------------
+
+@lru_cache(maxsize=None)
+def ngspice_version(binary: str = "ngspice") -> str:
+    if not shutil.which(binary):
+        raise SpiceError(f"{binary} is not on PATH")
+    result = subprocess.run([binary, "--version"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SpiceError(f"{binary} --version failed: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def cache_key(deck: str, includes: list[Path], binary: str = "ngspice") -> str:
+    digest = hashlib.sha256()
+    digest.update(deck.encode())
+    for path in sorted(set(Path(item) for item in includes)):
+        if not path.is_file():
+            raise SpiceError(f"included file not found: {path}")
+        digest.update(str(path).encode())
+        digest.update(path.read_bytes())
+    digest.update(ngspice_version(binary).encode())
+    return digest.hexdigest()
+
+
+@dataclass
+class Runner:
+    build: Path
+    worker: str = field(default_factory=lambda: f"w{os.getpid()}")
+    binary: str = "ngspice"
+    use_cache: bool = True
+    runs: int = 0
+    hits: int = 0
+
+    @property
+    def run_dir(self) -> Path:
+        return self.build / "runs" / self.worker
+
+    @property
+    def cache_dir(self) -> Path:
+        return self.build / "cache"
+
+    def run(self, deck: str, includes: list[Path], schema: Schema, origin: str) -> list[Record]:
+        key = cache_key(deck, includes, self.binary)
+        entry = self.cache_dir / key
+        if self.use_cache and (entry / RESULTS).is_file():
+            self.hits += 1
+            return parse_results((entry / RESULTS).read_text(), schema, f"{origin} (cache {key[:12]})")
+
+        folder = self.run_dir
+        folder.mkdir(parents=True, exist_ok=True)
+        for stale in (RESULTS, "deck.sp", "ngspice.out"):
+            (folder / stale).unlink(missing_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / "deck.sp").write_text(deck)
+
+        environment_ = dict(os.environ, OMP_NUM_THREADS="1")
+        result = subprocess.run([self.binary, "-b", "deck.sp"], cwd=folder, env=environment_,
+                                capture_output=True, text=True)
+        log = result.stdout + "\n" + result.stderr
+        (folder / "ngspice.out").write_text(log)
+        self.runs += 1
+
+        where = f"{origin} (deck {folder / 'deck.sp'})"
+        if result.returncode != 0:
+            raise SpiceError(f"{where}: ngspice exited {result.returncode}\n{log[-2000:]}")
+        check_log(log, where)
+        results_path = folder / RESULTS
+        if not results_path.is_file():
+            raise SpiceError(f"{where}: no {RESULTS} written")
+        text = results_path.read_text()
+        check_log(text, where)
+        records = parse_results(text, schema, where)
+
+        if self.use_cache:
+            staging = self.cache_dir / f".{key}.{self.worker}"
+            shutil.rmtree(staging, ignore_errors=True)
+            staging.mkdir(parents=True)
+            (staging / "deck.sp").write_text(deck)
+            (staging / "ngspice.out").write_text(log)
+            (staging / RESULTS).write_text(text)
+            try:
+                staging.rename(entry)
+            except OSError:
+                shutil.rmtree(staging, ignore_errors=True)
+        return records
