@@ -63,8 +63,9 @@ class Kit:
     def shipped_lib(self, corner: Corner) -> Path:
         return require(self.library_dir / "lib" / corner.shipped_lib, "shipped Liberty")
 
-    def lef(self, cell: str) -> Path:
-        return require(self.library_dir / "lef" / f"{cell}.lef", "cell LEF")
+    @property
+    def lef(self) -> Path:
+        return require(self.library_dir / "lef" / f"{self.library}.lef", "library LEF")
 
     def model_lines(self, corner: Corner) -> list[str]:
         return model_section(self.model_lib, corner.process)

@@ -91,7 +91,7 @@ def prepare(config: Config, cell: str, build: Path) -> Netlist:
     if missing:
         raise NetlistError(f"{cell}: subckt lacks supply ports {missing}")
 
-    target = build / "netlists" / f"{cell}.spice"
+    target = Path(build).resolve() / "netlists" / f"{cell}.spice"
     target.parent.mkdir(parents=True, exist_ok=True)
     body = f"* {cell}, {source} netlist prepared by irna\n{text}\n"
     if not target.is_file() or target.read_text() != body:

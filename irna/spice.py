@@ -7,6 +7,7 @@ from __future__ import annotations
 import hashlib
 import math
 import os
+import re
 import shutil
 import subprocess
 from dataclasses import dataclass, field
@@ -127,6 +128,14 @@ def parse_results(text: str, schema: Schema, origin: str) -> list[Record]:
     return records
 
 
+def check_counts(records: list[Record], counts: dict[str, int] | None, origin: str) -> list[Record]:
+    for tag, expected in (counts or {}).items():
+        found = sum(record.tag == tag for record in records)
+        if found != expected:
+            raise SpiceError(f"{origin}: {found} {tag} lines, {expected} expected")
+    return records
+
+
 # ------------------------------------------------------------------------------------------
 # Runner and cache
 # ------------------------------------------------------------------------------------------
@@ -141,14 +150,40 @@ def ngspice_version(binary: str = "ngspice") -> str:
     return result.stdout.strip()
 
 
+INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)", re.I | re.M)
+
+
+@lru_cache(maxsize=None)
+def file_digest(path: Path, stamp: tuple) -> tuple[str, tuple[Path, ...]]:
+    """Digest of a file and the files it includes in turn."""
+    text = path.read_bytes()
+    nested = []
+    for match in INCLUDE_LINE.finditer(text.decode(errors="replace")):
+        target = Path(match.group(1))
+        nested.append(target if target.is_absolute() else path.parent / target)
+    return hashlib.sha256(text).hexdigest(), tuple(nested)
+
+
+def included_files(includes: list[Path]) -> list[Path]:
+    found, queue = {}, [Path(item) for item in includes]
+    while queue:
+        path = queue.pop()
+        if path in found:
+            continue
+        if not path.is_file():
+            raise SpiceError(f"included file not found: {path}")
+        stat = path.stat()
+        found[path], nested = file_digest(path, (stat.st_mtime_ns, stat.st_size))
+        queue.extend(nested)
+    return sorted(found.items())
+
+
 def cache_key(deck: str, includes: list[Path], binary: str = "ngspice") -> str:
     digest = hashlib.sha256()
     digest.update(deck.encode())
-    for path in sorted(set(Path(item) for item in includes)):
-        if not path.is_file():
-            raise SpiceError(f"included file not found: {path}")
+    for path, file_hash in included_files(includes):
         digest.update(str(path).encode())
-        digest.update(path.read_bytes())
+        digest.update(file_hash.encode())
     digest.update(ngspice_version(binary).encode())
     return digest.hexdigest()
 
@@ -170,12 +205,16 @@ class Runner:
     def cache_dir(self) -> Path:
         return self.build / "cache"
 
-    def run(self, deck: str, includes: list[Path], schema: Schema, origin: str) -> list[Record]:
+    def run(self, deck: str, includes: list[Path], schema: Schema, origin: str,
+            counts: dict[str, int] | None = None) -> list[Record]:
+        """Run a deck, or serve it from the cache; counts gives the records each tag must have."""
         key = cache_key(deck, includes, self.binary)
         entry = self.cache_dir / key
         if self.use_cache and (entry / RESULTS).is_file():
             self.hits += 1
-            return parse_results((entry / RESULTS).read_text(), schema, f"{origin} (cache {key[:12]})")
+            where = f"{origin} (cache {key[:12]})"
+            return check_counts(parse_results((entry / RESULTS).read_text(), schema, where),
+                                counts, where)
 
         folder = self.run_dir
         folder.mkdir(parents=True, exist_ok=True)
@@ -200,7 +239,7 @@ class Runner:
             raise SpiceError(f"{where}: no {RESULTS} written")
         text = results_path.read_text()
         check_log(text, where)
-        records = parse_results(text, schema, where)
+        records = check_counts(parse_results(text, schema, where), counts, where)
 
         if self.use_cache:
             staging = self.cache_dir / f".{key}.{self.worker}"

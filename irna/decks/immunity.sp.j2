@@ -11,9 +11,11 @@ let resolution = {{ resolution|n }}
 let maxtran = {{ max_transients }}
 let maxwiden = {{ max_widen }}
 let warmspan = {{ warm_span|n }}
+let minspan = {{ min_span|n }}
+let railgap = {{ rail_gap|n }}
 
 {% for task in tasks %}
-* ---- pin {{ task.pin }}, side state {{ task.state }}, {{ task.kind }} ----
+* ---- pin {{ task.pin }}, side state {{ task.state }}, {{ task.kind }}, block {{ task.block }} ----
 {% for pin, level in task.levels.items() %}
 alter @v{{ pin|lower }}[pwl] = [ 0 {{ level|n }} 1 {{ level|n }} ]
 {% endfor %}
@@ -22,13 +24,14 @@ let sign = {{ task.sign }}
 let thrlo = {{ task.fail_below|n }}
 let thrhi = {{ task.fail_above|n }}
 let firstlo = {{ task.first_lo|n }}
-compose pw values {{ task.widths|map('n')|join(' ') }}
-compose pc values {{ task.loads|map('n')|join(' ') }}
-compose pstop values {{ task.stops|map('n')|join(' ') }}
-compose pmax values {{ task.steps|map('n')|join(' ') }}
-compose pwarm values {{ task.warm|join(' ') }}
-compose pguess values {{ task.guess|map('n')|join(' ') }}
-let npts = length(pw)
+* one pad entry each, because compose makes a scalar of a single value
+compose pw values {{ task.widths|map('n')|join(' ') }} 0
+compose pc values {{ task.loads|map('n')|join(' ') }} 0
+compose pstop values {{ task.stops|map('n')|join(' ') }} 0
+compose pmax values {{ task.steps|map('n')|join(' ') }} 0
+compose pwarm values {{ task.warm|join(' ') }} 0
+compose pguess values {{ task.guess|map('n')|join(' ') }} 0
+let npts = {{ task.widths|length }}
 let res = pw * 0
 let rstat = pw * 0
 let j = 0
@@ -50,13 +53,52 @@ while j lt npts
     let t3 = t0 + 2 * w
   end
 
-  let h = vdd
+  * warm guess: given, or extrapolated from the two wider neighbours in the row
+  let guess = pguess[j]
+  let span = warmspan
+  let warm = pwarm[j] - 1
+  if guess le 0
+    if warm ge 0
+      if rstat[warm] eq 1
+        let guess = res[warm]
+        let older = pwarm[warm] - 1
+        if older ge 0
+          if rstat[older] eq 1
+            let trend = res[warm] - res[older]
+            let guess = res[warm] + trend
+            let span = abs(trend) / 2
+            if span lt minspan
+              let span = minspan
+            end
+            if span gt warmspan
+              let span = warmspan
+            end
+          end
+        end
+      end
+    end
+  end
+
+  * the first run is at vdd, unless a warm guess lies well below it
   let lo = firstlo
   let hi = vdd
+  let h = vdd
   let phase = 0
+  let vddfails = 0
+  if guess gt 0
+    if guess + span lt vdd - railgap
+      let lo = guess - span
+      if lo lt firstlo
+        let lo = firstlo
+      end
+      let hi = guess + span
+      let h = hi
+      let phase = 1
+    end
+  end
   let ntran = 0
   let widen = 0
-  let step = warmspan
+  let step = span
   let done = 0
   let code = 0
   let value = 0
@@ -107,21 +149,15 @@ while j lt npts
           let value = vdd
           let done = 1
         else
+          let vddfails = 1
           let hi = vdd
-          let guess = pguess[j]
-          let warm = pwarm[j] - 1
-          if warm ge 0
-            if rstat[warm] eq 1
-              let guess = res[warm]
-            end
-          end
           if guess gt 0
-            let lo = guess - warmspan
+            let lo = guess - span
             if lo lt firstlo
               let lo = firstlo
             end
-            if guess + warmspan lt vdd
-              let hi = guess + warmspan
+            if guess + span lt vdd
+              let hi = guess + span
               let phase = 1
               let h = hi
             else
@@ -135,6 +171,17 @@ while j lt npts
           end
         end
       else
+      if phase eq 5
+        if fail eq 0
+          let code = 2
+          let value = vdd
+          let done = 1
+        else
+          let vddfails = 1
+          let hi = vdd
+          let phase = 3
+        end
+      else
         if phase eq 1
           if fail eq 1
             let hi = h
@@ -145,8 +192,13 @@ while j lt npts
             let widen = widen + 1
             let step = step * 2
             if h + step ge vdd
-              let hi = vdd
-              let phase = 3
+              if vddfails eq 1
+                let hi = vdd
+                let phase = 3
+              else
+                let h = vdd
+                let phase = 5
+              end
             else
               let hi = h + step
               let h = hi
@@ -181,6 +233,7 @@ while j lt npts
           end
         end
       end
+      end
       if widen gt maxwiden
         let code = 3
         let value = h
@@ -196,7 +249,7 @@ while j lt npts
   let hmv = value * 1000
   let tendps = tendmin * 1e12
   let tstopps = tstop * 1e12
-  echo irna-point pin={{ task.pin }} state={{ task.state }} kind={{ task.kind }} index=$&j w_ps=$&wps c_ff=$&cff h_mv=$&hmv code=$&code ntran=$&ntran tend_ps=$&tendps tstop_ps=$&tstopps >> results.txt
+  echo irna-point pin={{ task.pin }} state={{ task.state }} kind={{ task.kind }} block={{ task.block }} index=$&j w_ps=$&wps c_ff=$&cff h_mv=$&hmv code=$&code ntran=$&ntran tend_ps=$&tendps tstop_ps=$&tstopps >> results.txt
   let j = j + 1
 end
 destroy all

@@ -1,0 +1,346 @@
+# ------------------------------------------------------------------------------------------
+# flow.py - jobs, process pool and library assembly
+# ------------------------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import datetime
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import traceback
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import immunity, nldm, probe
+from .config import Config
+from .context import make_context
+from .liberty import header as headermod
+from .liberty import writer
+from .netlist import prepare
+from .spice import Runner
+
+STEPS = ("immunity", "nldm")
+
+
+class FlowError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------------------
+# Places
+# ------------------------------------------------------------------------------------------
+
+def build_dir(config: Config) -> Path:
+    return config.root / "build"
+
+
+def results_dir(config: Config, corner: str) -> Path:
+    return build_dir(config) / "results" / corner
+
+
+def library_path(config: Config, corner: str) -> Path:
+    return build_dir(config) / "lib" / corner / f"{writer.library_name(corner)}.lib"
+
+
+def run_id(config: Config) -> str:
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=config.root,
+                            capture_output=True, text=True)
+    commit = result.stdout.strip() if result.returncode == 0 else "nogit"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           cwd=config.root, capture_output=True, text=True).stdout.strip()
+    return f"{stamp}-{commit}{'-dirty' if dirty else ''}"
+
+
+def not_built(config: Config, corner: str) -> dict[str, str]:
+    """Cells that signoff/pending lists as not present in this configuration's library."""
+    path = config.root / "signoff" / "pending"
+    if not path.is_file():
+        return {}
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(rf"^{re.escape(config.name)}:liberty:(\S+)/{re.escape(corner)}/present\s+(.*)$",
+                         line.strip())
+        if match:
+            found[match.group(1)] = match.group(2)
+    return found
+
+
+def lef_area(lef: Path, cell: str) -> float:
+    pattern = rf"^MACRO\s+{re.escape(cell)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;"
+    match = re.search(pattern, lef.read_text(), re.M | re.S)
+    if not match:
+        raise FlowError(f"{lef}: no SIZE for {cell}")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+# ------------------------------------------------------------------------------------------
+# Jobs
+# ------------------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    pin: str
+    step: str
+
+    @property
+    def name(self) -> str:
+        return f"{self.cell}/{self.pin}/{self.step}"
+
+
+def worker_runner(config: Config) -> Runner:
+    return Runner(build_dir(config))
+
+
+def context_of(config: Config, corner: str, cell: str):
+    return make_context(config, corner, prepare(config, cell, build_dir(config)))
+
+
+def run_probe(config: Config, corner: str, cell: str) -> dict:
+    runner = worker_runner(config)
+    started = time.time()
+    result = probe.probe(context_of(config, corner, cell), runner)
+    result["seconds"] = time.time() - started
+    return result
+
+
+def run_job(config: Config, corner: str, job: Job, probe_result: dict,
+            kinds: tuple = immunity.KINDS) -> dict:
+    runner = worker_runner(config)
+    ctx = context_of(config, corner, job.cell)
+    started = time.time()
+    if job.step == "immunity":
+        result = immunity.characterise_pin(ctx, probe_result, job.pin, runner, kinds)
+    else:
+        result = nldm.characterise_pin(ctx, probe_result, job.pin, runner)
+    result["seconds"] = time.time() - started
+    result["sessions"] = runner.runs
+    result["cached"] = runner.hits
+    return result
+
+
+def guarded(function, *args):
+    try:
+        return True, function(*args)
+    except Exception as error:
+        return False, f"{type(error).__name__}: {error}\n{traceback.format_exc(limit=3)}"
+
+
+def estimate(job: Job, probe_result: dict) -> float:
+    """Rough points, for running the longest jobs first."""
+    entry = probe_result["pins"][job.pin]
+    grid = immunity.base_grid(probe_result, job.pin)
+    points = len(grid.widths) * len(grid.loads) * len(entry["states"])
+    return points * (4 if job.step == "immunity" else 0.5)
+
+
+# ------------------------------------------------------------------------------------------
+# Characterise
+# ------------------------------------------------------------------------------------------
+
+def characterise(config: Config, corner: str, jobs: int, only: list[str] | None = None,
+                 pins: list[str] | None = None, steps: list[str] | None = None,
+                 command: str = "", kinds: tuple | None = None) -> int:
+    steps = steps or list(STEPS)
+    kinds = tuple(kinds or immunity.KINDS)
+    if set(kinds) - set(immunity.KINDS):
+        raise FlowError(f"unknown noise kinds {sorted(set(kinds) - set(immunity.KINDS))}")
+    unknown = [step for step in steps if step not in STEPS]
+    if unknown:
+        raise FlowError(f"unknown steps {unknown}; known are {list(STEPS)}")
+    skipped = not_built(config, corner)
+    cells = [cell for cell in config.cells if cell not in skipped]
+    for cell, reason in skipped.items():
+        print(f"irna: {cell} left out, signoff/pending says: {reason}")
+    targets = [cell for cell in cells if not only or cell in only]
+    if only and set(only) - set(config.cells):
+        raise FlowError(f"--only names cells not in {config.path.name}: {sorted(set(only) - set(config.cells))}")
+
+    out = results_dir(config, corner)
+    out.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+    failures: dict[str, str] = {}
+
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+
+        # Probe every target cell
+        probes = {}
+        futures = {pool.submit(guarded, run_probe, config, corner, cell): cell for cell in targets}
+        for future in as_completed(futures):
+            cell = futures[future]
+            ok, value = future.result()
+            if ok:
+                probes[cell] = value
+                print(f"irna: probe {cell} done ({value['seconds']:.1f} s)", flush=True)
+            else:
+                failures[cell] = f"probe: {value}"
+                print(f"irna: probe {cell} FAILED: {value}", flush=True)
+
+        # Pin jobs, longest first
+        job_list = [Job(cell, pin, step) for cell in probes for pin in probes[cell]["pins"]
+                    if not pins or pin in pins for step in steps]
+        job_list.sort(key=lambda job: -estimate(job, probes[job.cell]))
+        done: dict[Job, dict] = {}
+        futures = {pool.submit(guarded, run_job, config, corner, job, probes[job.cell], kinds): job
+                   for job in job_list}
+        for count, future in enumerate(as_completed(futures), 1):
+            job = futures[future]
+            ok, value = future.result()
+            if ok:
+                done[job] = value
+                extra = (f", {value['points']} points, {value['transients']} transients"
+                         if job.step == "immunity" else "")
+                print(f"irna: [{count}/{len(job_list)}] {job.name} {value['seconds']:.1f} s"
+                      f"{extra}", flush=True)
+            else:
+                failures[job.cell] = f"{job.name}: {value}"
+                print(f"irna: [{count}/{len(job_list)}] {job.name} FAILED: {value}", flush=True)
+
+    # Results, merged into what earlier runs left for the steps not run now
+    for cell in probes:
+        if cell in failures:
+            (out / f"{cell}.json").unlink(missing_ok=True)
+            continue
+        path = out / f"{cell}.json"
+        previous = json.loads(path.read_text()) if path.is_file() else None
+        result = assemble(config, corner, cell, probes[cell], done, steps, pins, previous, kinds)
+        path.write_text(json.dumps(result, indent=1))
+
+    summary = write_library_from_results(config, corner, command, failures)
+    print(f"irna: {len(targets)} cells in {time.time() - started:.0f} s; "
+          f"{summary['written']} written, {len(summary['left_out'])} left out", flush=True)
+
+    # A crash is a failure; a measured miss leaves the cell out and is listed in pending
+    return 1 if failures else 0
+
+
+def assemble(config: Config, corner: str, cell: str, probe_result: dict, done: dict,
+             steps: list, pins: list | None, previous: dict | None,
+             kinds: tuple = immunity.KINDS) -> dict:
+    ctx = context_of(config, corner, cell)
+    netlist_text = ctx.netlist.path.read_bytes()
+    result = previous or {"pins": {}}
+    result.update({
+        "cell": cell, "corner": corner, "vdd": ctx.vdd, "temp": ctx.corner.temp,
+        "netlist": {"source": ctx.netlist.source,
+                    "path": str(ctx.netlist.path.relative_to(config.root)),
+                    "sha256": hashlib.sha256(netlist_text).hexdigest()},
+        "area": lef_area(config.kit().lef, cell),
+        "inputs": ctx.inputs, "output": ctx.output,
+        "function": probe_result["function"], "edge": immunity.EDGE,
+        "probe": {key: probe_result[key] for key in ("c_min", "c_max", "slew_at_c_max", "truth")},
+    })
+    for pin, entry in probe_result["pins"].items():
+        pin_result = result["pins"].setdefault(pin, {})
+        pin_result.update({"sense": entry["sense"], "states": entry["states"], "vil": entry["vil"],
+                           "vih": entry["vih"], "dc_states": entry["dc_states"], "td": entry["td"]})
+        if pins and pin not in pins:
+            continue
+        if "immunity" in steps:
+            job = done[Job(cell, pin, "immunity")]
+            pin_result.setdefault("noise", {}).update(job["tables"])
+            record = pin_result.setdefault("immunity", {"out_of_bound": {}, "log": []})
+            record["out_of_bound"] = {kind: value for kind, value in record["out_of_bound"].items()
+                                      if kind not in kinds}
+            record["out_of_bound"].update(job["out_of_bound"])
+            record.update({key: job[key] for key in ("log", "points", "transients", "seconds")})
+        if "nldm" in steps:
+            job = done[Job(cell, pin, "nldm")]
+            pin_result["nldm"] = job["tables"]
+            pin_result["capacitance"] = job["capacitance"]
+            pin_result["nldm_check"] = {key: job[key] for key in
+                                        ("middle_worst_ratio", "added", "seconds")}
+    return result
+
+
+# ------------------------------------------------------------------------------------------
+# Library
+# ------------------------------------------------------------------------------------------
+
+def misses_of(result: dict) -> list[str]:
+    """Why a cell's model may not be written: tables still out of bound after refinement."""
+    found = []
+    for pin, entry in result["pins"].items():
+        if "noise" not in entry or "nldm" not in entry:
+            found.append(f"pin {pin} has no {'noise' if 'noise' not in entry else 'NLDM'} tables")
+            continue
+        for kind, points in entry["immunity"]["out_of_bound"].items():
+            width, load, ratio = points[0]
+            found.append(f"pin {pin} {kind}: refinement left a probe at W {width * 1e12:.1f} ps, "
+                         f"C {load * 1e15:.2f} fF at {ratio:.2f} of the playback bound")
+    return found
+
+
+def write_library_from_results(config: Config, corner: str, command: str,
+                               failures: dict | None = None) -> dict:
+    failures = dict(failures or {})
+    skipped = not_built(config, corner)
+    results = []
+    for cell in config.cells:
+        if cell in skipped or cell in failures:
+            continue
+        path = results_dir(config, corner) / f"{cell}.json"
+        if not path.is_file():
+            failures[cell] = f"no results in {path.relative_to(config.root)}"
+            continue
+        result = json.loads(path.read_text())
+        missed = misses_of(result)
+        if missed:
+            failures[cell] = "; ".join(missed)
+            continue
+        results.append(result)
+
+    # The folder holds exactly this configuration's library
+    folder = library_path(config, corner).parent
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    summary = {"written": len(results), "left_out": failures, "library": None}
+    if results:
+        header = headermod.read_header(config.kit().shipped_lib(make_corner(corner)))
+        run = {"id": run_id(config), "command": command or " ".join(sys.argv)}
+        for result in results:
+            result["run"] = run
+        writer.write_library(results, header, corner, library_path(config, corner), run)
+        summary["library"] = str(library_path(config, corner).relative_to(config.root))
+        summary["run"] = run
+    for cell, reason in failures.items():
+        print(f"irna: {cell} LEFT OUT of the library: {reason.splitlines()[0]}", flush=True)
+    (results_dir(config, corner) / "summary.json").write_text(json.dumps(summary, indent=1))
+    return summary
+
+
+def make_corner(name: str):
+    from .kit import corner
+    return corner(name)
+
+
+# ------------------------------------------------------------------------------------------
+# Job listing
+# ------------------------------------------------------------------------------------------
+
+def list_jobs(config: Config, corner: str, jobs: int) -> list[tuple[Job, float]]:
+    skipped = not_built(config, corner)
+    listing = []
+    for cell in config.cells:
+        if cell in skipped:
+            continue
+        probe_result = run_probe(config, corner, cell)
+        for pin in probe_result["pins"]:
+            for step in STEPS:
+                job = Job(cell, pin, step)
+                listing.append((job, estimate(job, probe_result)))
+    return sorted(listing, key=lambda item: -item[1])
+
+
+def run_one(config: Config, corner: str, name: str) -> dict:
+    cell, pin, step = name.split("/")
+    probe_result = run_probe(config, corner, cell)
+    return run_job(config, corner, Job(cell, pin, step), probe_result)

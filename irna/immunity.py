@@ -1,0 +1,458 @@
+# ------------------------------------------------------------------------------------------
+# immunity.py - noise immunity grids, bisection runs, tables and refinement
+# ------------------------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .context import Context
+from .probe import geometric_axis, td_at
+from .spice import Runner, Schema, render
+from .table import Table2D
+
+KINDS = ("low", "high", "below_low", "above_high")
+
+EDGE = 20e-12
+START = 50e-12
+RESOLUTION = 1e-3
+MAX_TRANSIENTS = 24
+MAX_WIDEN = 6
+WARM_SPAN = 0.02
+MIN_SPAN = 4e-3
+RAIL_GAP = 0.1
+FLOOR = 1e-3
+DC_MARGIN = 5e-3
+SETTLE_TIME_CONSTANTS = 5
+STEPS_PER_RUN = 200
+BLOCK_POINTS = 100
+
+# Playback bound, max(5% of H, 15 mV); refinement aims at half of it
+BOUND_SHARE = 0.05
+BOUND_FLOOR = 15e-3
+MAX_ROUNDS = 2
+MAX_ADDED = 8
+
+# Rail edge: bisection rounds on W per column, and the ratio of the band aligned to it
+EDGE_ROUNDS = 7
+BAND_RATIO = 1.1
+TAIL_FACTORS = (1.1, 1.25, 1.5, 2.0, 3.0)
+
+STATUS = {1: "converged", 2: "rail", 3: "error", 4: "nonconverged"}
+
+SCHEMA = Schema({"irna-point": {"pin": str, "state": str, "kind": str, "block": float, "index": float,
+                                "w_ps": float, "c_ff": float, "h_mv": float, "code": float,
+                                "ntran": float, "tend_ps": float, "tstop_ps": float}})
+
+
+class ImmunityError(Exception):
+    pass
+
+
+def bound(height: float) -> float:
+    return max(BOUND_SHARE * height, BOUND_FLOOR)
+
+
+# ------------------------------------------------------------------------------------------
+# Tasks
+# ------------------------------------------------------------------------------------------
+
+@dataclass
+class Task:
+    pin: str
+    state: str
+    kind: str
+    levels: dict
+    base: float
+    sign: int
+    fail_below: float
+    fail_above: float
+    first_lo: float
+
+
+def make_task(ctx: Context, probe: dict, pin: str, state: str, kind: str) -> Task:
+    entry = probe["pins"][pin]
+    vdd = ctx.vdd
+    held_high = kind in ("high", "above_high")
+    levels = {other: vdd * value for other, value in entry["state_values"][state].items()}
+    levels[pin] = vdd if held_high else 0.0
+
+    # Output level with the pin at its held value
+    output_low = entry["output_low_at_0"][state]
+    if held_high:
+        output_low = not output_low
+    fail_below, fail_above = (-1e3, entry["vil"]) if output_low else (entry["vih"], 1e3)
+
+    if kind in ("low", "high"):
+        first_lo = max(FLOOR, entry["dc_states"][state]["hdc"][kind] - DC_MARGIN)
+    else:
+        first_lo = FLOOR
+    sign = 1 if kind in ("low", "above_high") else -1
+    return Task(pin, state, kind, levels, vdd if held_high else 0.0, sign, fail_below,
+                fail_above, first_lo)
+
+
+def stop_time(width: float, td: float) -> float:
+    end = START + (width + EDGE if width > EDGE else 2 * width)
+    return end + SETTLE_TIME_CONSTANTS * td / math.log(2)
+
+
+def max_step(stop: float) -> float:
+    """Step limit as a share of the run.
+
+    The glitch corners are breakpoints, so the edges are resolved without a limit tied to W.
+    Against W/10 on the edges and a run share of 1/400, H moved by at most 0.64 mV on the
+    extracted nand4_1, pin A, low and high (48 points, 4.5 ps to 2.7 ns, 0.5 to 110 fF), and a
+    transient took 27 ms in place of 50 ms.
+    """
+    return stop / STEPS_PER_RUN
+
+
+# ------------------------------------------------------------------------------------------
+# Sessions
+# ------------------------------------------------------------------------------------------
+
+@dataclass
+class Point:
+    height: float
+    status: str
+    transients: int
+
+
+@dataclass
+class Session:
+    """Points of one pin's tasks, run in one ngspice session."""
+    points: dict = field(default_factory=dict)   # (state, kind) -> [(w, c, guess)]
+
+    def add(self, state: str, kind: str, width: float, load: float, guess: float = 0.0):
+        self.points.setdefault((state, kind), []).append((width, load, guess))
+
+    def __len__(self):
+        return sum(len(points) for points in self.points.values())
+
+
+def order_points(points: list) -> tuple[list, list]:
+    """Widest W first at each load, each warm-started from its wider neighbour."""
+    ordered = sorted(set(points), key=lambda item: (item[1], -item[0]))
+    warm = []
+    for index, (width, load, _) in enumerate(ordered):
+        previous = index - 1 if index and ordered[index - 1][1] == load else -1
+        warm.append(previous + 1)
+    return ordered, warm
+
+
+def run_session(ctx: Context, probe: dict, pin: str, session: Session, runner: Runner,
+                label: str, max_transients: int = MAX_TRANSIENTS) -> dict:
+    c_min, c_max = probe["c_min"], probe["c_max"]
+    tasks, layouts = [], []
+    for (state, kind), points in sorted(session.points.items()):
+        task = make_task(ctx, probe, pin, state, kind)
+        ordered_all, _ = order_points(points)
+
+        # ngspice reads a control line of limited length, so long lists go in blocks
+        for start in range(0, len(ordered_all), BLOCK_POINTS):
+            ordered, warm = order_points(ordered_all[start:start + BLOCK_POINTS])
+            stops = [stop_time(w, td_at(probe["pins"][pin], c_min, c_max, c)) for w, c, _ in ordered]
+            values = dict(vars(task), block=len(tasks), widths=[p[0] for p in ordered],
+                          loads=[p[1] for p in ordered], stops=stops,
+                          steps=[max_step(stop) for stop in stops], warm=warm,
+                          guess=[p[2] for p in ordered])
+            tasks.append(values)
+            layouts.append(ordered)
+
+    deck = render("immunity.sp.j2", **ctx.deck_values(
+        tasks=tasks, edge=EDGE, start=START, resolution=RESOLUTION, max_transients=max_transients,
+        max_widen=MAX_WIDEN, warm_span=WARM_SPAN, min_span=MIN_SPAN, rail_gap=RAIL_GAP))
+    records = runner.run(deck, ctx.includes(), SCHEMA, f"{ctx.cell} pin {pin} {label}",
+                         {"irna-point": sum(len(layout) for layout in layouts)})
+
+    results: dict = {}
+    for record in records:
+        block = int(record["block"])
+        if not 0 <= block < len(tasks) or record["pin"] != pin \
+                or (record["state"], record["kind"]) != (tasks[block]["state"], tasks[block]["kind"]):
+            raise ImmunityError(f"{ctx.cell}: result for an unknown task {record.fields}")
+        width, load, _ = layouts[block][int(record["index"])]
+        if not (math.isclose(record["w_ps"], width * 1e12, rel_tol=1e-5)
+                and math.isclose(record["c_ff"], load * 1e15, rel_tol=1e-5)):
+            raise ImmunityError(f"{ctx.cell}: result {record.fields} does not match its point "
+                                f"W {width:g}, C {load:g}")
+        code = int(record["code"])
+        if code not in STATUS:
+            raise ImmunityError(f"{ctx.cell}: unknown status code {code}")
+        results[(record["state"], record["kind"], width, load)] = Point(
+            record["h_mv"] / 1000, STATUS[code], int(record["ntran"]))
+
+    expected = sum(len(layout) for layout in layouts)
+    if len(results) != expected:
+        raise ImmunityError(f"{ctx.cell} pin {pin} {label}: {len(results)} of {expected} points")
+    return results
+
+
+# ------------------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------------------
+
+@dataclass
+class Grid:
+    widths: list
+    loads: list
+    added_widths: int = 0
+    added_loads: int = 0
+
+
+def worst_over_states(points: dict, states: list, kind: str, width: float, load: float):
+    """Least H over states; the state that gave it."""
+    found = [(points[(state, kind, width, load)], state) for state in states
+             if (state, kind, width, load) in points]
+    if len(found) != len(states):
+        raise ImmunityError(f"{kind} W {width:g} C {load:g}: {len(found)} of {len(states)} states")
+    return min(found, key=lambda item: item[0].height)
+
+
+def table_of(points: dict, states: list, kind: str, grid: Grid) -> tuple[Table2D, list]:
+    values, chosen = [], []
+    for width in grid.widths:
+        row, row_states = [], []
+        for load in grid.loads:
+            point, state = worst_over_states(points, states, kind, width, load)
+            row.append(point.height)
+            row_states.append(state)
+        values.append(row)
+        chosen.append(row_states)
+    return Table2D(grid.widths, grid.loads, values), chosen
+
+
+def centres(grid: Grid, table: Table2D | None = None, share: float = 0.0) -> list[tuple[float, float]]:
+    """Cell centres in log W and log C.
+
+    With a table, cells whose corners lie within share of the bound are passed over: H falls
+    with W and rises with C, so inside such a cell neither H nor the interpolation can leave
+    the corners' range.
+    """
+    found = []
+    for i, (w0, w1) in enumerate(zip(grid.widths, grid.widths[1:])):
+        for k, (c0, c1) in enumerate(zip(grid.loads, grid.loads[1:])):
+            if table is not None:
+                corners = table.values[i:i + 2, k:k + 2]
+                if corners.max() - corners.min() <= share * bound(corners.min()):
+                    continue
+            found.append((math.sqrt(w0 * w1), math.sqrt(c0 * c1)))
+    return found
+
+
+def misses(table: Table2D, probes: dict, share: float) -> list[tuple[float, float, float]]:
+    """Probes where interpolation misses the simulation by more than share of the bound."""
+    found = []
+    for (width, load), height in probes.items():
+        error = abs(table(width, load) - height)
+        if error > share * bound(height):
+            found.append((width, load, error / bound(height)))
+    return found
+
+
+def cell_around(grid: Grid, width: float, load: float) -> tuple:
+    below = lambda axis, x: max(value for value in axis if value < x)
+    above = lambda axis, x: min(value for value in axis if value > x)
+    return (below(grid.widths, width), above(grid.widths, width),
+            below(grid.loads, load), above(grid.loads, load))
+
+
+def inside(centre: tuple, regions: list | None) -> bool:
+    if regions is None:
+        return True
+    width, load = centre
+    return any(w0 < width < w1 and c0 < load < c1 for w0, w1, c0, c1 in regions)
+
+
+def grow(grid: Grid, missed: list) -> tuple[list, list]:
+    new_widths = sorted({w for w, _, _ in missed} - set(grid.widths))[:MAX_ADDED - grid.added_widths]
+    new_loads = sorted({c for _, c, _ in missed} - set(grid.loads))[:MAX_ADDED - grid.added_loads]
+    grid.widths = sorted(grid.widths + new_widths)
+    grid.loads = sorted(grid.loads + new_loads)
+    grid.added_widths += len(new_widths)
+    grid.added_loads += len(new_loads)
+    return new_widths, new_loads
+
+
+# ------------------------------------------------------------------------------------------
+# Rail edge
+# ------------------------------------------------------------------------------------------
+
+def rail_tests(ctx: Context, probe: dict, pin: str, wanted: list, runner: Runner,
+               label: str, log: list) -> dict:
+    """(kind, W, C) -> True where a glitch of full height passes in every state."""
+    session = Session()
+    states = probe["pins"][pin]["states"]
+    for kind, width, load in wanted:
+        for state in states:
+            session.add(state, kind, width, load)
+    found = run_session(ctx, probe, pin, session, runner, label, max_transients=1)
+    log.append({"label": label, "points": len(found), "transients": len(found)})
+    return {(kind, width, load): all(found[(state, kind, width, load)].status == "rail"
+                                     for state in states)
+            for kind, width, load in wanted}
+
+
+def find_edges(ctx: Context, probe: dict, pin: str, grids: dict, runner: Runner,
+               log: list) -> dict:
+    """W*(C) per kind: the width below which no glitch up to vdd fails, per base column."""
+    wanted = [(kind, w, c) for kind, grid in grids.items() for w in grid.widths for c in grid.loads]
+    rail = rail_tests(ctx, probe, pin, wanted, runner, "rail tests", log)
+
+    brackets = {}
+    for kind, grid in grids.items():
+        for load in grid.loads:
+            flags = [rail[(kind, w, load)] for w in grid.widths]
+            if all(flags) or not any(flags) or not flags[0]:
+                continue
+            first_fail = flags.index(False)
+            brackets[(kind, load)] = [grid.widths[first_fail - 1], grid.widths[first_fail]]
+
+    for round_ in range(EDGE_ROUNDS):
+        middles = {key: math.sqrt(low * high) for key, (low, high) in brackets.items()}
+        rail = rail_tests(ctx, probe, pin, [(kind, w, c) for (kind, c), w in middles.items()],
+                          runner, f"rail edge {round_ + 1}", log)
+        for (kind, load), middle in middles.items():
+            brackets[(kind, load)][0 if rail[(kind, middle, load)] else 1] = middle
+
+    edges: dict = {kind: [] for kind in grids}
+    for (kind, load), (low, high) in sorted(brackets.items()):
+        edges[kind].append((load, math.sqrt(low * high)))
+    return edges
+
+
+def band_grid(grid: Grid, edge: list) -> Grid:
+    """Axes with a geometric band of W along the rail edge and the loads that put it on corners.
+
+    Each band cell then has the edge through two opposite corners, where bilinear
+    interpolation of a near-vertical rise in H stays within the playback bound.
+    """
+    loads, widths = np.array([c for c, _ in edge]), np.array([w for _, w in edge])
+    order = np.argsort(widths)
+    log_w, log_c = np.log(widths[order]), np.log(loads[order])
+    if len(edge) < 2 or np.any(np.diff(log_w) <= 0):
+        return grid
+    count = max(2, math.ceil((log_w[-1] - log_w[0]) / math.log(BAND_RATIO)) + 1)
+    band_w = np.exp(np.linspace(log_w[0], log_w[-1], count))
+    band_c = np.exp(np.interp(np.log(band_w), log_w, log_c))
+
+    # Past the widest edge H still falls steeply, so a short tail of widths follows
+    tail_w = band_w[-1] * np.array(TAIL_FACTORS)
+    low_w, high_w = band_w[0] / BAND_RATIO, tail_w[-1] * BAND_RATIO
+    low_c, high_c = band_c.min(), band_c.max()
+    widths = merge([w for w in grid.widths if not low_w < w < high_w]
+                   + band_w.tolist() + tail_w.tolist())
+    loads = merge([c for c in grid.loads if c in (grid.loads[0], grid.loads[-1])
+                   or not low_c / BAND_RATIO < c < high_c * BAND_RATIO] + band_c.tolist(),
+                  keep=(grid.loads[0], grid.loads[-1]))
+    return Grid(widths, loads)
+
+
+def merge(values: list, keep: tuple = (), share: float = 0.01) -> list[float]:
+    """Sorted values, one of each group closer than share, preferring those in keep."""
+    merged: list[float] = []
+    for value in sorted(set(values), key=lambda item: (item, item not in keep)):
+        if merged and value <= merged[-1] * (1 + share):
+            if value in keep:
+                merged[-1] = value
+            continue
+        merged.append(float(value))
+    return merged
+
+
+# ------------------------------------------------------------------------------------------
+# One pin
+# ------------------------------------------------------------------------------------------
+
+def base_grid(probe: dict, pin: str) -> Grid:
+    entry = probe["pins"][pin]
+    widths = geometric_axis(0.1 * entry["td"]["c_min"], 5 * entry["td"]["c_max"])
+    loads = geometric_axis(probe["c_min"], probe["c_max"])
+    return Grid(widths, loads)
+
+
+def characterise_pin(ctx: Context, probe: dict, pin: str, runner: Runner,
+                     kinds: tuple = KINDS) -> dict:
+    states = probe["pins"][pin]["states"]
+    grids = {kind: base_grid(probe, pin) for kind in kinds}
+    points: dict = {}
+    log = []
+
+    def run(session: Session, label: str):
+        if len(session):
+            found = run_session(ctx, probe, pin, session, runner, label)
+            points.update(found)
+            log.append({"label": label, "points": len(found),
+                        "transients": sum(point.transients for point in found.values())})
+
+    def fill(label: str, guesses: dict):
+        session = Session()
+        for kind, grid in grids.items():
+            for state in states:
+                for width in grid.widths:
+                    for load in grid.loads:
+                        if (state, kind, width, load) not in points:
+                            guess = guesses[kind](width, load) if kind in guesses else 0.0
+                            session.add(state, kind, width, load, guess=guess)
+        run(session, label)
+
+    # Axes aligned to the rail edge, then every point of them
+    edges = find_edges(ctx, probe, pin, grids, runner, log)
+    grids = {kind: band_grid(grid, edges[kind]) for kind, grid in grids.items()}
+    fill("grid", {})
+
+    # Refinement: probe each cell whose corners spread wider than the bound at its centre
+    # in log W and log C; after the first round only cells inside one whose probe missed
+    probe_results: dict = {kind: {} for kind in kinds}
+    regions: dict = {kind: None for kind in kinds}
+    for round_ in range(1, MAX_ROUNDS + 2):
+        session = Session()
+        wanted = {}
+        for kind, grid in grids.items():
+            table, _ = table_of(points, states, kind, grid)
+            wanted[kind] = [centre for centre in centres(grid, table, 1.0)
+                            if centre not in probe_results[kind] and inside(centre, regions[kind])]
+            for width, load in wanted[kind]:
+                for state in states:
+                    session.add(state, kind, width, load, guess=table(width, load))
+        run(session, f"probes {round_}")
+        for kind in kinds:
+            for width, load in wanted[kind]:
+                point, _ = worst_over_states(points, states, kind, width, load)
+                probe_results[kind][(width, load)] = point.height
+
+        if round_ > MAX_ROUNDS:
+            break
+        grew, previous = False, {}
+        for kind, grid in grids.items():
+            previous[kind], _ = table_of(points, states, kind, grid)
+            missed = misses(previous[kind], {key: probe_results[kind][key] for key in wanted[kind]}, 0.5)
+            regions[kind] = [cell_around(grid, width, load) for width, load, _ in missed]
+            new_widths, new_loads = grow(grid, missed)
+            grew |= bool(new_widths or new_loads)
+        if not grew:
+            break
+        fill(f"refinement {round_}", previous)
+
+    # Tables and what is still out of bound
+    tables, remaining = {}, {}
+    for kind, grid in grids.items():
+        table, chosen = table_of(points, states, kind, grid)
+        bad = [f"{kind} W {w:g} C {c:g}: {status}"
+               for (state, kind_, w, c), point in points.items()
+               if kind_ == kind and w in grid.widths and c in grid.loads
+               for status in [point.status] if status not in ("converged", "rail")]
+        if bad:
+            raise ImmunityError(f"{ctx.cell} pin {pin}: points without a result: {bad[:5]}")
+        off = [(w, c, ratio) for w, c, ratio in misses(table, probe_results[kind], 1.0)
+               if w not in grid.widths or c not in grid.loads]
+        tables[kind] = {**table.as_dict(), "states": chosen,
+                        "added": [grid.added_widths, grid.added_loads]}
+        if off:
+            remaining[kind] = sorted(off, key=lambda item: -item[2])
+    return {"tables": tables, "log": log, "out_of_bound": remaining, "points": len(points),
+            "transients": sum(entry["transients"] for entry in log)}

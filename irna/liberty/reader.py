@@ -1,0 +1,190 @@
+# ------------------------------------------------------------------------------------------
+# reader.py - reads an irna Liberty library back into SI values
+# ------------------------------------------------------------------------------------------
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from ..table import Table2D, TableError
+from .header import Header, LibertyError, from_liberty, header_from_group
+from .writer import TABLES
+
+
+@dataclass
+class PinView:
+    direction: str
+    capacitance: float | None = None
+    rise_capacitance: float | None = None
+    fall_capacitance: float | None = None
+    vil: float | None = None
+    vih: float | None = None
+
+
+@dataclass
+class TimingView:
+    sense: str
+    tables: dict[str, Table2D] = field(default_factory=dict)
+
+
+@dataclass
+class CellView:
+    area: float
+    function: str | None
+    pins: dict[str, PinView] = field(default_factory=dict)
+    timing: dict[str, TimingView] = field(default_factory=dict)
+
+
+@dataclass
+class Library:
+    path: Path
+    name: str
+    header: Header
+    cells: dict[str, CellView] = field(default_factory=dict)
+
+
+# ------------------------------------------------------------------------------------------
+# Attribute access
+# ------------------------------------------------------------------------------------------
+
+def attribute(group, name: str, where: str, required: bool = True):
+    found = group.get_attributes(name)
+    if len(found) > 1:
+        raise LibertyError(f"{where}: {name} given {len(found)} times")
+    if not found:
+        if required:
+            raise LibertyError(f"{where}: lacks {name}")
+        return None
+    return found[0]
+
+
+def text(value, name: str, where: str) -> str:
+    value = getattr(value, "value", value)
+    if not isinstance(value, str):
+        raise LibertyError(f"{where}: {name} is {value!r}, not text")
+    return value
+
+
+def number(value, name: str, where: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise LibertyError(f"{where}: {name} is {value!r}, not a number")
+    return float(value)
+
+
+def group_name(group, where: str) -> str:
+    if not group.args:
+        raise LibertyError(f"{where}: {group.group_name} group has no name")
+    return text(group.args[0], group.group_name, where)
+
+
+def numbers(strings, name: str, where: str) -> list[list[float]]:
+    if not isinstance(strings, list) or not strings:
+        raise LibertyError(f"{where}: {name} is {strings!r}, not a list of quoted numbers")
+    rows = []
+    for item in strings:
+        line = text(item, name, where)
+        try:
+            rows.append([float(word) for word in line.split(",")])
+        except ValueError:
+            raise LibertyError(f"{where}: {name} holds a non-number in '{line}'") from None
+    return rows
+
+
+def quantity(value, kind: str, name: str, where: str, header: Header) -> float:
+    return from_liberty(number(value, name, where), kind, header)
+
+
+# ------------------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------------------
+
+def read_table(group, header: Header, where: str) -> Table2D:
+    quantity_1, quantity_2, quantity_values = TABLES[group.group_name]
+    index_1 = numbers(attribute(group, "index_1", where), "index_1", where)
+    index_2 = numbers(attribute(group, "index_2", where), "index_2", where)
+    values = numbers(attribute(group, "values", where), "values", where)
+    if len(index_1) != 1 or len(index_2) != 1:
+        raise LibertyError(f"{where}: index_1 and index_2 must each be one quoted list")
+    try:
+        return Table2D([from_liberty(value, quantity_1, header) for value in index_1[0]],
+                       [from_liberty(value, quantity_2, header) for value in index_2[0]],
+                       [[from_liberty(value, quantity_values, header) for value in line]
+                        for line in values])
+    except (TableError, ValueError) as error:
+        raise LibertyError(f"{where}: {error}") from None
+
+
+def read_cell(group, header: Header, input_voltages: dict, origin: str) -> tuple[str, CellView]:
+    cell = group_name(group, origin)
+    where = f"{origin}: cell {cell}"
+    view = CellView(area=number(attribute(group, "area", where), "area", where), function=None)
+
+    for pin_group in group.get_groups("pin"):
+        pin = group_name(pin_group, where)
+        pin_where = f"{where} pin {pin}"
+        direction = text(attribute(pin_group, "direction", pin_where), "direction", pin_where)
+        pin_view = PinView(direction)
+        for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            value = attribute(pin_group, name, pin_where, required=False)
+            if value is not None:
+                setattr(pin_view, name, quantity(value, "capacitance", name, pin_where, header))
+        voltage_name = attribute(pin_group, "input_voltage", pin_where, required=False)
+        if voltage_name is not None:
+            voltage_name = text(voltage_name, "input_voltage", pin_where)
+            if voltage_name not in input_voltages:
+                raise LibertyError(f"{pin_where}: input_voltage '{voltage_name}' is not defined")
+            pin_view.vil, pin_view.vih = input_voltages[voltage_name]
+        function = attribute(pin_group, "function", pin_where, required=False)
+        if function is not None:
+            if view.function is not None:
+                raise LibertyError(f"{where}: more than one pin has a function")
+            view.function = text(function, "function", pin_where)
+        view.pins[pin] = pin_view
+
+        for timing_group in pin_group.get_groups("timing"):
+            related = text(attribute(timing_group, "related_pin", pin_where), "related_pin",
+                           pin_where)
+            timing_where = f"{pin_where} timing from {related}"
+            if related in view.timing:
+                raise LibertyError(f"{timing_where}: a second timing group for {related}")
+            sense = text(attribute(timing_group, "timing_sense", timing_where), "timing_sense",
+                         timing_where)
+            timing = TimingView(sense)
+            for table_group in timing_group.groups:
+                if table_group.group_name in TABLES:
+                    timing.tables[table_group.group_name] = read_table(
+                        table_group, header, f"{timing_where} table {table_group.group_name}")
+            view.timing[related] = timing
+    return cell, view
+
+
+def read_library(path: Path) -> Library:
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"Liberty file not found: {path}")
+    try:
+        group = parse_liberty(path.read_text(encoding="utf-8"))
+    except Exception as error:
+        raise LibertyError(f"{path}: not readable as Liberty ({error})") from None
+
+    origin = str(path)
+    header = header_from_group(group, origin)
+    library = Library(path, group_name(group, origin), header)
+
+    input_voltages = {}
+    for voltage_group in group.get_groups("input_voltage"):
+        name = group_name(voltage_group, origin)
+        where = f"{origin}: input_voltage {name}"
+        input_voltages[name] = tuple(
+            quantity(attribute(voltage_group, key, where), "voltage", key, where, header)
+            for key in ("vil", "vih"))
+
+    for cell_group in group.get_groups("cell"):
+        name, view = read_cell(cell_group, header, input_voltages, origin)
+        if name in library.cells:
+            raise LibertyError(f"{origin}: cell {name} given twice")
+        library.cells[name] = view
+    return library

@@ -1,0 +1,273 @@
+# ------------------------------------------------------------------------------------------
+# writer.py - writes characterisation results as a Liberty library
+# ------------------------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import math
+import os
+from functools import lru_cache
+from pathlib import Path
+
+import jinja2
+
+from ..table import Table2D, TableError
+from .header import Header, LibertyError, to_liberty
+
+TEMPLATES = Path(__file__).parent
+LIBRARY_TEMPLATE = "library.lib.j2"
+DIGITS = 10
+
+DELAY_TEMPLATE = "irna_delay"
+RAMP_TEMPLATE = "irna_ramp_template"
+RAMP_NAME = "irna_ramp"
+SUPPLY_NAMES = ("VGND", "VNB", "VPB", "VPWR")
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+
+# Results measure input slew between 20 % and 80 % of the swing, with no derating
+SLEW_THRESHOLDS = (20.0, 80.0)
+
+# Table group -> quantities of index_1, index_2 and values
+TABLES = {
+    "cell_rise":                 ("time", "capacitance", "time"),
+    "cell_fall":                 ("time", "capacitance", "time"),
+    "rise_transition":           ("time", "capacitance", "time"),
+    "fall_transition":           ("time", "capacitance", "time"),
+    "noise_immunity_high":       ("time", "capacitance", "voltage"),
+    "noise_immunity_low":        ("time", "capacitance", "voltage"),
+    "noise_immunity_above_high": ("time", "capacitance", "voltage"),
+    "noise_immunity_below_low":  ("time", "capacitance", "voltage"),
+}
+NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+NOISE_KINDS = ("high", "low", "above_high", "below_low")
+
+
+# ------------------------------------------------------------------------------------------
+# Rendering
+# ------------------------------------------------------------------------------------------
+
+def number(value: float) -> str:
+    if not math.isfinite(value):
+        raise LibertyError(f"non-finite value {value} in a library")
+    return f"{value:.{DIGITS}g}"
+
+
+def row(values) -> str:
+    return ", ".join(number(value) for value in values)
+
+
+def rows(lines, indent: int) -> str:
+    """Quoted rows of a values attribute, one per line, continued with a backslash."""
+    return (", \\\n" + " " * indent).join(f'"{row(line)}"' for line in lines)
+
+
+def comment_text(value) -> str:
+    return str(value).replace("*/", "* /")
+
+
+@lru_cache(maxsize=None)
+def environment() -> jinja2.Environment:
+    environment_ = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                                      trim_blocks=True, lstrip_blocks=True)
+    environment_.filters["n"] = number
+    environment_.filters["row"] = row
+    environment_.filters["rows"] = rows
+    environment_.filters["comment"] = comment_text
+    return environment_
+
+
+# ------------------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------------------
+
+def need(mapping, key: str, where: str):
+    if not isinstance(mapping, dict):
+        raise LibertyError(f"{where}: expected a mapping, found {type(mapping).__name__}")
+    if key not in mapping:
+        raise LibertyError(f"{where}: missing '{key}'")
+    return mapping[key]
+
+
+def need_number(mapping, key: str, where: str) -> float:
+    value = need(mapping, key, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibertyError(f"{where}: '{key}' is {value!r}, not a finite number")
+    return float(value)
+
+
+def checked_table(data, where: str) -> Table2D:
+    if not isinstance(data, dict):
+        raise LibertyError(f"{where}: expected a table, found {type(data).__name__}")
+    try:
+        return Table2D.from_dict(data)
+    except (TableError, ValueError, TypeError) as error:
+        raise LibertyError(f"{where}: {error}") from None
+
+
+def check_header(header: Header) -> None:
+    if header.delay_model != "table_lookup":
+        raise LibertyError(f"{header.source}: delay_model is '{header.delay_model}', "
+                           f"the writer gives table_lookup tables")
+    lower, upper = SLEW_THRESHOLDS
+    thresholds = (header.slew_lower_threshold_pct_rise, header.slew_lower_threshold_pct_fall,
+                  header.slew_upper_threshold_pct_rise, header.slew_upper_threshold_pct_fall)
+    if thresholds != (lower, lower, upper, upper) or header.slew_derate_from_library != 1.0:
+        raise LibertyError(f"{header.source}: slew thresholds {thresholds} with derate "
+                           f"{header.slew_derate_from_library}; results hold {lower:g}-{upper:g} % "
+                           f"slews with derate 1")
+    missing = [name for name in SUPPLY_NAMES if name not in header.voltage_map]
+    if missing:
+        raise LibertyError(f"{header.source}: voltage_map lacks {', '.join(missing)}")
+
+
+# ------------------------------------------------------------------------------------------
+# Library model
+# ------------------------------------------------------------------------------------------
+
+def library_table(table: Table2D, group: str, template: str, header: Header) -> dict:
+    quantity_1, quantity_2, quantity_values = TABLES[group]
+    return {
+        "group": group,
+        "template": template,
+        "index_1": [to_liberty(value, quantity_1, header) for value in table.index_1],
+        "index_2": [to_liberty(value, quantity_2, header) for value in table.index_2],
+        "values": [[to_liberty(value, quantity_values, header) for value in line]
+                   for line in table.values],
+    }
+
+
+def cell_model(result: dict, corner: str, header: Header) -> tuple[dict, list[dict], list[float]]:
+    """Template entry of one cell, its input_voltage groups and its NLDM input slews (s)."""
+    if not isinstance(result, dict):
+        raise LibertyError(f"results entry is {type(result).__name__}, not a mapping")
+    cell = need(result, "cell", "results entry")
+    where = f"cell {cell}"
+    if need(result, "corner", where) != corner:
+        raise LibertyError(f"{where}: results are for corner '{result['corner']}', "
+                           f"the library for '{corner}'")
+    vdd = need_number(result, "vdd", where)
+    if abs(vdd - header.voltage_map["VPWR"]) > 1e-9:
+        raise LibertyError(f"{where}: vdd {vdd:g} V differs from VPWR "
+                           f"{header.voltage_map['VPWR']:g} V in {header.source}")
+    area = need_number(result, "area", where)
+    inputs = need(result, "inputs", where)
+    output = need(result, "output", where)
+    function = need(result, "function", where)
+    pins = need(result, "pins", where)
+    if not isinstance(inputs, list) or not inputs:
+        raise LibertyError(f"{where}: 'inputs' is {inputs!r}, not a list of pin names")
+
+    noise_template = f"irna_noise_{cell}"
+    input_pins, timings, voltages, slews = [], [], [], []
+    for pin in inputs:
+        pin_where = f"{where} pin {pin}"
+        data = need(pins, pin, f"{where} pins")
+        sense = need(data, "sense", pin_where)
+        if sense not in SENSES:
+            raise LibertyError(f"{pin_where}: sense '{sense}' is none of {', '.join(SENSES)}")
+        capacitance = need(data, "capacitance", pin_where)
+        rise = need_number(capacitance, "rise", f"{pin_where} capacitance")
+        fall = need_number(capacitance, "fall", f"{pin_where} capacitance")
+        vil = need_number(data, "vil", pin_where)
+        vih = need_number(data, "vih", pin_where)
+
+        tables = []
+        nldm = need(data, "nldm", pin_where)
+        for group in NLDM_TABLES:
+            table = checked_table(need(nldm, group, f"{pin_where} nldm"),
+                                  f"{pin_where} table {group}")
+            slews.extend(table.index_1.tolist())
+            tables.append(library_table(table, group, DELAY_TEMPLATE, header))
+        noise = need(data, "noise", pin_where)
+        for kind in NOISE_KINDS:
+            group = f"noise_immunity_{kind}"
+            table = checked_table(need(noise, kind, f"{pin_where} noise"),
+                                  f"{pin_where} table {group}")
+            tables.append(library_table(table, group, noise_template, header))
+
+        voltage_name = f"{cell}_{pin}_input"
+        voltages.append({
+            "name": voltage_name,
+            "vil": to_liberty(vil, "voltage", header),
+            "vih": to_liberty(vih, "voltage", header),
+            "vimin": to_liberty(0.0, "voltage", header),
+            "vimax": to_liberty(vdd, "voltage", header),
+        })
+        input_pins.append({
+            "name": pin,
+            "capacitance": to_liberty((rise + fall) / 2, "capacitance", header),
+            "rise_capacitance": to_liberty(rise, "capacitance", header),
+            "fall_capacitance": to_liberty(fall, "capacitance", header),
+            "input_voltage": voltage_name,
+        })
+        timings.append({"related_pin": pin, "sense": sense, "tables": tables})
+
+    model = {
+        "name": cell,
+        "area": area,
+        "noise_template": noise_template,
+        "inputs": input_pins,
+        "output": {"name": output, "function": function},
+        "timings": timings,
+    }
+    return model, voltages, slews
+
+
+def ramp_waveform(slews: list[float], header: Header) -> dict:
+    """Straight ramp: the swing takes slew / (upper - lower threshold fraction) end to end."""
+    lower, upper = (value / 100 for value in SLEW_THRESHOLDS)
+    levels = [0.0, lower, upper, 1.0]
+
+    # Slews that print alike would give a repeated index entry, so merge them as printed
+    index_1 = sorted({float(number(to_liberty(slew, "time", header))) for slew in slews})
+    return {
+        "index_1": index_1,
+        "index_2": levels,
+        "values": [[level * slew / (upper - lower) for level in levels] for slew in index_1],
+    }
+
+
+# ------------------------------------------------------------------------------------------
+# Writing
+# ------------------------------------------------------------------------------------------
+
+def library_name(corner: str) -> str:
+    return f"irna_sky130_fd_sc_hd__{corner}"
+
+
+def write_library(results: list[dict], header: Header, corner: str, path: Path,
+                  run: dict) -> Path:
+    path = Path(path)
+    if not results:
+        raise LibertyError(f"{path}: no results to write")
+    check_header(header)
+    run_id = need(run, "id", "run")
+    command = need(run, "command", "run")
+
+    cells, voltages, slews = [], [], []
+    for result in results:
+        model, cell_voltages, cell_slews = cell_model(result, corner, header)
+        if any(cell["name"] == model["name"] for cell in cells):
+            raise LibertyError(f"cell {model['name']}: given twice")
+        cells.append(model)
+        voltages.extend(cell_voltages)
+        slews.extend(cell_slews)
+
+    text = environment().get_template(LIBRARY_TEMPLATE).render(
+        generator=__name__, command=command, run_id=run_id, name=library_name(corner),
+        header=header, supplies={name: header.voltage_map[name] for name in SUPPLY_NAMES},
+        capacitive_load_unit=header.capacitive_load_unit, delay_template=DELAY_TEMPLATE,
+        ramp_template=RAMP_TEMPLATE, ramp_name=RAMP_NAME, ramp=ramp_waveform(slews, header),
+        input_voltages=voltages, cells=cells)
+
+    # Write beside the target and rename, so a failed run leaves no partial library
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    try:
+        temporary.write_text(text)
+        os.replace(temporary, path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
+    return path

@@ -1,0 +1,198 @@
+# ------------------------------------------------------------------------------------------
+# nldm.py - delay, slew and pin capacitance tables
+# ------------------------------------------------------------------------------------------
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .context import Context
+from .probe import geometric_axis, td_at
+from .spice import Runner, Schema, render
+from .table import Table2D
+
+SLEW_MIN = 10e-12
+SLEW_MAX = 1.5e-9
+SLEW_POINTS = 7
+START = 50e-12
+RAMP_SHARE = 0.6
+MAX_ROUNDS = 2
+MAX_ADDED = 8
+ARC_SHARE = 0.05
+ARC_FLOOR = 2e-12
+CAP_SLEW = 100e-12
+
+SCHEMA = Schema({"irna-arc": {"run": float, "delay_ps": float, "slew_ps": float,
+                              "charge_fc": float, "tend_ps": float, "tstop_ps": float}})
+
+TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+class NldmError(Exception):
+    pass
+
+
+def arc_bound(value: float) -> float:
+    return max(ARC_SHARE * value, ARC_FLOOR)
+
+
+@dataclass(frozen=True)
+class Measured:
+    delay: float
+    slew: float
+    charge: float
+    state: str
+
+
+# ------------------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------------------
+
+def ramp(start: float, slew: float, level_from: float, level_to: float) -> list[str]:
+    end = start + slew / RAMP_SHARE
+    return [f"{value:.9g}" for value in (0, level_from, start, level_from, end, level_to,
+                                         1, level_to)]
+
+
+def make_run(ctx: Context, probe: dict, pin: str, state: str, out_edge: str, slew: float,
+             load: float) -> dict:
+    entry = probe["pins"][pin]
+    values = entry["state_values"][state]
+    output_low_at_0 = entry["output_low_at_0"][state]
+    in_rises = (out_edge == "rise") == output_low_at_0
+    pwl = {other: ramp(START, slew, ctx.vdd * value, ctx.vdd * value) for other, value in values.items()}
+    pwl[pin] = ramp(START, slew, 0.0, ctx.vdd) if in_rises else ramp(START, slew, ctx.vdd, 0.0)
+
+    settle = td_at(entry, probe["c_min"], probe["c_max"], load) + SLEW_MAX * load / probe["c_max"]
+    tstop = START + slew / RAMP_SHARE + 4 * settle + 100e-12
+    return {"pin": pin, "state": state, "pwl": pwl, "load": load, "tstop": tstop,
+            "tstep": tstop / 1000, "in_edge": "rise" if in_rises else "fall",
+            "out_edge": out_edge, "slew": slew}
+
+
+def measure(ctx: Context, probe: dict, pin: str, wanted: list, runner: Runner,
+            label: str) -> dict:
+    """(edge, slew, load) -> slowest state's delay, slew and input charge."""
+    states = probe["pins"][pin]["states"]
+    runs = [make_run(ctx, probe, pin, state, edge, slew, load)
+            for edge, slew, load in wanted for state in states]
+    if not runs:
+        return {}
+    deck = render("nldm.sp.j2", **ctx.deck_values(runs=runs))
+    records = runner.run(deck, ctx.includes(), SCHEMA, f"{ctx.cell} pin {pin} {label}",
+                         {"irna-arc": len(runs)})
+    if len(records) != len(runs):
+        raise NldmError(f"{ctx.cell} pin {pin} {label}: {len(records)} of {len(runs)} runs")
+
+    found: dict = {}
+    for record in records:
+        run = runs[int(record["run"])]
+        delay, slew = record["delay_ps"] * 1e-12, record["slew_ps"] * 1e-12
+        # A slow input ramp can give a negative 50% delay, which Liberty allows
+        if slew <= 0:
+            raise NldmError(f"{ctx.cell} pin {pin} state {run['state']}: output slew {slew:g}")
+        key = (run["out_edge"], run["slew"], run["load"])
+        found.setdefault(key, []).append(Measured(delay, slew, record["charge_fc"] * 1e-15,
+                                                  run["state"]))
+    return {key: slowest(values) for key, values in found.items()}
+
+
+def slowest(values: list[Measured]) -> Measured:
+    return max(values, key=lambda item: item.delay)
+
+
+# ------------------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------------------
+
+def tables_of(points: dict, slews: list, loads: list, edge: str) -> dict[str, Table2D]:
+    delay_name, slew_name = TABLES[edge]
+    delays = [[points[(edge, s, c)].delay for c in loads] for s in slews]
+    transitions = [[points[(edge, s, c)].slew for c in loads] for s in slews]
+    return {delay_name: Table2D(slews, loads, delays), slew_name: Table2D(slews, loads, transitions)}
+
+
+def midpoints(axis: list) -> list:
+    return [(a + b) / 2 for a, b in zip(axis, axis[1:])]
+
+
+def characterise_pin(ctx: Context, probe: dict, pin: str, runner: Runner) -> dict:
+    slews = [float(value) for value in np.geomspace(SLEW_MIN, SLEW_MAX, SLEW_POINTS)]
+    loads = geometric_axis(probe["c_min"], probe["c_max"])
+    points: dict = {}
+
+    def fill(label: str):
+        wanted = [(edge, s, c) for edge in TABLES for s in slews for c in loads
+                  if (edge, s, c) not in points]
+        points.update(measure(ctx, probe, pin, wanted, runner, label))
+
+    fill("grid")
+
+    # Refinement: each table cell checked at its arithmetic middle
+    added_slews = added_loads = 0
+    checked: dict = {}
+    for round_ in range(1, MAX_ROUNDS + 2):
+        middles = [(edge, s, c) for edge in TABLES for s in midpoints(slews) for c in midpoints(loads)
+                   if (edge, s, c) not in checked]
+        checked.update(measure(ctx, probe, pin, middles, runner, f"middles {round_}"))
+        if round_ > MAX_ROUNDS:
+            break
+        new_slews, new_loads = set(), set()
+        for edge in TABLES:
+            tables = tables_of(points, slews, loads, edge)
+            for (edge_, s, c), value in checked.items():
+                if edge_ != edge or s in slews or c in loads:
+                    continue
+                delay_error = abs(tables[TABLES[edge][0]](s, c) - value.delay)
+                slew_error = abs(tables[TABLES[edge][1]](s, c) - value.slew)
+                if delay_error > 0.5 * arc_bound(value.delay) or slew_error > 0.5 * arc_bound(value.slew):
+                    new_slews.add(s)
+                    new_loads.add(c)
+        new_slews = sorted(new_slews)[:MAX_ADDED - added_slews]
+        new_loads = sorted(new_loads)[:MAX_ADDED - added_loads]
+        if not new_slews and not new_loads:
+            break
+        added_slews += len(new_slews)
+        added_loads += len(new_loads)
+        slews = sorted(slews + new_slews)
+        loads = sorted(loads + new_loads)
+        points.update({key: value for key, value in checked.items() if key[1] in slews and key[2] in loads})
+        fill(f"refinement {round_}")
+
+    # Tables and the middles still out of bound
+    result, worst = {}, 0.0
+    for edge in TABLES:
+        tables = tables_of(points, slews, loads, edge)
+        result.update({name: table.as_dict() for name, table in tables.items()})
+        for (edge_, s, c), value in checked.items():
+            if edge_ == edge and s not in slews and c not in loads:
+                worst = max(worst,
+                            abs(tables[TABLES[edge][0]](s, c) - value.delay) / arc_bound(value.delay),
+                            abs(tables[TABLES[edge][1]](s, c) - value.slew) / arc_bound(value.slew))
+
+    capacitance = pin_capacitance(ctx, probe, pin, runner)
+    return {"tables": result, "capacitance": capacitance, "middle_worst_ratio": worst,
+            "added": [added_slews, added_loads]}
+
+
+# ------------------------------------------------------------------------------------------
+# Pin capacitance
+# ------------------------------------------------------------------------------------------
+
+def pin_capacitance(ctx: Context, probe: dict, pin: str, runner: Runner) -> dict:
+    """Charge over swing from an ideal ramp, mean over sensitising states, per input edge."""
+    states = probe["pins"][pin]["states"]
+    load = probe["c_min"]
+    runs = [make_run(ctx, probe, pin, state, edge, CAP_SLEW, load) for edge in TABLES for state in states]
+    deck = render("nldm.sp.j2", **ctx.deck_values(runs=runs))
+    records = runner.run(deck, ctx.includes(), SCHEMA, f"{ctx.cell} pin {pin} capacitance",
+                         {"irna-arc": len(runs)})
+    charges: dict = {"rise": [], "fall": []}
+    for record in records:
+        run = runs[int(record["run"])]
+        charges[run["in_edge"]].append(record["charge_fc"] * 1e-15 / ctx.vdd)
+    if not charges["rise"] or not charges["fall"]:
+        raise NldmError(f"{ctx.cell} pin {pin}: capacitance runs missing")
+    return {edge: float(np.mean(values)) for edge, values in charges.items()}

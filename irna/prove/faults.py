@@ -1,0 +1,177 @@
+# ------------------------------------------------------------------------------------------
+# faults.py - table moves of each planted fault, for reports/faults.md
+# ------------------------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import argparse
+import math
+import shlex
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..liberty.reader import read_library
+
+LIBRARY = Path("build/lib/tt/irna_sky130_fd_sc_hd__tt.lib")
+
+# Bounds of the specification, per kind of figure
+NOISE_SHARE, NOISE_FLOOR = 0.05, 15e-3
+TIME_SHARE, TIME_FLOOR = 0.05, 2e-12
+CAP_SHARE = 0.05
+
+
+class FaultError(Exception):
+    pass
+
+
+@dataclass
+class Move:
+    where: str
+    ratio: float
+    text: str
+
+
+# ------------------------------------------------------------------------------------------
+# Comparison
+# ------------------------------------------------------------------------------------------
+
+def bound(group: str, value: np.ndarray) -> np.ndarray:
+    if group.startswith("noise_immunity"):
+        return np.maximum(NOISE_SHARE * np.abs(value), NOISE_FLOOR)
+    return np.maximum(TIME_SHARE * np.abs(value), TIME_FLOOR)
+
+
+def table_move(group: str, clean, patched) -> tuple[float, str]:
+    if clean.values.shape != patched.values.shape or \
+            not np.allclose(clean.index_1, patched.index_1, rtol=1e-6) or \
+            not np.allclose(clean.index_2, patched.index_2, rtol=1e-6):
+        pairs = [(clean.index_1, patched.index_1), (clean.index_2, patched.index_2)]
+        moved = [float(np.max(np.abs(np.log(b / a)))) for a, b in pairs if a.shape == b.shape]
+        if not moved:
+            return math.inf, "index length changed"
+        ratio = max(moved) / math.log(1 + TIME_SHARE)
+        return ratio, f"index moved by a factor of {math.exp(max(moved)):.3g}"
+    error = np.abs(patched.values - clean.values) / bound(group, clean.values)
+    i, k = np.unravel_index(int(np.argmax(error)), error.shape)
+    return float(error[i, k]), (f"{clean.values[i, k]:.4g} to {patched.values[i, k]:.4g} at "
+                                f"{clean.index_1[i]:.3g}, {clean.index_2[k]:.3g}")
+
+
+def moves(clean_path: Path, patched_path: Path, cell: str) -> list[Move]:
+    clean, patched = read_library(clean_path), read_library(patched_path)
+    if cell not in clean.cells or cell not in patched.cells:
+        raise FaultError(f"{cell} is missing from {clean_path} or {patched_path}")
+    before, after = clean.cells[cell], patched.cells[cell]
+    found = []
+    for pin, view in before.pins.items():
+        if view.capacitance and pin in after.pins and after.pins[pin].capacitance:
+            ratio = abs(after.pins[pin].capacitance / view.capacitance - 1) / CAP_SHARE
+            found.append(Move(f"pin {pin} capacitance", ratio,
+                              f"{view.capacitance:.4g} F to {after.pins[pin].capacitance:.4g} F"))
+    for related, timing in before.timing.items():
+        for group, table in timing.tables.items():
+            other = after.timing.get(related)
+            if other is None or group not in other.tables:
+                found.append(Move(f"{related} {group}", math.inf, "table missing"))
+                continue
+            ratio, text = table_move(group, table, other.tables[group])
+            found.append(Move(f"{related} {group}", ratio, text))
+    return sorted(found, key=lambda move: -move.ratio)
+
+
+# ------------------------------------------------------------------------------------------
+# Planting
+# ------------------------------------------------------------------------------------------
+
+def project_copy(root: Path, target: Path) -> None:
+    files = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=root,
+                           capture_output=True, text=True, check=True).stdout.split()
+    for name in files:
+        source = root / name
+        if source.is_file():
+            (target / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, target / name)
+    shutil.copytree(root / "build", target / "build", symlinks=True,
+                    ignore=shutil.ignore_patterns("signoff", "runs"))
+    (target / ".venv").symlink_to(root / ".venv")
+
+
+def plant(root: Path, entry: dict, cell: str) -> tuple[list[Move], float]:
+    with tempfile.TemporaryDirectory(prefix="irna-fault-") as folder:
+        copy = Path(folder)
+        project_copy(root, copy)
+        patch = subprocess.run(["patch", "-p1", "-s", "-i", str(root / entry["patch"])],
+                               cwd=copy, capture_output=True, text=True)
+        if patch.returncode != 0:
+            raise FaultError(f"{entry['patch']} does not apply: {patch.stdout}{patch.stderr}")
+        started = time.time()
+        build = subprocess.run(shlex.split(entry["build"]), cwd=copy, capture_output=True, text=True)
+        seconds = time.time() - started
+        if build.returncode != 0:
+            raise FaultError(f"build of {entry['name']} failed:\n{build.stdout[-2000:]}{build.stderr[-2000:]}")
+        return moves(root / LIBRARY, copy / LIBRARY, cell), seconds
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m irna.prove.faults")
+    parser.add_argument("config")
+    parser.add_argument("--report", default="reports/faults.md")
+    arguments = parser.parse_args(argv)
+    root = Path.cwd()
+    config = tomllib.loads((root / arguments.config).read_text())
+    entries = [entry for entry in config.get("fault", []) if "patch" in entry]
+    if not entries:
+        print(f"faults: {arguments.config} has no [[fault]] with a patch", file=sys.stderr)
+        return 2
+    if not (root / LIBRARY).is_file():
+        print(f"faults: {LIBRARY} not built", file=sys.stderr)
+        return 2
+
+    lines, failed = [], False
+    for entry in entries:
+        cell = next((name for name in config["library"]["cells"] if name.split("__")[-1] in entry["name"]),
+                    None)
+        if cell is None:
+            print(f"faults: entry {entry['name']} names no cell of the library", file=sys.stderr)
+            return 2
+        found, seconds = plant(root, entry, cell)
+        worst = found[0]
+        beyond = worst.ratio > 1
+        failed |= not beyond
+        lines.append(f"| {entry['name']} | {cell} | {worst.where} | {worst.text} | "
+                     f"{worst.ratio:.3g} | {'yes' if beyond else 'NO'} | {seconds:.0f} |")
+        print(lines[-1], flush=True)
+
+    run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                         text=True).stdout.strip()
+    header = ["| fault | cell | largest move | from, to | move over bound | beyond | build s |",
+              "|---|---|---|---|---|---|---|"]
+    (root / arguments.report).write_text(REPORT.format(config=arguments.config, commit=run,
+                                                       library=LIBRARY,
+                                                       table="\n".join(header + lines)))
+    return 1 if failed else 0
+
+
+REPORT = """# Fault moves
+
+Each fault of `{config}` was planted in a copy of the project (commit {commit}, with its
+build folder and cache) and built with its entry's `build` command. The table compares the
+copy's `{library}` with the clean one on the cell that the fault's name gives. A move is
+the change of a table entry over the specification's bound at that entry: max(5% of H, 15 mV)
+for noise tables, max(5%, 2 ps) for delay and slew, 5% for a pin capacitance; an index that
+moves counts in 5% steps. Generated by `python -m irna.prove.faults {config}`.
+
+{table}
+"""
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+library ("header_without_time_unit") {
+    technology ("cmos");
+    delay_model : "table_lookup";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit (1, "pf");
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_upper_threshold_pct_fall : 80;
+    slew_derate_from_library : 1;
+    nom_process : 1;
+    nom_temperature : 25;
+    nom_voltage : 1.8;
+    default_operating_conditions : "tt_025C_1v80";
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8;
+        process : 1;
+        temperature : 25;
+        tree_type : "balanced_tree";
+    }
+    voltage_map ("VGND", 0);
+    voltage_map ("VPWR", 1.8);
+    cell ("unused") {
+        area : 1;
+    }
+}

@@ -1,0 +1,333 @@
+# ------------------------------------------------------------------------------------------
+# test_bisection.py - bracket rules of the immunity deck on an ideal inverter
+# ------------------------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import pytest
+
+from irna import config, immunity, kit
+from irna.context import Context
+from irna.netlist import Netlist
+from irna.spice import Runner, Schema, render
+
+ROOT = Path(__file__).resolve().parents[1]
+IDEAL = Path(__file__).parent / "cases" / "ideal_inverter.spice"
+PORTS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+VDD = 1.8
+TD = 20e-12
+LOAD = 1e-15
+WIDE = 1e-9
+
+# Fail decisions closer than this to the threshold would depend on the tanh step and on the
+# six digits ngspice prints for the glitch level
+MARGIN = 5e-6
+
+# H lands one resolution above the threshold at most, give or take its six printed digits
+LANDING = immunity.RESOLUTION + 20e-6
+
+SETTINGS = dict(edge=immunity.EDGE, start=immunity.START, resolution=immunity.RESOLUTION, min_span=immunity.MIN_SPAN, rail_gap=immunity.RAIL_GAP,
+                max_transients=immunity.MAX_TRANSIENTS, max_widen=immunity.MAX_WIDEN,
+                warm_span=immunity.WARM_SPAN)
+
+EDGE_FIELDS = ("quarter_rise_ps", "threequarter_rise_ps", "threequarter_fall_ps",
+               "quarter_fall_ps", "width_ps")
+EDGE_SCHEMA = Schema({**immunity.SCHEMA.records,
+                      "irna-edges": {name: float for name in EDGE_FIELDS}})
+TRAN_LINE = "      tran $&tmax $&tstop 0 $&tmax\n"
+EDGE_PROBE = """\
+      let quarter = base + sign * h / 4
+      let threequarter = base + sign * h * 3 / 4
+      let half = base + sign * h / 2
+      meas tran ra when v(a)=$&quarter rise=1
+      meas tran rb when v(a)=$&threequarter rise=1
+      meas tran fb when v(a)=$&threequarter fall=1
+      meas tran fa when v(a)=$&quarter fall=1
+      meas tran hr when v(a)=$&half rise=1
+      meas tran hf when v(a)=$&half fall=1
+      let qr = ra * 1e12
+      let tr = rb * 1e12
+      let tf = fb * 1e12
+      let qf = fa * 1e12
+      let width = (hf - hr) * 1e12
+      echo irna-edges quarter_rise_ps=$&qr threequarter_rise_ps=$&tr threequarter_fall_ps=$&tf quarter_fall_ps=$&qf width_ps=$&width >> results.txt
+"""
+
+
+# ------------------------------------------------------------------------------------------
+# Model of the deck's bracket rules
+# ------------------------------------------------------------------------------------------
+
+@dataclass
+class Outcome:
+    code: int
+    value: float
+    transients: int
+    widenings: int
+    heights: list = field(default_factory=list)
+
+    def margin(self, threshold: float) -> float:
+        return min(abs(height - threshold) for height in self.heights)
+
+
+def model(fails, first_lo=immunity.FLOOR, guess=0.0, vdd=VDD, resolution=immunity.RESOLUTION,
+          max_transients=immunity.MAX_TRANSIENTS, max_widen=immunity.MAX_WIDEN,
+          warm_span=immunity.WARM_SPAN, span=None, rail_gap=immunity.RAIL_GAP) -> Outcome:
+    span = warm_span if span is None else span
+    height, low, high, phase, widen, step = vdd, first_lo, vdd, 0, 0, span
+    vdd_fails = False
+    heights = []
+
+    # A warm guess well below vdd starts at its upper bracket end, not at vdd
+    if guess > 0 and guess + span < vdd - rail_gap:
+        low = max(guess - span, first_lo)
+        high = height = guess + span
+        phase = 1
+
+    def outcome(code, value):
+        return Outcome(code, value, len(heights), widen, heights)
+
+    while True:
+        # Phase 3 bisects in log H until the bracket is one resolution wide
+        if phase == 3:
+            if high - low <= resolution * 1.000001:
+                return outcome(1, high)
+            height = math.sqrt(low * high)
+        if len(heights) >= max_transients:
+            return outcome(4, high)
+        failed = fails(height)
+        heights.append(height)
+
+        # Phase 0 checks the rail, 5 checks vdd after widening, 1 widens upward, 2 downward
+        if phase == 0:
+            if not failed:
+                return outcome(2, vdd)
+            high, vdd_fails = vdd, True
+            if guess > 0:
+                low = max(guess - span, first_lo)
+                if guess + span < vdd:
+                    high = height = guess + span
+                    phase = 1
+                else:
+                    phase, height = 2, low
+            else:
+                low, phase, height = first_lo, 2, first_lo
+        elif phase == 5:
+            if not failed:
+                return outcome(2, vdd)
+            high, vdd_fails, phase = vdd, True, 3
+        elif phase == 1:
+            if failed:
+                high, phase, height = height, 2, low
+            else:
+                low, widen, step = height, widen + 1, step * 2
+                if height + step >= vdd:
+                    if vdd_fails:
+                        high, phase = vdd, 3
+                    else:
+                        height, phase = vdd, 5
+                else:
+                    high = height = height + step
+        elif phase == 2:
+            if not failed:
+                phase = 3
+            else:
+                high = height
+                if low <= first_lo:
+                    return outcome(3, height)
+                widen, step = widen + 1, step * 2
+                low = height = max(height - step, first_lo)
+        elif failed:
+            high = height
+        else:
+            low = height
+        if widen > max_widen:
+            return outcome(3, height)
+
+
+def above(threshold):
+    return lambda height: height > threshold
+
+
+# ------------------------------------------------------------------------------------------
+# Deck runs
+# ------------------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def signoff_config():
+    return config.load("signoff/irna-ci.toml", root=ROOT)
+
+
+def task_values(kind, widths, guesses, warm, first_lo, fail_level):
+    high = kind == "high"
+    stops = [immunity.stop_time(width, TD) for width in widths]
+    return dict(pin="A", state="none", kind=kind, block=0, levels={"A": VDD if high else 0.0},
+                base=VDD if high else 0.0, sign=-1 if high else 1,
+                fail_below=-1e3 if high else fail_level, fail_above=fail_level if high else 1e3,
+                first_lo=first_lo, widths=widths, loads=[LOAD] * len(widths), stops=stops,
+                steps=[immunity.max_step(stop) for stop in stops], warm=warm, guess=guesses)
+
+
+def run_deck(configuration, folder, threshold, kind="low", widths=(WIDE,), guesses=None, warm=None,
+             first_lo=immunity.FLOOR, probe_edges=False, **settings):
+    """Run the immunity deck on the ideal inverter; the output fails past mid-rail."""
+    wrapper = folder / "ideal_inv.spice"
+    wrapper.write_text(f".include {IDEAL}\n.param threshold = {threshold!r}\n")
+    cell = Netlist("ideal_inv", wrapper, PORTS, "file")
+    ctx = Context(configuration, kit.corner("tt"), cell, [])
+    widths = list(widths)
+    task = task_values(kind, widths, list(guesses or [0.0] * len(widths)),
+                       list(warm or [0] * len(widths)), first_lo, VDD / 2)
+
+    deck = render("immunity.sp.j2", **ctx.deck_values(tasks=[task], **{**SETTINGS, **settings}))
+    schema = immunity.SCHEMA
+    if probe_edges:
+        # Measure the applied glitch right after each transient of the deck itself
+        assert deck.count(TRAN_LINE) == 1
+        deck = deck.replace(TRAN_LINE, TRAN_LINE + EDGE_PROBE)
+        schema = EDGE_SCHEMA
+    records = Runner(folder / "build").run(deck, ctx.includes(), schema, f"ideal {threshold}")
+    points = [record for record in records if record.tag == "irna-point"]
+    assert [int(point["index"]) for point in points] == list(range(len(widths)))
+    return records if probe_edges else points
+
+
+def check(point, outcome):
+    assert int(point["code"]) == outcome.code
+    assert int(point["ntran"]) == outcome.transients
+    assert point["h_mv"] == pytest.approx(outcome.value * 1000, rel=1e-5)
+
+
+# ------------------------------------------------------------------------------------------
+# Converged points
+# ------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("threshold", [0.3137, 0.7421, 1.2093])
+def test_wide_glitch_lands_within_resolution_above_threshold(signoff_config, tmp_path, threshold):
+    first, warmed = run_deck(signoff_config, tmp_path, threshold, widths=[WIDE, WIDE / 2],
+                             warm=[0, 1])
+
+    cold = model(above(threshold))
+    assert cold.margin(threshold) > MARGIN
+    check(first, cold)
+    assert cold.code == 1
+    assert threshold < first["h_mv"] / 1000 <= threshold + LANDING
+
+    # The narrower point starts from its neighbour's H
+    warm = model(above(threshold), guess=cold.value)
+    check(warmed, warm)
+    assert warm.code == 1 and warm.transients < cold.transients
+
+
+@pytest.mark.parametrize("threshold", [0.4137, 1.3421])
+def test_high_kind_glitch_falls_from_the_supply(signoff_config, tmp_path, threshold):
+    (point,) = run_deck(signoff_config, tmp_path, threshold, kind="high")
+    outcome = model(above(VDD - threshold))
+    assert outcome.margin(VDD - threshold) > MARGIN
+    check(point, outcome)
+    assert VDD - threshold < point["h_mv"] / 1000 <= VDD - threshold + LANDING
+
+
+# ------------------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------------------
+
+def test_passing_at_the_supply_is_rail(signoff_config, tmp_path):
+    (point,) = run_deck(signoff_config, tmp_path, 2.0)
+    assert (int(point["code"]), point["h_mv"], int(point["ntran"])) == (2, 1800.0, 1)
+    assert immunity.STATUS[int(point["code"])] == "rail"
+
+
+def test_failing_first_low_end_is_an_error(signoff_config, tmp_path):
+    (point,) = run_deck(signoff_config, tmp_path, 0.5, first_lo=0.7)
+    outcome = model(above(0.5), first_lo=0.7)
+    assert outcome.code == 3 and outcome.transients == 2
+    check(point, outcome)
+    assert immunity.STATUS[int(point["code"])] == "error"
+
+
+@pytest.mark.parametrize("threshold", [0.7421, 1.2093])
+def test_transient_limit_at_the_needed_count(signoff_config, tmp_path, threshold):
+    needed = model(above(threshold)).transients
+
+    (point,) = run_deck(signoff_config, tmp_path, threshold, max_transients=needed)
+    check(point, model(above(threshold), max_transients=needed))
+    assert int(point["code"]) == 1
+
+    (short,) = run_deck(signoff_config, tmp_path, threshold, max_transients=needed - 1)
+    cut = model(above(threshold), max_transients=needed - 1)
+    assert cut.code == 4 and cut.transients == needed - 1
+    check(short, cut)
+
+
+def test_24th_transient_converges_25th_does_not(signoff_config, tmp_path):
+    # At the production 1 mV resolution and 20 mV warm span a sweep of thresholds and guesses
+    # in the model never needed more than 21 transients, so the real limit of 24 is shown at
+    # a 50 uV resolution and a 10 mV warm span, with warm guesses far above H that widen down
+    finer = dict(resolution=5e-5, warm_span=0.01)
+    needs_24 = (0.50702, 1.24)
+    needs_25 = (0.58743, 1.24)
+    for (threshold, guess), needed, code in ((needs_24, 24, 1), (needs_25, 25, 4)):
+        unlimited = model(above(threshold), guess=guess, max_transients=99, **finer)
+        assert unlimited.code == 1 and unlimited.transients == needed
+        assert unlimited.margin(threshold) > MARGIN
+
+        folder = tmp_path / f"needs_{needed}"
+        folder.mkdir()
+        (point,) = run_deck(signoff_config, folder, threshold, guesses=[guess], **finer)
+        outcome = model(above(threshold), guess=guess, **finer)
+        assert outcome.code == code and outcome.transients == 24
+        check(point, outcome)
+
+
+# ------------------------------------------------------------------------------------------
+# Widening
+# ------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset", [-0.2, 0.2])
+def test_warm_guess_200_mv_off_widens_and_converges(signoff_config, tmp_path, offset):
+    threshold = 0.9037
+    guess = threshold + offset
+    (point,) = run_deck(signoff_config, tmp_path, threshold, guesses=[guess])
+    outcome = model(above(threshold), guess=guess)
+    assert outcome.code == 1 and 1 <= outcome.widenings <= immunity.MAX_WIDEN
+    assert outcome.margin(threshold) > MARGIN
+    check(point, outcome)
+    assert threshold < point["h_mv"] / 1000 <= threshold + LANDING
+
+
+@pytest.mark.parametrize("offset", [-0.2, 0.2])
+def test_seventh_widening_is_an_error(signoff_config, tmp_path, offset):
+    # With the 20 mV span the sixth widening already lies 2.54 V from the guess, beyond
+    # either rail, so the bracket ends at first_lo or at the supply before a seventh; a 1 mV
+    # span reaches the widening limit inside the rails
+    threshold = 0.9037
+    guess = threshold + offset
+    (point,) = run_deck(signoff_config, tmp_path, threshold, guesses=[guess], warm_span=1e-3)
+    outcome = model(above(threshold), guess=guess, warm_span=1e-3)
+    assert outcome.code == 3 and outcome.widenings == immunity.MAX_WIDEN + 1
+    check(point, outcome)
+
+
+# ------------------------------------------------------------------------------------------
+# Glitch shape
+# ------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("width, corners", [
+    (100e-12, (50.0, 70.0, 150.0, 170.0)),   # trapezoid: t0, t0 + te, t0 + W, t0 + W + te
+    (10e-12, (50.0, 60.0, 60.0, 70.0)),      # triangle: t0, t0 + W, t0 + 2 W
+])
+def test_glitch_corners_and_width_at_half_height(signoff_config, tmp_path, width, corners):
+    # A threshold above the supply leaves one transient, at H = vdd
+    records = run_deck(signoff_config, tmp_path, 2.0, widths=[width], probe_edges=True)
+    (edges,) = [record for record in records if record.tag == "irna-edges"]
+
+    # Straight edges: extend the 25% to 75% segment to 0 and 100%
+    rise = edges["threequarter_rise_ps"] - edges["quarter_rise_ps"]
+    fall = edges["quarter_fall_ps"] - edges["threequarter_fall_ps"]
+    measured = (edges["quarter_rise_ps"] - rise / 2, edges["threequarter_rise_ps"] + rise / 2,
+                edges["threequarter_fall_ps"] - fall / 2, edges["quarter_fall_ps"] + fall / 2)
+    assert measured == pytest.approx(corners, abs=0.5)
+    assert edges["width_ps"] == pytest.approx(width * 1e12, abs=0.5)

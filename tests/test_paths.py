@@ -1,0 +1,173 @@
+# ------------------------------------------------------------------------------------------
+# test_paths.py - whole-path check: bound, worst pick, report parser, hand check
+# ------------------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from irna import spice
+from irna.prove import paths
+from irna.table import Table2D
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+CASE_LIB = CASES / "paths_case.lib"
+
+NAND_A = paths.Stage("case_nand2", "A", {"B": 1}, True)
+NAND_B = paths.Stage("case_nand2", "B", {"A": 1}, True)
+XNOR_A = paths.Stage("case_xnor2", "A", {"B": 0}, True)
+
+
+def canned_chain() -> paths.Chain:
+    return paths.Chain("p1", [NAND_A, XNOR_A], {1: [NAND_B]})
+
+
+def row(sta_ps: float, spice_ps: float) -> paths.Row:
+    return paths.Row("p1", "rise", 40e-12, 2e-15, sta_ps * 1e-12, spice_ps * 1e-12)
+
+
+# ------------------------------------------------------------------------------------------
+# Bound and worst pick
+# ------------------------------------------------------------------------------------------
+
+def test_just_past_the_bound_misses_both_ways():
+    assert row(110.01, 100.0).misses
+    assert row(89.99, 100.0).misses
+
+
+def test_just_inside_the_bound_passes_both_ways():
+    assert not row(109.99, 100.0).misses
+    assert not row(90.01, 100.0).misses
+
+
+def test_worst_is_the_largest_magnitude_in_either_order():
+    small, large = row(103.0, 100.0), row(93.0, 100.0)
+    assert paths.worst([small, large]) is large
+    assert paths.worst([large, small]) is large
+    lower, upper = row(104.0, 100.0), row(106.0, 100.0)
+    assert paths.worst([lower, upper]) is upper
+    assert paths.worst([upper, lower]) is upper
+
+
+def test_non_positive_reference_fails():
+    with pytest.raises(paths.PathsError, match="cannot compare"):
+        paths.error_pct(100e-12, 0.0)
+
+
+# ------------------------------------------------------------------------------------------
+# OpenSTA report
+# ------------------------------------------------------------------------------------------
+
+def test_canned_report_parses_and_matches_the_chain():
+    library = paths.read_liberty(CASE_LIB)
+    found = paths.parse_report((CASES / "paths_report.txt").read_text(), "canned")
+    rise = found[paths.key("p1", 70, 7, "rise")]
+    fall = found[paths.key("p1", 70, 7, "fall")]
+    assert rise.delay == pytest.approx(97.1617e-12, abs=1e-18)
+    assert fall.delay == pytest.approx(94.0741e-12, abs=1e-18)
+    paths.check_path(library, canned_chain(), rise)
+    paths.check_path(library, canned_chain(), fall)
+
+
+def test_garbled_report_fails():
+    with pytest.raises(paths.PathsError, match="unparsed report line 25"):
+        paths.parse_report((CASES / "paths_report_garbled.txt").read_text(), "garbled")
+
+
+def test_warning_in_report_fails():
+    text = (CASES / "paths_report.txt").read_text()
+    text = text.replace("irna-paths-done", "Warning: paths.v line 5, module case_or2 not found.\n"
+                                           "irna-paths-done")
+    with pytest.raises(paths.PathsError, match="Warning: paths.v line 5"):
+        paths.parse_report(text, "warned")
+
+
+def test_unintended_edge_fails():
+    library = paths.read_liberty(CASE_LIB)
+    text = (CASES / "paths_report.txt").read_text()
+    text = text.replace("30.1852 v p1_u2/A (case_xnor2)", "30.1852 ^ p1_u2/A (case_xnor2)", 1)
+    rise = paths.parse_report(text, "edited")[paths.key("p1", 70, 7, "rise")]
+    with pytest.raises(paths.PathsError, match="other arcs than intended"):
+        paths.check_path(library, canned_chain(), rise)
+
+
+def test_missing_fanout_load_fails():
+    library = paths.read_liberty(CASE_LIB)
+    found = paths.parse_report((CASES / "paths_report.txt").read_text(), "canned")
+    with pytest.raises(paths.PathsError, match="p1_u1/Y .* carries 6.5 fF"):
+        paths.check_path(library, paths.Chain("p1", [NAND_A, XNOR_A]),
+                         found[paths.key("p1", 70, 7, "rise")])
+
+
+# ------------------------------------------------------------------------------------------
+# Inputs that are missing or garbled
+# ------------------------------------------------------------------------------------------
+
+def test_missing_liberty_fails_with_its_name(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert paths.main(["signoff/irna-ci.toml", "--build", str(tmp_path)]) == 2
+    error = capsys.readouterr().err
+    assert "Liberty not found" in error
+    assert str(tmp_path / "lib" / "tt" / "irna_sky130_fd_sc_hd__tt.lib") in error
+
+
+def test_garbled_liberty_fails(tmp_path):
+    broken = tmp_path / "broken.lib"
+    broken.write_text('library ("broken") {\n  cell ("case_nand2") {\n    area : ;\n')
+    with pytest.raises(paths.PathsError, match="broken.lib: Liberty does not parse"):
+        paths.read_liberty(broken)
+
+
+def test_missing_sta_fails(tmp_path, monkeypatch):
+    library = paths.read_liberty(CASE_LIB)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(paths.PathsError, match="sta .* is not on PATH"):
+        paths.run_sta(library, [canned_chain()], [70e-12], [7e-15], tmp_path)
+
+
+def test_output_off_its_rail_fails():
+    chain = paths.Chain("p1", [NAND_A, XNOR_A])
+    records = [spice.Record("irna-spice", {"tag": "p1s1l1", "start_mv": 1.0, "middle_mv": 1200.0,
+                                           "end_mv": 1.0, "first_ps": 50.0, "second_ps": 60.0})]
+    with pytest.raises(paths.PathsError, match="p1s1l1: output is 1.200 V before the falling input"):
+        paths.spice_delays(records, [chain], [40e-12], [2e-15], 1.8)
+
+
+# ------------------------------------------------------------------------------------------
+# Chains
+# ------------------------------------------------------------------------------------------
+
+def test_chains_use_every_pin_with_sensitising_sides():
+    library = paths.read_liberty(CASE_LIB)
+    chains = paths.build_chains(library, ["case_nand2", "case_xnor2"])
+    assert len(chains) >= 3
+    assert all(len(chain.stages) >= 4 for chain in chains)
+    used = {(stage.cell, stage.pin) for chain in chains for stage in chain.stages}
+    assert used == {(cell, pin) for cell in ("case_nand2", "case_xnor2") for pin in ("A", "B")}
+    assert max(1 + len(loads) for chain in chains for loads in chain.loads.values()) >= 2
+    for chain in chains:
+        for stage in chain.stages:
+            logic = library.cells[stage.cell].logic
+            assert logic.value({**stage.state, stage.pin: 0}) != logic.value({**stage.state, stage.pin: 1})
+
+
+# ------------------------------------------------------------------------------------------
+# One stage by hand
+# ------------------------------------------------------------------------------------------
+
+def test_one_stage_equals_the_liberty_table(tmp_path):
+    library = paths.read_liberty(CASE_LIB)
+    slew, load = 70e-12, 7e-15
+    found = paths.run_sta(library, [paths.Chain("p1", [NAND_A])], [slew], [load], tmp_path)
+
+    # case_nand2 A to Y, copied from paths_case.lib in ns and pF
+    slews = [0.01e-9, 0.1e-9, 1.0e-9]
+    loads = [0.001e-12, 0.01e-12, 0.1e-12]
+    cell_rise = [[0.020, 0.050, 0.300], [0.035, 0.068, 0.320], [0.110, 0.150, 0.420]]
+    cell_fall = [[0.012, 0.028, 0.160], [0.024, 0.041, 0.178], [0.080, 0.104, 0.250]]
+    rise = Table2D(slews, loads, [[value * 1e-9 for value in line] for line in cell_rise])
+    fall = Table2D(slews, loads, [[value * 1e-9 for value in line] for line in cell_fall])
+
+    assert found[paths.key("p1", 70, 7, "rise")].delay == pytest.approx(rise(slew, load), abs=1e-16)
+    assert found[paths.key("p1", 70, 7, "fall")].delay == pytest.approx(fall(slew, load), abs=1e-16)

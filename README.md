@@ -1,0 +1,85 @@
+# irna
+
+irna, the input-receiver noise analyser, characterises how much noise the inputs of
+sky130_fd_sc_hd cells tolerate. For each input pin it finds, by ngspice simulation of the
+transistor netlist, the least glitch height H that makes the cell's output cross the pin's
+DC threshold, over glitch width W and output load C. The results are written as Liberty
+noise immunity tables, together with the NLDM delay and slew tables that let the same file
+load in OpenSTA and Yosys. The user is an EDA developer who checks a glitch-analysis engine
+against these numbers, so every number comes from one of irna's own ngspice runs and is
+proved against a second simulation.
+
+## 1. Use
+
+Two commands do all the work on a fresh machine. Both create the Python environment in
+`.venv` first.
+
+| command | what it does |
+|---|---|
+| `make lib` | characterises the library of `signoff/irna.toml` at tt and signs it off with `signoff run` |
+| `make test` | runs the unit tests, characterises the CI sample of `signoff/irna-ci.toml` afresh, signs it off and prints the open items |
+
+CI runs `.ci/run`, which checks the machine's tools and calls `make test`.
+
+## 2. Tools
+
+The project needs the machine tools below. `signoff` is the project's sign-off: only a run
+whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands on the list of open items, `signoff/pending`.
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every simulation, in batch mode |
+| OpenSTA (`sta`) | reading the Liberty, timing whole paths |
+| Yosys | reading the Liberty |
+| Magic | the extracted netlists, through `signoff extract` |
+| signoff | sign-off of the library: Liberty reading, arcs, kit reference, benches, faults |
+
+Python 3.11 packages are installed from PyPI by `make setup`: numpy, scipy, matplotlib,
+liberty-parser, jinja2 and pytest, each under the name the requirements give it.
+
+## 3. Method
+
+A cell passes through the steps below. Each step that simulates renders one SPICE deck
+template from `irna/decks/` and runs it in one ngspice session, with loops, `alter` and the
+bisection inside the control script.
+
+| step | result | module |
+|---|---|---|
+| netlist | the kit's subckt, or the Magic extraction that `signoff extract` writes | `netlist.py` |
+| probe | truth table, function, senses, sensitising states, VIL and VIH, delay at the load ends | `probe.py`, `cell.py`, `dc.py` |
+| immunity | H(W, C) for each pin and noise kind, refined between grid points | `immunity.py` |
+| NLDM | delay, slew and pin capacitance of the slowest sensitising state | `nldm.py` |
+| Liberty | `build/lib/tt/irna_sky130_fd_sc_hd__tt.lib` | `liberty/` |
+
+The DC threshold of a pin is the pair of unity-gain points of its transfer curve. A glitch
+fails when the receiver's output peak crosses that threshold as the next stage would see
+it: a high output must stay above VIH and a low output below VIL. H is found by bisection
+with the geometric mean to 1 mV. A point where a glitch of full supply height passes is a
+rail entry, written as vdd.
+
+## 4. Proof
+
+The proofs below run on every CI build.
+
+| proof | bound | where |
+|---|---|---|
+| playback of the noise tables at points the fit never used, own deck and code | max(5% of H, 15 mV) | `irna/prove/playback.py`, signoff bench |
+| delay and slew against ngspice, on and between grid points | max(5%, 2 ps) | `signoff run`, check arcs |
+| median delay and slew error against the kit's tables | 25% plain, 10% extracted | `signoff run`, check reference |
+| whole timed paths, OpenSTA against one ngspice transient | 10% | `irna/prove/paths.py`, signoff bench |
+
+The brief's faults are planted by patches in `tests/faults/`, each a `[[fault]]` entry that
+`signoff run` applies to a copy of the project.
+
+## 5. Files
+
+| path | contents |
+|---|---|
+| `irna/` | the Python package |
+| `sta/` | OpenSTA Tcl |
+| `signoff/` | signoff configurations and the list of open items |
+| `tests/` | pytest tests, with `cases/` (inputs written here), `fixtures/` and `faults/` |
+| `libs/` | small generated Liberty samples |
+| `reports/` | short reports, each naming its run |
+| `doc/` | the design review table |
