@@ -11,7 +11,7 @@ CI_CONFIG ?= signoff/irna-ci.toml
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup lib test unit ci-lib signoff-ci pending
+.PHONY: setup lib test unit
 
 setup: $(VENV)/.done
 
@@ -23,16 +23,16 @@ $(VENV)/.done: pyproject.toml
 
 # Main job: whole configured library at tt, then sign-off
 lib: setup
+	$(BIN)/irna pending signoff/pending
 	$(BIN)/irna characterise $(CONFIG) --jobs $(JOBS)
 	signoff run $(CONFIG)
 
-# Tests: unit tests, CI sample built afresh, sign-off of the sample, open items
+# Tests: unit tests, open items, CI sample built afresh and signed off whole
 test: setup
 	$(BIN)/python -m pytest -q
-	$(BIN)/irna characterise $(CI_CONFIG) --jobs $(JOBS)
-	$(BIN)/python -m irna.prove.paths $(CI_CONFIG)
-	signoff run $(CI_CONFIG)
 	$(BIN)/irna pending signoff/pending
+	$(BIN)/irna characterise $(CI_CONFIG) --jobs $(JOBS)
+	signoff run $(CI_CONFIG)
 
 unit: setup
 	$(BIN)/python -m pytest -q

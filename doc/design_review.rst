@@ -48,8 +48,8 @@ test or run that covers it. A row whose part is not built yet says so.
      - Fault rebuilds inside signoff's fault check overrun CI.
      - high
      - One entry per fault; each build remakes only what its check reads (the writer faults
-       rewrite the Liberty from stored results; the template faults recharacterise one
-       table of nor3_2 pin A; the netlist fault remakes nand4_1's NLDM).
+       rewrite the Liberty from stored results; the template faults recharacterise the low
+       table of nor3_2 pin A; the netlist fault remakes nor3_2's NLDM).
      - ``signoff run signoff/irna-ci.toml``, check faults, under ``make test``.
    * - DR5
      - Pin capacitances written 25% low stay inside signoff's factor of 1.35, and nothing in
@@ -70,7 +70,8 @@ test or run that covers it. A row whose part is not built yet says so.
      - medium
      - Options live once in ``signoff/irna.common.toml``; each configuration states its
        netlist keys; irna is driven by the configuration it is given.
-     - ``tests/test_config.py``; report.json of CI shows nand4_1 extracted at 10%.
+     - ``tests/test_config.py``; signoff's reference check reported the extracted nand4_1
+       at 11.6% in run 20261219T221602Z-b249a6d-dirty, on the netlist irna had used.
    * - DR8
      - Trapezoid-indexed propagated tables may miss a coupled glitch's ROP by over 25 mV.
      - medium
@@ -105,6 +106,18 @@ test or run that covers it. A row whose part is not built yet says so.
        the widest edge.
      - Playback; ``irna characterise`` reports any probe left beyond the bound and leaves
        the cell out.
+   * - DR13
+     - Found by run. The extracted nand4_1 misses the kit reference: median 11.6% against
+       10%, its falling delay and slew 15% to 17% slower than the kit's tables while its
+       rising edges lie within 5%. The plain netlist is as slow at heavy loads, so the
+       combined device models, not the extraction or the method, give the weaker
+       four-high pull-down.
+     - high
+     - None in the method. nand4_1 is left out of the library and stands in
+       ``signoff/pending`` with its measured error; its playback rows and the brief's
+       nand4_1 length fault wait for it, and the same fault on nor3_2 stands in.
+     - ``signoff run signoff/irna-ci.toml``, check reference, in run
+       20261219T221602Z-b249a6d-dirty.
    * - R6.1
      - A table that refinement knows to be out of bound is still written, and six random
        playback points can miss the known fault.

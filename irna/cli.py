@@ -9,6 +9,7 @@ import json
 import os
 import shlex
 import sys
+from pathlib import Path
 
 from . import flow, pending
 from .config import ConfigError, load
@@ -31,6 +32,8 @@ def parser() -> argparse.ArgumentParser:
     write = commands.add_parser("write", help="write the Liberty from stored results")
     write.add_argument("config")
     write.add_argument("--corner", default="tt")
+    write.add_argument("--cells", help="comma-separated cells of a sample, with --output")
+    write.add_argument("--output", help="path of a sample library")
 
     jobs = commands.add_parser("jobs", help="list jobs with their base points")
     jobs.add_argument("config")
@@ -62,6 +65,12 @@ def main(argv: list[str] | None = None) -> int:
             return flow.characterise(config, arguments.corner, arguments.jobs, arguments.only,
                                      pins, steps, command, kinds)
         if arguments.command == "write":
+            if arguments.cells or arguments.output:
+                if not (arguments.cells and arguments.output):
+                    raise ConfigError("--cells and --output go together")
+                flow.write_sample(config, arguments.corner, arguments.cells.split(","),
+                                  Path(arguments.output), command)
+                return 0
             summary = flow.write_library_from_results(config, arguments.corner, command)
             return 0 if summary["library"] else 1
         if arguments.command == "jobs":

@@ -196,8 +196,7 @@ def characterise(config: Config, corner: str, jobs: int, only: list[str] | None 
             ok, value = future.result()
             if ok:
                 done[job] = value
-                extra = (f", {value['points']} points, {value['transients']} transients"
-                         if job.step == "immunity" else "")
+                extra = f", {value['points']} points, {value['transients']} transients"
                 print(f"irna: [{count}/{len(job_list)}] {job.name} {value['seconds']:.1f} s"
                       f"{extra}", flush=True)
             else:
@@ -214,6 +213,11 @@ def characterise(config: Config, corner: str, jobs: int, only: list[str] | None 
         result = assemble(config, corner, cell, probes[cell], done, steps, pins, previous, kinds)
         path.write_text(json.dumps(result, indent=1))
 
+    jobs_log = [{"job": job.name, "seconds": round(value["seconds"], 1),
+                 "points": value.get("points"), "transients": value.get("transients")}
+                for job, value in done.items()]
+    (out / "jobs.json").write_text(json.dumps({"workers": jobs, "seconds": time.time() - started,
+                                               "jobs": jobs_log}, indent=1))
     summary = write_library_from_results(config, corner, command, failures)
     print(f"irna: {len(targets)} cells in {time.time() - started:.0f} s; "
           f"{summary['written']} written, {len(summary['left_out'])} left out", flush=True)
@@ -315,6 +319,24 @@ def write_library_from_results(config: Config, corner: str, command: str,
         print(f"irna: {cell} LEFT OUT of the library: {reason.splitlines()[0]}", flush=True)
     (results_dir(config, corner) / "summary.json").write_text(json.dumps(summary, indent=1))
     return summary
+
+
+def write_sample(config: Config, corner: str, cells: list[str], output: Path, command: str) -> Path:
+    """A committed sample: stored results of some cells, written by the same writer."""
+    results = []
+    for cell in cells:
+        path = results_dir(config, corner) / f"{cell}.json"
+        if not path.is_file():
+            raise FlowError(f"no results for {cell} in {path.parent}")
+        result = json.loads(path.read_text())
+        missed = misses_of(result)
+        if missed:
+            raise FlowError(f"{cell} is left out of the library: {missed[0]}")
+        results.append(result)
+    header = headermod.read_header(config.kit().shipped_lib(make_corner(corner)))
+    summary = json.loads((results_dir(config, corner) / "summary.json").read_text())
+    run = {"id": summary["run"]["id"], "command": command}
+    return writer.write_library(results, header, corner, output, run)
 
 
 def make_corner(name: str):

@@ -269,8 +269,15 @@ def inside(centre: tuple, regions: list | None) -> bool:
 
 
 def grow(grid: Grid, missed: list) -> tuple[list, list]:
-    new_widths = sorted({w for w, _, _ in missed} - set(grid.widths))[:MAX_ADDED - grid.added_widths]
-    new_loads = sorted({c for _, c, _ in missed} - set(grid.loads))[:MAX_ADDED - grid.added_loads]
+    """The worst misses' W and C join the axes, up to the count limit of each axis."""
+    new_widths, new_loads = [], []
+    for width, load, _ in sorted(missed, key=lambda item: -item[2]):
+        if width not in grid.widths and width not in new_widths \
+                and grid.added_widths + len(new_widths) < MAX_ADDED:
+            new_widths.append(width)
+        if load not in grid.loads and load not in new_loads \
+                and grid.added_loads + len(new_loads) < MAX_ADDED:
+            new_loads.append(load)
     grid.widths = sorted(grid.widths + new_widths)
     grid.loads = sorted(grid.loads + new_loads)
     grid.added_widths += len(new_widths)
@@ -312,7 +319,7 @@ def find_edges(ctx: Context, probe: dict, pin: str, grids: dict, runner: Runner,
             first_fail = flags.index(False)
             brackets[(kind, load)] = [grid.widths[first_fail - 1], grid.widths[first_fail]]
 
-    for round_ in range(EDGE_ROUNDS):
+    for round_ in range(EDGE_ROUNDS if brackets else 0):
         middles = {key: math.sqrt(low * high) for key, (low, high) in brackets.items()}
         rail = rail_tests(ctx, probe, pin, [(kind, w, c) for (kind, c), w in middles.items()],
                           runner, f"rail edge {round_ + 1}", log)

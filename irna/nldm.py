@@ -173,8 +173,10 @@ def characterise_pin(ctx: Context, probe: dict, pin: str, runner: Runner) -> dic
                             abs(tables[TABLES[edge][1]](s, c) - value.slew) / arc_bound(value.slew))
 
     capacitance = pin_capacitance(ctx, probe, pin, runner)
+    states = len(probe["pins"][pin]["states"])
+    transients = states * (len(set(points) | set(checked)) + 2)
     return {"tables": result, "capacitance": capacitance, "middle_worst_ratio": worst,
-            "added": [added_slews, added_loads]}
+            "added": [added_slews, added_loads], "points": len(points), "transients": transients}
 
 
 # ------------------------------------------------------------------------------------------

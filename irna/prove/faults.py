@@ -50,19 +50,37 @@ def bound(group: str, value: np.ndarray) -> np.ndarray:
 
 
 def table_move(group: str, clean, patched) -> tuple[float, str]:
-    if clean.values.shape != patched.values.shape or \
-            not np.allclose(clean.index_1, patched.index_1, rtol=1e-6) or \
-            not np.allclose(clean.index_2, patched.index_2, rtol=1e-6):
-        pairs = [(clean.index_1, patched.index_1), (clean.index_2, patched.index_2)]
-        moved = [float(np.max(np.abs(np.log(b / a)))) for a, b in pairs if a.shape == b.shape]
-        if not moved:
-            return math.inf, "index length changed"
-        ratio = max(moved) / math.log(1 + TIME_SHARE)
-        return ratio, f"index moved by a factor of {math.exp(max(moved)):.3g}"
-    error = np.abs(patched.values - clean.values) / bound(group, clean.values)
-    i, k = np.unravel_index(int(np.argmax(error)), error.shape)
-    return float(error[i, k]), (f"{clean.values[i, k]:.4g} to {patched.values[i, k]:.4g} at "
-                                f"{clean.index_1[i]:.3g}, {clean.index_2[k]:.3g}")
+    """Largest move over the bound, at the clean table's grid points.
+
+    Where the indices differ, the patched table is interpolated at the clean grid points
+    inside its range; where no grid point lies inside it, the index move itself counts.
+    """
+    same = clean.values.shape == patched.values.shape and all(
+        np.allclose(a, b, rtol=1e-6, atol=0)
+        for a, b in ((clean.index_1, patched.index_1), (clean.index_2, patched.index_2)))
+    worst = (0.0, "no entry moved")
+    inside = False
+    for i, x1 in enumerate(clean.index_1):
+        for k, x2 in enumerate(clean.index_2):
+            if same:
+                moved = patched.values[i, k]
+            elif patched.index_1[0] <= x1 <= patched.index_1[-1] and \
+                    patched.index_2[0] <= x2 <= patched.index_2[-1]:
+                moved = patched(x1, x2)
+            else:
+                continue
+            inside = True
+            before = clean.values[i, k]
+            ratio = abs(moved - before) / float(bound(group, np.array(before)))
+            if ratio > worst[0]:
+                worst = (float(ratio), f"{before:.4g} to {moved:.4g} at {x1:.3g}, {x2:.3g}")
+    if inside:
+        return worst
+    if clean.index_1.shape != patched.index_1.shape or clean.index_2.shape != patched.index_2.shape:
+        return math.inf, "indices of another length, with no common point"
+    moved = max(float(np.max(np.abs(np.log(b / a))))
+                for a, b in ((clean.index_1, patched.index_1), (clean.index_2, patched.index_2)))
+    return moved / math.log(1 + TIME_SHARE), f"index moved by a factor of {math.exp(moved):.3g}"
 
 
 def moves(clean_path: Path, patched_path: Path, cell: str) -> list[Move]:

@@ -58,6 +58,25 @@ it: a high output must stay above VIH and a low output below VIL. H is found by 
 with the geometric mean to 1 mV. A point where a glitch of full supply height passes is a
 rail entry, written as vdd.
 
+Near the inertial delay H rises almost vertically with falling W, so the edge of the rail
+region is where a table is hardest to interpolate. Each noise table therefore has its own
+axes. Runs at full height first locate the rail edge W*(C) on every column of the base grid
+(W from 0.1 x t_d at the least load to 5 x t_d at the greatest, C from 0.5 fF to the load at
+which the output slew reaches 1.5 ns, three points a decade). A band of widths in steps of
+10% then follows the edge, with the loads at which the edge meets each width, so that the
+edge runs through the corners of the band cells. Every cell whose corners spread wider than
+the playback bound is probed at its centre; a miss adds its W and C to the axes, and a cell
+with a probe still out of bound after two rounds is left out of the library.
+
+The jobs of a run can be listed and run one at a time:
+
+| command | what it does |
+|---|---|
+| `irna characterise CONFIG --jobs N` | every job, longest first, on N workers, then the Liberty |
+| `irna jobs CONFIG` | the jobs with their base points |
+| `irna job CONFIG CELL/PIN/STEP` | one job |
+| `irna write CONFIG` | the Liberty again from stored results |
+
 ## 4. Proof
 
 The proofs below run on every CI build.
