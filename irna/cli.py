@@ -35,7 +35,7 @@ def parser() -> argparse.ArgumentParser:
     write.add_argument("--cells", help="comma-separated cells of a sample, with --output")
     write.add_argument("--output", help="path of a sample library")
 
-    jobs = commands.add_parser("jobs", help="list jobs with their base points")
+    jobs = commands.add_parser("jobs", help="list jobs, longest first, with their base points")
     jobs.add_argument("config")
     jobs.add_argument("--corner", default="tt")
 
@@ -74,8 +74,9 @@ def main(argv: list[str] | None = None) -> int:
             summary = flow.write_library_from_results(config, arguments.corner, command)
             return 0 if summary["library"] else 1
         if arguments.command == "jobs":
-            for job, points in flow.list_jobs(config, arguments.corner, 1):
-                print(f"{job.name:50s} {points:8.0f}")
+            print(f"{'job':50s} {'base points':>11s}")
+            for job, points, _ in flow.list_jobs(config, arguments.corner, 1):
+                print(f"{job.name:50s} {points:11d}")
             return 0
         if arguments.command == "job":
             result = flow.run_one(config, arguments.corner, arguments.name)

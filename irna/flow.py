@@ -134,12 +134,18 @@ def guarded(function, *args):
         return False, f"{type(error).__name__}: {error}\n{traceback.format_exc(limit=3)}"
 
 
-def estimate(job: Job, probe_result: dict) -> float:
-    """Rough points, for running the longest jobs first."""
-    entry = probe_result["pins"][job.pin]
+def base_points(job: Job, probe_result: dict) -> int:
+    """Points of a job's base grid over its states and tables, before the band and probes."""
+    states = len(probe_result["pins"][job.pin]["states"])
     grid = immunity.base_grid(probe_result, job.pin)
-    points = len(grid.widths) * len(grid.loads) * len(entry["states"])
-    return points * (4 if job.step == "immunity" else 0.5)
+    if job.step == "immunity":
+        return len(grid.widths) * len(grid.loads) * states * len(immunity.KINDS)
+    return nldm.SLEW_POINTS * len(grid.loads) * states * len(nldm.TABLES)
+
+
+def estimate(job: Job, probe_result: dict) -> float:
+    """Rough cost, for running the longest jobs first; a noise point takes several runs."""
+    return base_points(job, probe_result) * (5 if job.step == "immunity" else 1)
 
 
 # ------------------------------------------------------------------------------------------
@@ -167,6 +173,7 @@ def characterise(config: Config, corner: str, jobs: int, only: list[str] | None 
     out = results_dir(config, corner)
     out.mkdir(parents=True, exist_ok=True)
     started = time.time()
+    this_run = run_id(config)
     failures: dict[str, str] = {}
 
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -211,6 +218,7 @@ def characterise(config: Config, corner: str, jobs: int, only: list[str] | None 
         path = out / f"{cell}.json"
         previous = json.loads(path.read_text()) if path.is_file() else None
         result = assemble(config, corner, cell, probes[cell], done, steps, pins, previous, kinds)
+        result.setdefault("runs", {}).update({step: this_run for step in ["probe", *steps]})
         path.write_text(json.dumps(result, indent=1))
 
     jobs_log = [{"job": job.name, "seconds": round(value["seconds"], 1),
@@ -283,6 +291,16 @@ def misses_of(result: dict) -> list[str]:
     return found
 
 
+def runs_of(results: list[dict]) -> str:
+    """The characterisation runs that made the stored results."""
+    runs = set()
+    for result in results:
+        if not result.get("runs"):
+            raise FlowError(f"{result['cell']}: stored results name no run")
+        runs |= set(result["runs"].values())
+    return ", ".join(sorted(runs))
+
+
 def write_library_from_results(config: Config, corner: str, command: str,
                                failures: dict | None = None) -> dict:
     failures = dict(failures or {})
@@ -309,9 +327,7 @@ def write_library_from_results(config: Config, corner: str, command: str,
     summary = {"written": len(results), "left_out": failures, "library": None}
     if results:
         header = headermod.read_header(config.kit().shipped_lib(make_corner(corner)))
-        run = {"id": run_id(config), "command": command or " ".join(sys.argv)}
-        for result in results:
-            result["run"] = run
+        run = {"id": runs_of(results), "command": command or " ".join(sys.argv)}
         writer.write_library(results, header, corner, library_path(config, corner), run)
         summary["library"] = str(library_path(config, corner).relative_to(config.root))
         summary["run"] = run
@@ -334,8 +350,7 @@ def write_sample(config: Config, corner: str, cells: list[str], output: Path, co
             raise FlowError(f"{cell} is left out of the library: {missed[0]}")
         results.append(result)
     header = headermod.read_header(config.kit().shipped_lib(make_corner(corner)))
-    summary = json.loads((results_dir(config, corner) / "summary.json").read_text())
-    run = {"id": summary["run"]["id"], "command": command}
+    run = {"id": runs_of(results), "command": command}
     return writer.write_library(results, header, corner, output, run)
 
 
@@ -358,8 +373,8 @@ def list_jobs(config: Config, corner: str, jobs: int) -> list[tuple[Job, float]]
         for pin in probe_result["pins"]:
             for step in STEPS:
                 job = Job(cell, pin, step)
-                listing.append((job, estimate(job, probe_result)))
-    return sorted(listing, key=lambda item: -item[1])
+                listing.append((job, base_points(job, probe_result), estimate(job, probe_result)))
+    return sorted(listing, key=lambda item: -item[2])
 
 
 def run_one(config: Config, corner: str, name: str) -> dict:

@@ -336,27 +336,38 @@ def band_grid(grid: Grid, edge: list) -> Grid:
     """Axes with a geometric band of W along the rail edge and the loads that put it on corners.
 
     Each band cell then has the edge through two opposite corners, where bilinear
-    interpolation of a near-vertical rise in H stays within the playback bound.
+    interpolation of a near-vertical rise in H stays within the playback bound. The band
+    reaches two steps past the edge on each side, so an edge that does not move with load
+    (the same W* on several columns) is still resolved in W.
     """
-    loads, widths = np.array([c for c, _ in edge]), np.array([w for _, w in edge])
-    order = np.argsort(widths)
-    log_w, log_c = np.log(widths[order]), np.log(loads[order])
-    if len(edge) < 2 or np.any(np.diff(log_w) <= 0):
+    if not edge:
         return grid
-    count = max(2, math.ceil((log_w[-1] - log_w[0]) / math.log(BAND_RATIO)) + 1)
-    band_w = np.exp(np.linspace(log_w[0], log_w[-1], count))
-    band_c = np.exp(np.interp(np.log(band_w), log_w, log_c))
+    loads = np.array([c for c, _ in sorted(edge)])
+    widths = np.maximum.accumulate([w for _, w in sorted(edge)])
+    steps = math.ceil(math.log(widths[-1] / widths[0]) / math.log(BAND_RATIO) - 1e-9)
+    band_w = widths[0] * BAND_RATIO ** np.arange(-2, steps + 3)
+
+    # Loads at which the edge meets each band width, where the edge rises with load
+    rising = np.concatenate(([True], np.diff(widths) > 0))
+    band_c = np.array([])
+    if rising.sum() >= 2:
+        inside = (band_w >= widths[0]) & (band_w <= widths[-1])
+        band_c = np.exp(np.interp(np.log(band_w[inside]), np.log(widths[rising]),
+                                  np.log(loads[rising])))
 
     # Past the widest edge H still falls steeply, so a short tail of widths follows
-    tail_w = band_w[-1] * np.array(TAIL_FACTORS)
-    low_w, high_w = band_w[0] / BAND_RATIO, tail_w[-1] * BAND_RATIO
-    low_c, high_c = band_c.min(), band_c.max()
-    widths = merge([w for w in grid.widths if not low_w < w < high_w]
-                   + band_w.tolist() + tail_w.tolist())
-    loads = merge([c for c in grid.loads if c in (grid.loads[0], grid.loads[-1])
-                   or not low_c / BAND_RATIO < c < high_c * BAND_RATIO] + band_c.tolist(),
-                  keep=(grid.loads[0], grid.loads[-1]))
-    return Grid(widths, loads)
+    tail_w = widths[-1] * np.array(TAIL_FACTORS)
+    low_w, high_w = band_w[0], max(band_w[-1], tail_w[-1])
+    widths_out = merge([w for w in grid.widths if not low_w < w < high_w]
+                       + band_w.tolist() + tail_w.tolist())
+    if len(band_c):
+        low_c, high_c = band_c.min(), band_c.max()
+        kept = [c for c in grid.loads if c in (grid.loads[0], grid.loads[-1])
+                or not low_c / BAND_RATIO < c < high_c * BAND_RATIO]
+    else:
+        kept = list(grid.loads)
+    loads_out = merge(kept + band_c.tolist(), keep=(grid.loads[0], grid.loads[-1]))
+    return Grid(widths_out, loads_out)
 
 
 def merge(values: list, keep: tuple = (), share: float = 0.01) -> list[float]:

@@ -24,12 +24,13 @@ def test_band_puts_the_edge_on_its_corners():
 
     # Each band width has the load at which the edge, log-linear between columns, meets it
     band = [w for w in grid.widths if 30e-12 * 0.999 <= w <= 240e-12 * 1.001]
+    assert band
     edge_w = np.log([w for _, w in EDGE])
     edge_c = np.log([c for c, _ in EDGE])
     for width in band:
         load = math.exp(np.interp(math.log(width), edge_w, edge_c))
         assert min(abs(math.log(c / load)) for c in grid.loads) < 0.01
-    assert band[0] == pytest.approx(30e-12) and band[-1] == pytest.approx(240e-12)
+    assert min(abs(math.log(w / 30e-12)) for w in band) < 0.01
 
     steps = np.diff(np.log(band))
     assert np.all(steps <= math.log(ratio) * 1.001)
@@ -43,10 +44,18 @@ def test_band_adds_a_tail_past_the_widest_edge():
         assert min(abs(math.log(w / (240e-12 * factor))) for w in grid.widths) < 0.01
 
 
-def test_band_needs_two_edges_that_rise():
+def test_band_without_an_edge_is_the_base_grid():
     grid = Grid(list(WIDTHS), list(LOADS))
-    assert band_grid(grid, EDGE[:1]) is grid
-    assert band_grid(grid, [(0.5e-15, 60e-12), (2e-15, 60e-12)]) is grid
+    assert band_grid(grid, []) is grid
+
+
+@pytest.mark.parametrize("edge", [[(0.5e-15, 60e-12)], [(0.5e-15, 60e-12), (2e-15, 60e-12)]])
+def test_edge_that_does_not_move_with_load_is_resolved_in_width(edge):
+    grid = band_grid(Grid(list(WIDTHS), list(LOADS)), edge)
+    near = [w for w in grid.widths if 60e-12 / 1.3 < w < 60e-12 * 1.3]
+    assert len(near) >= 5
+    assert np.all(np.diff(np.log(near)) <= math.log(immunity.BAND_RATIO) * 1.001)
+    assert grid.loads == LOADS
 
 
 def test_merge_keeps_one_of_values_closer_than_one_percent():

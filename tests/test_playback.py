@@ -44,7 +44,7 @@ def fraction_of(index, value):
 def test_points_sit_at_fractions_of_log_intervals():
     table = sloped_table()
     points = pb.draw_points(table, 6, np.random.default_rng(1), True)
-    assert len(points) == 6 and len(set(points)) == 6
+    assert len(points) >= 6 and len(set(points)) == len(points)
     for width, load in points:
         for index, value in ((table.index_1, width), (table.index_2, load)):
             assert value not in index
@@ -75,7 +75,32 @@ def test_half_the_points_from_intervals_that_differ():
     points = pb.draw_points(table, 6, np.random.default_rng(3), True)
     differing = [p for p in points
                  if fraction_of(WIDTHS, p[0])[0] == 0 and fraction_of(LOADS, p[1])[0] == 0]
-    assert len(points) == 6 and len(differing) >= 3
+    assert len(points) >= 6 and len(differing) >= 3
+
+
+def test_corners_within_the_bound_are_not_steep():
+    # Every interval differs by 10 mV, under the 90 mV bound at 1.8 V; one corner drops 0.6 V
+    values = 1.8 - 0.01 * np.add.outer(np.arange(len(WIDTHS)), np.arange(len(LOADS))) / 10
+    values[-1, -1] = 1.2
+    table = Table2D(WIDTHS, LOADS, values)
+    points = pb.draw_points(table, 6, np.random.default_rng(5), True)
+    steep = [p for p in points if fraction_of(WIDTHS, p[0])[0] == len(WIDTHS) - 2
+             and fraction_of(LOADS, p[1])[0] == len(LOADS) - 2]
+    assert len(steep) >= 3
+
+
+def test_the_rail_edge_is_played_back_at_every_load():
+    # Rail edge falling diagonally: the steep interval moves one width per load
+    values = np.full((len(WIDTHS), len(LOADS)), 1.8)
+    for k in range(len(LOADS)):
+        values[min(k + 1, len(WIDTHS) - 1):, k] = 1.0
+    table = Table2D(WIDTHS, LOADS, values)
+    points = pb.draw_points(table, 6, np.random.default_rng(4), True)
+    edge_cells = {(fraction_of(WIDTHS, w)[0], fraction_of(LOADS, c)[0]) for w, c in points}
+    for k in range(len(LOADS) - 1):
+        spread = [np.ptp(values[i:i + 2, k:k + 2]) for i in range(len(WIDTHS) - 1)]
+        assert (int(np.argmax(spread)), k) in edge_cells
+    assert len(points) >= 6 + len(LOADS) - 1 - 2
 
 
 def test_zero_load_entry_cut_linearly():
@@ -350,9 +375,9 @@ def test_inverter_playback_prints_figures(tmp_path, monkeypatch, capsys):
 
     figures = dict(re.findall(r"^(\w+) = (\S+)$", captured.out, re.M))
     assert set(figures) >= {"worst_ratio", "points", "width_error_ps"}
-    assert int(figures["points"]) == 24
+    assert int(figures["points"]) >= 2 * pb.POINTS_PER_STEEP_TABLE + 2 * pb.POINTS_PER_TABLE
     assert float(figures["width_error_ps"]) < 0.5
     rows = (tmp_path / "run" / "playback.csv").read_text().splitlines()
     assert rows[0] == "pin,kind,width_ps,load_ff,h_table_v,h_direct_v,ratio,worst_state"
-    assert len(rows) == 25
+    assert len(rows) == int(figures["points"]) + 1
     assert (tmp_path / "run" / "playback_levels.csv").read_text().startswith("pin,state,vil_v")

@@ -25,6 +25,7 @@ from irna.table import Table2D
 KINDS = ("low", "high", "below_low", "above_high")
 FRACTIONS = (0.3, 0.7)
 POINTS_PER_TABLE = 6
+POINTS_PER_STEEP_TABLE = 12
 
 START = 200e-12
 FAR = 1.0
@@ -225,9 +226,11 @@ def draw_points(table: Table2D, count: int, rng: np.random.Generator,
     slots = [(i, k, f1, f2) for i in range(last_1 + 1) for k in range(last_2 + 1)
              for f1 in FRACTIONS for f2 in FRACTIONS]
 
+    # Steep intervals, whose corners spread wider than the bound, are where interpolation
+    # can miss and where a wrong glitch or criterion moves the rail edge
     def differs(slot) -> bool:
         corners = table.values[slot[0]:slot[0] + 2, slot[1]:slot[1] + 2]
-        return bool(corners.max() > corners.min())
+        return bool(corners.max() - corners.min() > bound(float(corners.min())))
 
     chosen: list = []
 
@@ -247,6 +250,16 @@ def draw_points(table: Table2D, count: int, rng: np.random.Generator,
     pick_preferring([slot for slot in slots if slot[0] == last_1])
     if not any(slot[1] == last_2 for slot in chosen):
         pick_preferring([slot for slot in slots if slot[1] == last_2])
+
+    # The rail edge at every load: the steepest interval of each load interval
+    before = len(chosen)
+    if prefer_differing:
+        for k in range(last_2 + 1):
+            spread = [float(np.ptp(table.values[i:i + 2, k:k + 2])) for i in range(last_1 + 1)]
+            i = int(np.argmax(spread))
+            if differs((i, k)):
+                pick([slot for slot in slots if slot[0] == i and slot[1] == k])
+    count += len(chosen) - before
 
     # Rest, half of them at least from intervals whose corners differ
     needed = math.ceil(count / 2) if prefer_differing else 0
@@ -629,7 +642,9 @@ def draw_all(facts: CellFacts, seed: int) -> list[Point]:
     rng = np.random.default_rng(seed)
     points = []
     for pin, kind, table in facts.tables:
-        for width, load in draw_points(table, POINTS_PER_TABLE, rng, kind in ("low", "high")):
+        steep = kind in ("low", "high")
+        count = POINTS_PER_STEEP_TABLE if steep else POINTS_PER_TABLE
+        for width, load in draw_points(table, count, rng, steep):
             points.append(Point(pin, kind, width, load, table(width, load), len(points)))
     return points
 
