@@ -5,7 +5,7 @@
 PYTHON  ?= python3.11
 VENV    := .venv
 BIN     := $(VENV)/bin
-JOBS    ?= $(shell nproc)
+JOBS    ?= $(shell env -u OMP_NUM_THREADS nproc)
 CONFIG  ?= signoff/irna.toml
 CI_CONFIG ?= signoff/irna-ci.toml
 

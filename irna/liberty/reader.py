@@ -10,7 +10,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from ..table import Table2D, TableError
-from .header import Header, LibertyError, from_liberty, header_from_group
+from .header import Header, LibertyError, as_number, as_text, from_liberty, header_from_group
 from .writer import TABLES
 
 
@@ -61,23 +61,10 @@ def attribute(group, name: str, where: str, required: bool = True):
     return found[0]
 
 
-def text(value, name: str, where: str) -> str:
-    value = getattr(value, "value", value)
-    if not isinstance(value, str):
-        raise LibertyError(f"{where}: {name} is {value!r}, not text")
-    return value
-
-
-def number(value, name: str, where: str) -> float:
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise LibertyError(f"{where}: {name} is {value!r}, not a number")
-    return float(value)
-
-
 def group_name(group, where: str) -> str:
     if not group.args:
         raise LibertyError(f"{where}: {group.group_name} group has no name")
-    return text(group.args[0], group.group_name, where)
+    return as_text(group.args[0], group.group_name, where)
 
 
 def numbers(strings, name: str, where: str) -> list[list[float]]:
@@ -85,7 +72,7 @@ def numbers(strings, name: str, where: str) -> list[list[float]]:
         raise LibertyError(f"{where}: {name} is {strings!r}, not a list of quoted numbers")
     rows = []
     for item in strings:
-        line = text(item, name, where)
+        line = as_text(item, name, where)
         try:
             rows.append([float(word) for word in line.split(",")])
         except ValueError:
@@ -94,7 +81,7 @@ def numbers(strings, name: str, where: str) -> list[list[float]]:
 
 
 def quantity(value, kind: str, name: str, where: str, header: Header) -> float:
-    return from_liberty(number(value, name, where), kind, header)
+    return from_liberty(as_number(value, name, where), kind, header)
 
 
 # ------------------------------------------------------------------------------------------
@@ -120,12 +107,12 @@ def read_table(group, header: Header, where: str) -> Table2D:
 def read_cell(group, header: Header, input_voltages: dict, origin: str) -> tuple[str, CellView]:
     cell = group_name(group, origin)
     where = f"{origin}: cell {cell}"
-    view = CellView(area=number(attribute(group, "area", where), "area", where), function=None)
+    view = CellView(area=as_number(attribute(group, "area", where), "area", where), function=None)
 
     for pin_group in group.get_groups("pin"):
         pin = group_name(pin_group, where)
         pin_where = f"{where} pin {pin}"
-        direction = text(attribute(pin_group, "direction", pin_where), "direction", pin_where)
+        direction = as_text(attribute(pin_group, "direction", pin_where), "direction", pin_where)
         pin_view = PinView(direction)
         for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
             value = attribute(pin_group, name, pin_where, required=False)
@@ -133,7 +120,7 @@ def read_cell(group, header: Header, input_voltages: dict, origin: str) -> tuple
                 setattr(pin_view, name, quantity(value, "capacitance", name, pin_where, header))
         voltage_name = attribute(pin_group, "input_voltage", pin_where, required=False)
         if voltage_name is not None:
-            voltage_name = text(voltage_name, "input_voltage", pin_where)
+            voltage_name = as_text(voltage_name, "input_voltage", pin_where)
             if voltage_name not in input_voltages:
                 raise LibertyError(f"{pin_where}: input_voltage '{voltage_name}' is not defined")
             pin_view.vil, pin_view.vih = input_voltages[voltage_name]
@@ -141,16 +128,16 @@ def read_cell(group, header: Header, input_voltages: dict, origin: str) -> tuple
         if function is not None:
             if view.function is not None:
                 raise LibertyError(f"{where}: more than one pin has a function")
-            view.function = text(function, "function", pin_where)
+            view.function = as_text(function, "function", pin_where)
         view.pins[pin] = pin_view
 
         for timing_group in pin_group.get_groups("timing"):
-            related = text(attribute(timing_group, "related_pin", pin_where), "related_pin",
+            related = as_text(attribute(timing_group, "related_pin", pin_where), "related_pin",
                            pin_where)
             timing_where = f"{pin_where} timing from {related}"
             if related in view.timing:
                 raise LibertyError(f"{timing_where}: a second timing group for {related}")
-            sense = text(attribute(timing_group, "timing_sense", timing_where), "timing_sense",
+            sense = as_text(attribute(timing_group, "timing_sense", timing_where), "timing_sense",
                          timing_where)
             timing = TimingView(sense)
             for table_group in timing_group.groups:
