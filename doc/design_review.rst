@@ -123,9 +123,13 @@ test or run that covers it. A row whose part is not built yet says so.
        playback points can miss the known fault.
      - high
      - A probe still beyond the full playback bound when refinement stops leaves the cell out
-       of the library; playback draws at least half its low and high points from cells whose
-       corners differ.
-     - ``irna/flow.py`` (``misses_of``); ``tests/test_playback.py`` (point drawer).
+       of the library. Playback plays back, in every low and high table, the steepest
+       interval of each load interval (the rail edge at every load) and 12 more points, at
+       least half of them in intervals whose corners spread wider than the bound. With six
+       random points the width fault of DR1 moved the high table of nor3_2 pin A by 3.2
+       bounds and still passed (worst ratio 0.89); with the edge points it fails at 2.31.
+     - ``irna/flow.py`` (``misses_of``); ``tests/test_playback.py`` (point drawer); fault
+       entry ``nor3_2_width_at_90_percent``.
    * - R6.2
      - Two coupled glitches of equal height and 50% width but different shape give output
        dips about 100 mV apart, so one table entry cannot predict both within 25 mV.

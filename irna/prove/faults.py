@@ -153,6 +153,12 @@ def main(argv: list[str] | None = None) -> int:
         print(f"faults: {LIBRARY} not built", file=sys.stderr)
         return 2
 
+    run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                         text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                           capture_output=True, text=True).stdout.strip()
+    if dirty:
+        run += " with uncommitted changes"
     lines, failed = [], False
     for entry in entries:
         cell = next((name for name in config["library"]["cells"] if name.split("__")[-1] in entry["name"]),
@@ -168,8 +174,6 @@ def main(argv: list[str] | None = None) -> int:
                      f"{worst.ratio:.3g} | {'yes' if beyond else 'NO'} | {seconds:.0f} |")
         print(lines[-1], flush=True)
 
-    run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
-                         text=True).stdout.strip()
     header = ["| fault | cell | largest move | from, to | move over bound | beyond | build s |",
               "|---|---|---|---|---|---|---|"]
     (root / arguments.report).write_text(REPORT.format(config=arguments.config, commit=run,

@@ -83,7 +83,7 @@ The proofs below run on every CI build.
 
 | proof | bound | where |
 |---|---|---|
-| playback of the noise tables at points the fit never used, own deck and code | max(5% of H, 15 mV) | `irna/prove/playback.py`, signoff bench |
+| playback of the noise tables at points the fit never used (the rail edge at every load and random points), own deck and code | max(5% of H, 15 mV) | `irna/prove/playback.py`, signoff bench |
 | delay and slew against ngspice, on and between grid points | max(5%, 2 ps) | `signoff run`, check arcs |
 | median delay and slew error against the kit's tables | 25% plain, 10% extracted | `signoff run`, check reference |
 | whole timed paths, OpenSTA against one ngspice transient | 10% | `irna/prove/paths.py`, signoff bench |
