@@ -31,19 +31,21 @@ def figure(figures: dict, name: str) -> str:
     return f"{figures[name]:.3g}"
 
 
-def worst_arc(report: dict, cell: str) -> str:
-    """Largest |table - ngspice| over the allowed error among a cell's delay and slew items."""
+def worst_arc(report: dict, cell: str, limits: dict) -> str:
+    """Largest |table - ngspice| over the specification's allowed error, among delay and slew."""
     items = report.get("checks", {}).get("arcs", {}).get("items")
     if items is None:
         raise ReportError("signoff report has no arcs items")
+    try:
+        share, floor = limits["arc_error_pct"] / 100, limits["arc_error_ps"]
+    except KeyError as error:
+        raise ReportError(f"configuration limits lack {error.args[0]}") from None
     worst = None
     for item in items:
         if not item["name"].startswith(f"{cell}/") or "table_ps" not in item:
             continue
-        text = item["text"]
-        allowed = float(text.split("allowed ")[1].split(" ps")[0])
-        error = max(abs(item["table_ps"] - value) for value in item["ngspice_ps"])
-        ratio = error / allowed
+        ratio, error = max((abs(item["table_ps"] - value) / max(share * abs(value), floor),
+                            abs(item["table_ps"] - value)) for value in item["ngspice_ps"])
         if worst is None or ratio > worst[0]:
             worst = (ratio, item["name"], error)
     if worst is None:
@@ -83,7 +85,7 @@ def build(config_path: str, corner: str) -> str:
         median = next((f"{value:.3g}" for name, value in figures.items()
                        if name.startswith("kit_median_error") and cell in name), "see report.json")
         lines.append(f"| {cell} | {result['netlist']['source']} | {median} | "
-                     f"{worst_arc(report, cell)} | "
+                     f"{worst_arc(report, cell, config.raw.get('limits', {}))} | "
                      f"{figure(figures, f'spec.playback_{short}_ratio')} | {points} | {transients} |")
 
     lines += ["", "## 2. Jobs", "",
