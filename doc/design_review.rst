@@ -5,9 +5,9 @@ irna design review
 1. Review table
 ===============
 
-The plan was reviewed before design work by readers who had only the requirements and the
-plan, and it was fixed as each finding below states. Findings DR12 and later came from runs
-of the built method or from a second reading of the plan, and changed it in the same way.
+Findings DR1 to DR11 are those of the irna design review (section 1), made on the plan before
+design work; the plan was fixed as each states. DR12 and DR13 came from runs of the built
+method, and R6.1 to R6.3 from a second reading of the plan, and changed it in the same way.
 The table gives each failing case, its severity, the fix (or the reason for none) and the
 test or run that covers it. A row whose part is not built yet says so.
 
@@ -114,8 +114,8 @@ test or run that covers it. A row whose part is not built yet says so.
        four-high pull-down.
      - high
      - None in the method. nand4_1 is left out of the library and stands in
-       ``signoff/pending`` with its measured error; its playback rows and the brief's
-       nand4_1 length fault wait for it, and the same fault on nor3_2 stands in.
+       ``signoff/pending`` with its measured error; its playback rows and the nand4_1
+       length fault of the requirements wait for it, and the same fault on nor3_2 stands in.
      - ``signoff run signoff/irna-ci.toml``, check reference, in run
        20261219T221602Z-b249a6d-dirty.
    * - R6.1

@@ -12,6 +12,7 @@ from . import cell as cellmod
 from . import dc
 from .context import Context
 from .spice import Runner, Schema
+from .spice import render as render_deck
 
 C_MIN = 0.5e-15
 C_GUESS = 100e-15
@@ -35,7 +36,6 @@ class ProbeError(Exception):
 
 
 def render(ctx: Context, vectors=(), curves=(), delays=()) -> str:
-    from .spice import render as render_deck
     return render_deck("probe.sp.j2", **ctx.deck_values(vectors=list(vectors), curves=list(curves),
                                                        delays=list(delays), step=DC_STEP))
 
@@ -156,6 +156,7 @@ def probe(ctx: Context, runner: Runner) -> dict:
     logic = truth_table(ctx, runner)
     curves = curve_list(ctx, logic)
     pins = ctx.inputs
+
     # Delay at the least load and a first guess of the greatest
     runs = (delay_runs(ctx, logic, C_MIN, 1e-9, "min")
             + delay_runs(ctx, logic, C_GUESS, 8e-9, "guess"))
@@ -186,9 +187,10 @@ def probe(ctx: Context, runner: Runner) -> dict:
         raise ProbeError(f"{ctx.cell}: greatest load not found in {MAX_LOAD_ROUNDS} rounds "
                          f"(slew {slew * 1e12:.0f} ps at {load * 1e15:.1f} fF)")
 
-    result = {"function": logic.function(), "truth": {cellmod.state_name(dict(zip(logic.inputs, key))): value
-                                                   for key, value in logic.table.items()},
-              "c_min": C_MIN, "c_max": load, "slew_at_c_max": slew, "pins": {}}
+    truth = {cellmod.state_name(dict(zip(logic.inputs, key))): value
+             for key, value in logic.table.items()}
+    result = {"function": logic.function(), "truth": truth, "c_min": C_MIN, "c_max": load,
+              "slew_at_c_max": slew, "pins": {}}
     for pin in pins:
         states = logic.sensitising(pin)
         entry = per_pin[pin]

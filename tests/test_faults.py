@@ -2,14 +2,12 @@
 # test_faults.py - fault moves against the specification's bounds
 # ------------------------------------------------------------------------------------------
 
-import copy
 import math
 
 import pytest
 
 from irna.liberty.header import shipped_header
 from irna.liberty.writer import write_library
-from irna.prove import faults
 from irna.prove.faults import FaultError, moves, table_move
 from irna.table import Table2D
 

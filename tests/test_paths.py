@@ -153,7 +153,7 @@ def test_chains_use_every_pin_with_sensitising_sides():
 
 
 # ------------------------------------------------------------------------------------------
-# One stage by hand
+# One stage against its table
 # ------------------------------------------------------------------------------------------
 
 def test_one_stage_equals_the_liberty_table(tmp_path):

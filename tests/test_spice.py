@@ -150,9 +150,8 @@ def test_cache_key_follows_included_content(tmp_path):
 
 
 def test_cache_key_follows_nested_include(tmp_path):
-    # Miss: cache_key hashes the files it is handed but not the files those include in turn,
-    # as the kit's corners/tt.spice includes tt/nonfet.spice and others; a change there is
-    # served stale from the cache
+    # The kit's corners/tt.spice includes tt/nonfet.spice and others in turn, so a change two
+    # levels down must change the key
     inner = tmp_path / "inner.spice"
     outer = tmp_path / "outer.spice"
     inner.write_text("r_inner y 0 1meg\n")

@@ -1,4 +1,6 @@
-{# Shared part of every characterisation deck: models, netlist, supplies, inputs and load #}
+{#- ------------------------------------------------------------------------------------------ #}
+{#- _cell.sp.j2 - models, netlist, supplies, inputs and load #}
+{#- ------------------------------------------------------------------------------------------ #}
 {% for line in models %}
 {{ line }}
 {% endfor %}

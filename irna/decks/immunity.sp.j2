@@ -1,4 +1,7 @@
 * irna immunity {{ cell }}: glitch height H(W, C) by geometric bisection
+* ------------------------------------------------------------------------------------------
+* immunity.sp.j2 - glitch height by geometric bisection, one session
+* ------------------------------------------------------------------------------------------
 {% include "_cell.sp.j2" %}
 
 .control

@@ -1,4 +1,7 @@
 * irna nldm {{ cell }}: delay, output slew and input charge for ramp inputs
+* ------------------------------------------------------------------------------------------
+* nldm.sp.j2 - delay, slew and input charge for ramps
+* ------------------------------------------------------------------------------------------
 {% include "_cell.sp.j2" %}
 
 .control

@@ -1,4 +1,7 @@
 * irna probe {{ cell }}: truth table, DC transfer curves, t_d
+* ------------------------------------------------------------------------------------------
+* probe.sp.j2 - truth table, transfer curves and delays
+* ------------------------------------------------------------------------------------------
 {% include "_cell.sp.j2" %}
 
 .control

@@ -88,7 +88,8 @@ The proofs below run on every CI build.
 | median delay and slew error against the kit's tables | 25% plain, 10% extracted | `signoff run`, check reference |
 | whole timed paths, OpenSTA against one ngspice transient | 10% | `irna/prove/paths.py`, signoff bench |
 
-The brief's faults are planted by patches in `tests/faults/`, each a `[[fault]]` entry that
+The faults that the irna brief names (Release 1) are planted by patches in `tests/faults/`,
+each a `[[fault]]` entry that
 `signoff run` applies to a copy of the project.
 
 ## 5. Files
