@@ -75,7 +75,7 @@ def main(argv: list[str] | None = None) -> int:
             return 0 if summary["library"] else 1
         if arguments.command == "jobs":
             print(f"{'job':50s} {'base points':>11s}")
-            for job, points, _ in flow.list_jobs(config, arguments.corner, 1):
+            for job, points, _ in flow.list_jobs(config, arguments.corner):
                 print(f"{job.name:50s} {points:11d}")
             return 0
         if arguments.command == "job":

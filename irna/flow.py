@@ -18,6 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import immunity, nldm, probe
+from . import kit as kitmod
 from .config import Config
 from .context import make_context
 from .liberty import header as headermod
@@ -290,6 +291,10 @@ def misses_of(result: dict) -> list[str]:
     return found
 
 
+def shipped_header(config: Config, corner: str):
+    return headermod.read_header(config.kit().shipped_lib(kitmod.corner(corner)))
+
+
 def runs_of(results: list[dict]) -> str:
     """The characterisation runs that made the stored results."""
     runs = set()
@@ -325,7 +330,7 @@ def write_library_from_results(config: Config, corner: str, command: str,
     folder.mkdir(parents=True)
     summary = {"written": len(results), "left_out": failures, "library": None}
     if results:
-        header = headermod.read_header(config.kit().shipped_lib(make_corner(corner)))
+        header = shipped_header(config, corner)
         run = {"id": runs_of(results), "command": command or " ".join(sys.argv)}
         writer.write_library(results, header, corner, library_path(config, corner), run)
         summary["library"] = str(library_path(config, corner).relative_to(config.root))
@@ -348,21 +353,16 @@ def write_sample(config: Config, corner: str, cells: list[str], output: Path, co
         if missed:
             raise FlowError(f"{cell} is left out of the library: {missed[0]}")
         results.append(result)
-    header = headermod.read_header(config.kit().shipped_lib(make_corner(corner)))
+    header = shipped_header(config, corner)
     run = {"id": runs_of(results), "command": command}
     return writer.write_library(results, header, corner, output, run)
-
-
-def make_corner(name: str):
-    from .kit import corner
-    return corner(name)
 
 
 # ------------------------------------------------------------------------------------------
 # Job listing
 # ------------------------------------------------------------------------------------------
 
-def list_jobs(config: Config, corner: str, jobs: int) -> list[tuple[Job, float]]:
+def list_jobs(config: Config, corner: str) -> list[tuple[Job, int, float]]:
     skipped = not_built(config, corner)
     listing = []
     for cell in config.cells:
