@@ -11,7 +11,7 @@ CI_CONFIG ?= signoff/irna-ci.toml
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup lib test unit
+.PHONY: setup lib test unit left-out
 
 setup: $(VENV)/.done
 
@@ -36,3 +36,7 @@ test: setup
 
 unit: setup
 	$(BIN)/python -m pytest -q
+
+# Study of the cells that signoff/pending leaves out, each netlist in build/left-out; not CI
+left-out: setup
+	$(BIN)/python -m irna.left_out --jobs $(JOBS)

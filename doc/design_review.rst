@@ -8,6 +8,9 @@ irna design review
 Findings DR1 to DR11 are those of the irna design review (section 1), made on the plan before
 design work; the plan was fixed as each states. DR12 and DR13 came from runs of the built
 method, and R6.1 to R6.3 from a second reading of the plan, and changed it in the same way.
+R8.1 to R8.4 came from the review of the first landing. S1 to S14 are the findings of the
+Release 2 review and of its prototype runs (irna design review, sections 3 to 5); none of
+their parts is built yet.
 The table gives each failing case, its severity, the fix (or the reason for none) and the
 test or run that covers it. A row whose part is not built yet says so.
 
@@ -69,7 +72,8 @@ test or run that covers it. A row whose part is not built yet says so.
      - irna and signoff characterised and checked different netlists with different options.
      - medium
      - Options live once in ``signoff/irna.common.toml``; each configuration states its
-       netlist keys; irna is driven by the configuration it is given.
+       netlist keys; irna is driven by the configuration it is given. signoff's own trtol
+       and abstol follow irna's line in its decks and win there (R8.1).
      - ``tests/test_config.py``; signoff's reference check reported the extracted nand4_1
        at 11.6% in run 20261219T221602Z-b249a6d-dirty, on the netlist irna had used.
    * - DR8
@@ -144,3 +148,116 @@ test or run that covers it. A row whose part is not built yet says so.
      - xnor2_1 joins the CI sample when it is built; ``make lib`` runs ``signoff run
        signoff/irna.toml`` whole. Not built yet for xnor2_1.
      - ``irna:liberty:sky130_fd_sc_hd__xnor2_1/tt/present`` in ``signoff/pending``.
+   * - R8.1
+     - ``signoff/irna.common.toml`` said that signoff appends irna's options after its own.
+       In signoff's decks irna's ``.option`` line comes first and signoff's own
+       (``trtol=0.15``, ``abstol=1.8e-09``) follows, and the later option wins, so signoff
+       judges at its own trtol while irna characterises at trtol 7. The plan's section on
+       runs and cache states the same claim.
+     - medium
+     - The comment is corrected. irna's decks bound the time step directly, and the
+       difference is measured at one NLDM grid point and one immunity point of nor3_2 pin A
+       with both option lines.
+     - ``tests/test_options.py`` fails past a tenth of the bound; ``reports/options.md``.
+   * - R8.2
+     - The left-out figure of nand4_1 quoted a run of an uncommitted tree, and
+       characterisation skips every cell that ``signoff/pending`` leaves out, so nothing
+       could measure it again.
+     - medium
+     - ``make left-out`` characterises the left-out cells in folders of their own under
+       ``build/left-out`` (extracted and plain netlist for an extracted cell) and has
+       signoff judge them; the pending rows quote its run.
+     - ``reports/left-out.md``.
+   * - R8.3
+     - A job ran 10 minutes on 2 cores and printed nothing until it ended.
+     - low
+     - Each finished part of a job prints a line with its points done and their total, and
+       the grid of a noise job each tenth.
+     - ``tests/test_progress.py``.
+   * - R8.4
+     - ``.ci/run`` took 2324 s on 2 cores with nor3_2 alone, too much for the cells and
+       Release 2 still to come.
+     - high
+     - With no table, grid, bound or fault changed: a noise job for each kind, so that two
+       workers share a pin evenly; a failing transient stops at its first time point past
+       the threshold; the pull-down fault remakes only the pin whose device it lengthens.
+     - ``reports/budget.md``, measured on 2 cores; the written library compared with the
+       one made before the change.
+   * - S1
+     - A Miller capacitance taken as the whole gate charge comes out near the pin
+       capacitance, and one value serves both edges.
+     - high
+     - The coupling seen from the output is tabulated over both voltages (S7).
+     - Not built yet: ``release2:stage`` in ``signoff/pending``.
+   * - S2
+     - The kit's 29-point dc_current axis puts 148 mV between linear and cubic
+       interpolation near VIL.
+     - high
+     - Rows and points are added where a mid-interval ``dc`` probe differs from the
+       bilinear value by more than 2 mV of static output.
+     - Not built yet: ``release2:stage``.
+   * - S3
+     - mux2i_1 S and xnor2_1 A and B reach Y directly in one state and through an internal
+       net in another.
+     - high
+     - Stages are found per sensitising state from the devices with a conducting path to Y.
+     - Not built yet: stage cases in both states, ``release2:stage``.
+   * - S4
+     - Three Release 2 faults cannot fail the stage bound, and propagated noise has no proof.
+     - high
+     - A propagated-noise playback, and the five faults mapped to Release 2 parts.
+     - Not built yet: ``release2:propagated_noise``.
+   * - S5
+     - SDF and specify checks that compare the SDF with itself pass a capacitance fault.
+     - high
+     - Each value is compared with the Liberty read back and one arc with ngspice.
+     - Not built yet: ``release2:sdf`` and ``release2:specify``.
+   * - S6
+     - Four victim drives where the sweeps need five, and no budget for fault rebuilds.
+     - low
+     - inv_6 is added and the budget rows recounted.
+     - Not built yet: ``release2:sweeps``.
+   * - S7
+     - The one-node CCS-noise model misses ROP by up to 431 mV above VIL.
+     - high
+     - The one-node form with constant capacitances is not the predictor.
+     - Not built yet: ``release2:stage``.
+   * - S8
+     - A table indexed by RIP height and 50% width misses by up to 1278 mV, a two-parameter
+       shape family by up to 56 mV.
+     - high
+     - The prediction integrates a receiver model over the simulated RIP waveform.
+     - Not built yet: ``release2:stage``.
+   * - S9
+     - The kit's ccsnoise data differ from the combined models by 14% to 23% in median.
+     - high
+     - The kit's data are compared and reported, never used as a bound.
+     - Not built yet: the later corners.
+   * - S10
+     - The high kind of a pin at the top of a pfet stack starts with the stack nodes cut
+       off, which a one-node model cannot follow.
+     - high
+     - The model is chosen by runs on both kinds; such arcs get internal-node states.
+     - Not built yet: ``release2:stage``.
+   * - S11
+     - The one-node margin was measured at 63% of the failure level.
+     - high
+     - At least two reference cases per kind within 0.8 to 1.2 of the failure ROP, loads
+       down to 0.5 fF.
+     - Not built yet: ``release2:stage``.
+   * - S12
+     - A missed stage case written as a pending row fails CI, and the fallback form had no
+       budget.
+     - high
+     - An arc whose model misses is left out of the model file and listed with its error.
+     - Not built yet: ``release2:stage``.
+   * - S13
+     - Plain charge sharing overestimates RIP by 1.45 to 3 times.
+     - medium
+     - A lumped second simulation or a closed form with the holding resistance.
+     - Not built yet: ``release2:stage``.
+   * - S14
+     - Model tables over the full axes add about 1 MB of Liberty per pin and state.
+     - medium
+     - Axes narrowed to the stage trajectories plus a margin, written to a companion file.
+     - Not built yet: ``release2:stage``.

@@ -90,14 +90,55 @@ class Job:
     cell: str
     pin: str
     step: str
+    kind: str = ""
 
     @property
     def name(self) -> str:
-        return f"{self.cell}/{self.pin}/{self.step}"
+        return f"{self.cell}/{self.pin}/{self.step}" + (f"/{self.kind}" if self.kind else "")
+
+
+def jobs_of(cell: str, pin: str, step: str, kinds: tuple = immunity.KINDS) -> list[Job]:
+    """A noise step runs as one job for each kind, so that two workers share a pin evenly."""
+    if step == "immunity":
+        return [Job(cell, pin, step, kind) for kind in kinds]
+    return [Job(cell, pin, step)]
+
+
+def parse_job(name: str) -> Job:
+    parts = name.split("/")
+    if len(parts) not in (3, 4) or parts[2] not in STEPS \
+            or (len(parts) == 4) != (parts[2] == "immunity") \
+            or (len(parts) == 4 and parts[3] not in immunity.KINDS):
+        raise FlowError(f"job {name!r} is not CELL/PIN/immunity/KIND or CELL/PIN/nldm")
+    return Job(*parts)
 
 
 def worker_runner(config: Config) -> Runner:
     return Runner(build_dir(config))
+
+
+# The grid of a noise job holds most of its points, so it reports each tenth
+TENTHS = ("grid",)
+
+
+class Progress:
+    """A line for each finished part of one job, in the form of the job lines."""
+
+    def __init__(self, job: str):
+        self.job = job
+        self.started = time.time()
+
+    def part(self, label: str):
+        steps = 10 if label in TENTHS else 1
+        printed = [0]
+
+        def report(done: int, total: int):
+            step = done * steps // total
+            if step > printed[0]:
+                printed[0] = step
+                print(f"irna: {self.job} {label} {done}/{total} points, "
+                      f"{time.time() - self.started:.1f} s", flush=True)
+        return report
 
 
 def context_of(config: Config, corner: str, cell: str):
@@ -112,13 +153,13 @@ def run_probe(config: Config, corner: str, cell: str) -> dict:
     return result
 
 
-def run_job(config: Config, corner: str, job: Job, probe_result: dict,
-            kinds: tuple = immunity.KINDS) -> dict:
+def run_job(config: Config, corner: str, job: Job, probe_result: dict) -> dict:
     runner = worker_runner(config)
+    runner.reporter = Progress(job.name).part
     ctx = context_of(config, corner, job.cell)
     started = time.time()
     if job.step == "immunity":
-        result = immunity.characterise_pin(ctx, probe_result, job.pin, runner, kinds)
+        result = immunity.characterise_pin(ctx, probe_result, job.pin, runner, (job.kind,))
     else:
         result = nldm.characterise_pin(ctx, probe_result, job.pin, runner)
     result["seconds"] = time.time() - started
@@ -139,13 +180,18 @@ def base_points(job: Job, probe_result: dict) -> int:
     states = len(probe_result["pins"][job.pin]["states"])
     grid = immunity.base_grid(probe_result, job.pin)
     if job.step == "immunity":
-        return len(grid.widths) * len(grid.loads) * states * len(immunity.KINDS)
+        return len(grid.widths) * len(grid.loads) * states
     return nldm.SLEW_POINTS * len(grid.loads) * states * len(nldm.TABLES)
 
 
+# Rough transients a base point costs, for running the longest jobs first: a low or high
+# point bisects, a beyond-rail point is rail after one run, and an NLDM job's base grid is
+# about half of its runs
+COST = {"low": 12.0, "high": 12.0, "below_low": 1.5, "above_high": 1.5, "": 2.0}
+
+
 def estimate(job: Job, probe_result: dict) -> float:
-    """Rough cost, for running the longest jobs first; a noise point takes several runs."""
-    return base_points(job, probe_result) * (5 if job.step == "immunity" else 1)
+    return base_points(job, probe_result) * COST[job.kind]
 
 
 # ------------------------------------------------------------------------------------------
@@ -192,11 +238,12 @@ def characterise(config: Config, corner: str, jobs: int, only: list[str] | None 
                 print(f"irna: probe {cell} FAILED: {value}", flush=True)
 
         # Pin jobs, longest first
-        job_list = [Job(cell, pin, step) for cell in probes for pin in probes[cell]["pins"]
-                    if not pins or pin in pins for step in steps]
+        job_list = [job for cell in probes for pin in probes[cell]["pins"]
+                    if not pins or pin in pins for step in steps
+                    for job in jobs_of(cell, pin, step, kinds)]
         job_list.sort(key=lambda job: -estimate(job, probes[job.cell]))
         done: dict[Job, dict] = {}
-        futures = {pool.submit(guarded, run_job, config, corner, job, probes[job.cell], kinds): job
+        futures = {pool.submit(guarded, run_job, config, corner, job, probes[job.cell]): job
                    for job in job_list}
         for count, future in enumerate(as_completed(futures), 1):
             job = futures[future]
@@ -257,13 +304,17 @@ def assemble(config: Config, corner: str, cell: str, probe_result: dict, done: d
         if pins and pin not in pins:
             continue
         if "immunity" in steps:
-            job = done[Job(cell, pin, "immunity")]
-            pin_result.setdefault("noise", {}).update(job["tables"])
+            parts = {kind: done[Job(cell, pin, "immunity", kind)] for kind in kinds}
             record = pin_result.setdefault("immunity", {"out_of_bound": {}, "log": []})
             record["out_of_bound"] = {kind: value for kind, value in record["out_of_bound"].items()
                                       if kind not in kinds}
-            record["out_of_bound"].update(job["out_of_bound"])
-            record.update({key: job[key] for key in ("log", "points", "transients", "seconds")})
+            record["log"] = []
+            for kind, job in parts.items():
+                pin_result.setdefault("noise", {}).update(job["tables"])
+                record["out_of_bound"].update(job["out_of_bound"])
+                record["log"] += [dict(entry, kind=kind) for entry in job["log"]]
+            record.update({key: sum(job[key] for job in parts.values())
+                           for key in ("points", "transients", "seconds")})
         if "nldm" in steps:
             job = done[Job(cell, pin, "nldm")]
             pin_result["nldm"] = job["tables"]
@@ -371,12 +422,17 @@ def list_jobs(config: Config, corner: str) -> list[tuple[Job, int, float]]:
         probe_result = run_probe(config, corner, cell)
         for pin in probe_result["pins"]:
             for step in STEPS:
-                job = Job(cell, pin, step)
-                listing.append((job, base_points(job, probe_result), estimate(job, probe_result)))
+                for job in jobs_of(cell, pin, step):
+                    listing.append((job, base_points(job, probe_result),
+                                    estimate(job, probe_result)))
     return sorted(listing, key=lambda item: -item[2])
 
 
 def run_one(config: Config, corner: str, name: str) -> dict:
-    cell, pin, step = name.split("/")
-    probe_result = run_probe(config, corner, cell)
-    return run_job(config, corner, Job(cell, pin, step), probe_result)
+    job = parse_job(name)
+    if job.cell not in config.cells:
+        raise FlowError(f"{job.cell} is not a cell of {config.path.name}")
+    probe_result = run_probe(config, corner, job.cell)
+    if job.pin not in probe_result["pins"]:
+        raise FlowError(f"{job.cell} has no input pin {job.pin}")
+    return run_job(config, corner, job, probe_result)

@@ -145,7 +145,8 @@ def order_points(points: list) -> tuple[list, list]:
 
 
 def run_session(ctx: Context, probe: dict, pin: str, session: Session, runner: Runner,
-                label: str, max_transients: int = MAX_TRANSIENTS) -> dict:
+                label: str, max_transients: int = MAX_TRANSIENTS, quiet: bool = False,
+                resolution: float = RESOLUTION) -> dict:
     c_min, c_max = probe["c_min"], probe["c_max"]
     tasks, layouts = [], []
     for (state, kind), points in sorted(session.points.items()):
@@ -164,10 +165,11 @@ def run_session(ctx: Context, probe: dict, pin: str, session: Session, runner: R
             layouts.append(ordered)
 
     deck = render("immunity.sp.j2", **ctx.deck_values(
-        tasks=tasks, edge=EDGE, start=START, resolution=RESOLUTION, max_transients=max_transients,
+        tasks=tasks, edge=EDGE, start=START, resolution=resolution, max_transients=max_transients,
         max_widen=MAX_WIDEN, warm_span=WARM_SPAN, min_span=MIN_SPAN, rail_gap=RAIL_GAP))
     records = runner.run(deck, ctx.includes(), SCHEMA, f"{ctx.cell} pin {pin} {label}",
-                         {"irna-point": sum(len(layout) for layout in layouts)})
+                         {"irna-point": sum(len(layout) for layout in layouts)},
+                         None if quiet else runner.part(label))
 
     results: dict = {}
     for record in records:
@@ -290,14 +292,14 @@ def grow(grid: Grid, missed: list) -> tuple[list, list]:
 # ------------------------------------------------------------------------------------------
 
 def rail_tests(ctx: Context, probe: dict, pin: str, wanted: list, runner: Runner,
-               label: str, log: list) -> dict:
+               label: str, log: list, quiet: bool = False) -> dict:
     """(kind, W, C) -> True where a glitch of full height passes in every state."""
     session = Session()
     states = probe["pins"][pin]["states"]
     for kind, width, load in wanted:
         for state in states:
             session.add(state, kind, width, load)
-    found = run_session(ctx, probe, pin, session, runner, label, max_transients=1)
+    found = run_session(ctx, probe, pin, session, runner, label, max_transients=1, quiet=quiet)
     log.append({"label": label, "points": len(found), "transients": len(found)})
     return {(kind, width, load): all(found[(state, kind, width, load)].status == "rail"
                                      for state in states)
@@ -322,7 +324,7 @@ def find_edges(ctx: Context, probe: dict, pin: str, grids: dict, runner: Runner,
     for round_ in range(EDGE_ROUNDS if brackets else 0):
         middles = {key: math.sqrt(low * high) for key, (low, high) in brackets.items()}
         rail = rail_tests(ctx, probe, pin, [(kind, w, c) for (kind, c), w in middles.items()],
-                          runner, f"rail edge {round_ + 1}", log)
+                          runner, f"rail edge {round_ + 1}", log, quiet=round_ + 1 < EDGE_ROUNDS)
         for (kind, load), middle in middles.items():
             brackets[(kind, load)][0 if rail[(kind, middle, load)] else 1] = middle
 

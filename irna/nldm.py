@@ -82,7 +82,7 @@ def measure(ctx: Context, probe: dict, pin: str, wanted: list, runner: Runner,
         return {}
     deck = render("nldm.sp.j2", **ctx.deck_values(runs=runs))
     records = runner.run(deck, ctx.includes(), SCHEMA, f"{ctx.cell} pin {pin} {label}",
-                         {"irna-arc": len(runs)})
+                         {"irna-arc": len(runs)}, runner.part(label))
     if len(records) != len(runs):
         raise NldmError(f"{ctx.cell} pin {pin} {label}: {len(records)} of {len(runs)} runs")
 
@@ -190,7 +190,7 @@ def pin_capacitance(ctx: Context, probe: dict, pin: str, runner: Runner) -> dict
     runs = [make_run(ctx, probe, pin, state, edge, CAP_SLEW, load) for edge in TABLES for state in states]
     deck = render("nldm.sp.j2", **ctx.deck_values(runs=runs))
     records = runner.run(deck, ctx.includes(), SCHEMA, f"{ctx.cell} pin {pin} capacitance",
-                         {"irna-arc": len(runs)})
+                         {"irna-arc": len(runs)}, runner.part("capacitance"))
     charges: dict = {"rise": [], "fall": []}
     for record in records:
         run = runs[int(record["run"])]

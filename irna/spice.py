@@ -10,6 +10,7 @@ import os
 import re
 import shutil
 import subprocess
+from collections.abc import Callable
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -19,6 +20,9 @@ import jinja2
 DECKS = Path(__file__).parent / "decks"
 RESULTS = "results.txt"
 DONE = "irna-done"
+
+# Progress only: how often a running session's result file is counted
+POLL_SECONDS = 5
 
 # An aborted transient prints only the last two of these, yet reaches the closing marker
 ABORT_WORDS = ("Error", "error:", "failed", "singular", "aborted", "Timestep too small",
@@ -196,6 +200,11 @@ class Runner:
     use_cache: bool = True
     runs: int = 0
     hits: int = 0
+    reporter: Callable[[str], Callable[[int, int], None] | None] | None = None
+
+    def part(self, label: str) -> Callable[[int, int], None] | None:
+        """Progress callback of one part of a job, where the job reports progress."""
+        return self.reporter(label) if self.reporter else None
 
     @property
     def run_dir(self) -> Path:
@@ -206,33 +215,46 @@ class Runner:
         return self.build / "cache"
 
     def run(self, deck: str, includes: list[Path], schema: Schema, origin: str,
-            counts: dict[str, int] | None = None) -> list[Record]:
-        """Run a deck, or serve it from the cache; counts gives the records each tag must have."""
+            counts: dict[str, int] | None = None,
+            progress: Callable[[int, int], None] | None = None) -> list[Record]:
+        """Run a deck, or serve it from the cache; counts gives the records each tag must have.
+
+        progress, with counts, is called with the records written so far and their total.
+        """
         key = cache_key(deck, includes, self.binary)
         entry = self.cache_dir / key
+        total = sum((counts or {}).values())
         if self.use_cache and (entry / RESULTS).is_file():
             self.hits += 1
             where = f"{origin} (cache {key[:12]})"
-            return check_counts(parse_results((entry / RESULTS).read_text(), schema, where),
-                                counts, where)
+            records = check_counts(parse_results((entry / RESULTS).read_text(), schema, where),
+                                   counts, where)
+            if progress and total:
+                progress(total, total)
+            return records
 
         folder = self.run_dir
         folder.mkdir(parents=True, exist_ok=True)
-        for stale in (RESULTS, "deck.sp", "ngspice.out"):
+        for stale in (RESULTS, "deck.sp", "ngspice.out", "stdout.txt", "stderr.txt"):
             (folder / stale).unlink(missing_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
         (folder / "deck.sp").write_text(deck)
 
         environment_ = dict(os.environ, OMP_NUM_THREADS="1")
-        result = subprocess.run([self.binary, "-b", "deck.sp"], cwd=folder, env=environment_,
-                                capture_output=True, text=True)
-        log = result.stdout + "\n" + result.stderr
+        # Two files, so that a block of buffered stdout never splits a line of stderr
+        with open(folder / "stdout.txt", "w") as output, open(folder / "stderr.txt", "w") as errors:
+            process = subprocess.Popen([self.binary, "-b", "deck.sp"], cwd=folder,
+                                       env=environment_, stdout=output, stderr=errors)
+            watch(process, folder / RESULTS, tuple(counts or ()), total,
+                  progress if total else None)
+        log = ((folder / "stdout.txt").read_text(errors="replace") + "\n"
+               + (folder / "stderr.txt").read_text(errors="replace"))
         (folder / "ngspice.out").write_text(log)
         self.runs += 1
 
         where = f"{origin} (deck {folder / 'deck.sp'})"
-        if result.returncode != 0:
-            raise SpiceError(f"{where}: ngspice exited {result.returncode}\n{log[-2000:]}")
+        if process.returncode != 0:
+            raise SpiceError(f"{where}: ngspice exited {process.returncode}\n{log[-2000:]}")
         check_log(log, where)
         results_path = folder / RESULTS
         if not results_path.is_file():
@@ -252,4 +274,26 @@ class Runner:
                 staging.rename(entry)
             except OSError:
                 shutil.rmtree(staging, ignore_errors=True)
+        if progress and total:
+            progress(total, total)
         return records
+
+
+def watch(process: subprocess.Popen, results: Path, tags: tuple, total: int,
+          progress: Callable[[int, int], None] | None) -> None:
+    """Wait for ngspice, counting its result lines for progress."""
+    reported = 0
+    while True:
+        try:
+            process.wait(timeout=POLL_SECONDS if progress else None)
+            return
+        except subprocess.TimeoutExpired:
+            pass
+        try:
+            lines = results.read_text(errors="replace").splitlines()
+        except FileNotFoundError:
+            continue
+        done = sum(1 for line in lines if line.split(" ", 1)[0] in tags)
+        if done > reported:
+            reported = done
+            progress(min(done, total), total)

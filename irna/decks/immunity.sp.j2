@@ -132,18 +132,30 @@ while j lt npts
       else
         alter @v{{ task.pin|lower }}[pwl] = [ 0 $&base $&t0 $&base $&t1 $&level $&t3 $&base $&tfar $&base ]
       end
+
+      * A failing run stops at the first time point past the threshold. Up to there its
+      * time points are those of the whole run, so the verdict is the same.
+      stop when v({{ output|lower }}) < $&thrlo
+      stop when v({{ output|lower }}) > $&thrhi
       tran $&tmax $&tstop 0 $&tmax
+      delete all
       set tp = $curplot
       setplot const
       let ymin = vecmin({$tp}.v({{ output|lower }}) + ({$tp}.time lt t0) * 10)
       let ymax = vecmax({$tp}.v({{ output|lower }}) - ({$tp}.time lt t0) * 10)
       let tend = {$tp}.time[length({$tp}.time) - 1]
+      let ylast = {$tp}.v({{ output|lower }})[length({$tp}.time) - 1]
       destroy all
       let ntran = ntran + 1
-      if tend lt tendmin
-        let tendmin = tend
-      end
       let fail = (ymin lt thrlo) | (ymax gt thrhi)
+
+      * only a stop past the threshold after the glitch starts may end a run short
+      let stopped = ((ylast lt thrlo) | (ylast gt thrhi)) & (tend ge t0)
+      if stopped eq 0
+        if tend lt tendmin
+          let tendmin = tend
+        end
+      end
 
       * bracket rules
       if phase eq 0

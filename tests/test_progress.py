@@ -1,0 +1,95 @@
+# ------------------------------------------------------------------------------------------
+# test_progress.py - progress lines inside a job
+# ------------------------------------------------------------------------------------------
+
+import pytest
+
+from irna import spice
+from irna.flow import Job, Progress, parse_job, FlowError
+from irna.spice import Runner, Schema
+
+SCHEMA = Schema({"irna-run": {"index": float, "tend_ps": float, "tstop_ps": float}})
+
+DECK = """\
+* rc steps, one result line each
+v_in a 0 pwl(0 0 10p 1)
+r_in a y 1k
+c_load y 0 10f
+
+.control
+let k = 0
+while k lt {count}
+  tran 1p 2n
+  let tend = time[length(time) - 1] * 1e12
+  echo irna-run index=$&k tend_ps=$&tend tstop_ps=2000 >> results.txt
+  destroy all
+  let k = k + 1
+end
+echo irna-done >> results.txt
+.endc
+.end
+"""
+
+
+def lines_of(capsys):
+    return [line for line in capsys.readouterr().out.splitlines() if line.startswith("irna:")]
+
+
+def test_grid_prints_each_tenth_once(capsys):
+    report = Progress("nokit_cell/A/immunity/low").part("grid")
+    for done in range(1, 101):
+        report(done, 100)
+    report(100, 100)
+    printed = lines_of(capsys)
+    assert len(printed) == 10
+    assert printed[0].startswith("irna: nokit_cell/A/immunity/low grid 10/100 points, ")
+    assert printed[-1].startswith("irna: nokit_cell/A/immunity/low grid 100/100 points, ")
+
+
+def test_other_parts_print_once_when_finished(capsys):
+    report = Progress("nokit_cell/A/nldm").part("middles 1")
+    for done in (3, 17, 19):
+        report(done, 20)
+    assert lines_of(capsys) == []
+    report(20, 20)
+    report(20, 20)
+    printed = lines_of(capsys)
+    assert len(printed) == 1 and " middles 1 20/20 points, " in printed[0]
+
+
+def test_a_grid_smaller_than_ten_points_prints_at_each_point(capsys):
+    report = Progress("nokit_cell/A/immunity/high").part("grid")
+    for done in range(1, 4):
+        report(done, 3)
+    assert len(lines_of(capsys)) == 3
+
+
+def test_runner_reports_counts_while_running_and_from_the_cache(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "POLL_SECONDS", 0.01)
+    calls = []
+    runner = Runner(tmp_path)
+    deck = DECK.format(count=40)
+    records = runner.run(deck, [], SCHEMA, "progress case", {"irna-run": 40},
+                         lambda done, total: calls.append((done, total)))
+    assert len(records) == 40
+    assert calls[-1] == (40, 40)
+    assert all(total == 40 for _, total in calls)
+    assert [done for done, _ in calls] == sorted(done for done, _ in calls)
+
+    cached = []
+    runner.run(deck, [], SCHEMA, "progress case", {"irna-run": 40},
+               lambda done, total: cached.append((done, total)))
+    assert runner.hits == 1 and cached == [(40, 40)]
+
+
+def test_job_names_parse_both_ways():
+    job = Job("nokit_cell", "A", "immunity", "low")
+    assert parse_job(job.name) == job
+    assert parse_job("nokit_cell/A/nldm") == Job("nokit_cell", "A", "nldm")
+
+
+@pytest.mark.parametrize("name", ["nokit_cell/A/immunity", "nokit_cell/A/nldm/low",
+                                  "nokit_cell/A/immunity/sideways", "nokit_cell/A", ""])
+def test_garbled_job_names_fail(name):
+    with pytest.raises(FlowError):
+        parse_job(name)

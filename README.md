@@ -21,6 +21,12 @@ Two commands do all the work on a fresh machine. Both create the Python environm
 
 CI runs `.ci/run`, which checks the machine's tools and calls `make test`.
 
+`make left-out` is a study and not part of CI. It characterises the cells that
+`signoff/pending` leaves out, each in a folder of its own under `build/left-out` (a cell on
+an extraction also on the kit's netlist), has signoff judge them, and writes
+`reports/left-out.md` with the kit median error per table. Its exit status says whether it
+could run, not whether the cells pass.
+
 ## 2. Tools
 
 The project needs the machine tools below. `signoff` is the project's sign-off: only a run
@@ -68,13 +74,17 @@ edge runs through the corners of the band cells. Every cell whose corners spread
 the playback bound is probed at its centre; a miss adds its W and C to the axes, and a cell
 with a probe still out of bound after two rounds is left out of the library.
 
-The jobs of a run can be listed and run one at a time:
+A noise job covers one pin and one noise kind, and an NLDM job one pin. Each job prints a
+line for each finished part, and the grid of a noise job a line for each tenth of its points.
+A transient that fails stops at its first time point past the threshold, because the time
+points up to there are those of the whole run. The jobs of a run can be listed and run one
+at a time:
 
 | command | what it does |
 |---|---|
 | `irna characterise CONFIG --jobs N` | every job, longest first, on N workers, then the Liberty |
 | `irna jobs CONFIG` | the jobs with their base points |
-| `irna job CONFIG CELL/PIN/STEP` | one job |
+| `irna job CONFIG CELL/PIN/immunity/KIND` or `CELL/PIN/nldm` | one job |
 | `irna write CONFIG` | the Liberty again from stored results |
 
 ## 4. Proof
@@ -87,6 +97,7 @@ The proofs below run on every CI build.
 | delay and slew against ngspice, on and between grid points | max(5%, 2 ps) | `signoff run`, check arcs |
 | median delay and slew error against the kit's tables | 25% plain, 10% extracted | `signoff run`, check reference |
 | whole timed paths, OpenSTA against one ngspice transient | 10% | `irna/prove/paths.py`, signoff bench |
+| irna's decks at irna's simulator options against the same decks at signoff's, one NLDM point and one noise point | a tenth of the bounds above | `tests/test_options.py`, `reports/options.md` |
 
 The faults that the irna brief names (Release 1) are planted by patches in `tests/faults/`,
 each a `[[fault]]` entry that
