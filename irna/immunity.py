@@ -24,6 +24,7 @@ MAX_WIDEN = 6
 WARM_SPAN = 0.02
 MIN_SPAN = 4e-3
 RAIL_GAP = 0.1
+STOP_MARGIN = 1e-6
 FLOOR = 1e-3
 DC_MARGIN = 5e-3
 SETTLE_TIME_CONSTANTS = 5
@@ -95,6 +96,11 @@ def make_task(ctx: Context, probe: dict, pin: str, state: str, kind: str) -> Tas
                 fail_above, first_lo)
 
 
+def stop_levels(fail_below: float, fail_above: float) -> dict:
+    """Output levels at which a failing transient stops, just beyond the thresholds."""
+    return {"stop_below": fail_below - STOP_MARGIN, "stop_above": fail_above + STOP_MARGIN}
+
+
 def stop_time(width: float, td: float) -> float:
     end = START + (width + EDGE if width > EDGE else 2 * width)
     return end + SETTLE_TIME_CONSTANTS * td / math.log(2)
@@ -158,6 +164,7 @@ def run_session(ctx: Context, probe: dict, pin: str, session: Session, runner: R
             ordered, warm = order_points(ordered_all[start:start + BLOCK_POINTS])
             stops = [stop_time(w, td_at(probe["pins"][pin], c_min, c_max, c)) for w, c, _ in ordered]
             values = dict(vars(task), block=len(tasks), widths=[p[0] for p in ordered],
+                          **stop_levels(task.fail_below, task.fail_above),
                           loads=[p[1] for p in ordered], stops=stops,
                           steps=[max_step(stop) for stop in stops], warm=warm,
                           guess=[p[2] for p in ordered])

@@ -163,9 +163,11 @@ def signoff_config():
 def task_values(kind, widths, guesses, warm, first_lo, fail_level):
     high = kind == "high"
     stops = [immunity.stop_time(width, TD) for width in widths]
+    fail_below, fail_above = (-1e3, fail_level) if high else (fail_level, 1e3)
     return dict(pin="A", state="none", kind=kind, block=0, levels={"A": VDD if high else 0.0},
                 base=VDD if high else 0.0, sign=-1 if high else 1,
-                fail_below=-1e3 if high else fail_level, fail_above=fail_level if high else 1e3,
+                fail_below=fail_below, fail_above=fail_above,
+                **immunity.stop_levels(fail_below, fail_above),
                 first_lo=first_lo, widths=widths, loads=[LOAD] * len(widths), stops=stops,
                 steps=[immunity.max_step(stop) for stop in stops], warm=warm, guess=guesses)
 
@@ -331,3 +333,38 @@ def test_glitch_corners_and_width_at_half_height(signoff_config, tmp_path, width
                 edges["threequarter_fall_ps"] - fall / 2, edges["quarter_fall_ps"] + fall / 2)
     assert measured == pytest.approx(corners, abs=0.5)
     assert edges["width_ps"] == pytest.approx(width * 1e12, abs=0.5)
+
+
+# ------------------------------------------------------------------------------------------
+# Stopping at the crossing
+# ------------------------------------------------------------------------------------------
+
+def stop_lines(deck):
+    return [line.split() for line in deck.splitlines() if line.strip().startswith("stop when")]
+
+
+@pytest.mark.parametrize("kind", ["low", "high"])
+def test_stop_levels_lie_just_beyond_a_threshold_of_many_digits(signoff_config, tmp_path, kind):
+    # ngspice's $& prints six digits, which would put this threshold's stop 0.3 uV inside it
+    threshold = 0.89434073
+    task = task_values(kind, [WIDE], [0.0], [0], immunity.FLOOR, threshold)
+    ctx = Context(signoff_config, kit.corner("tt"), Netlist("ideal_inv", IDEAL, PORTS, "file"), [])
+    deck = render("immunity.sp.j2", **ctx.deck_values(tasks=[task], **SETTINGS))
+    (below, above_) = stop_lines(deck)
+    assert below[3] == "<" and above_[3] == ">"
+    level = float(below[4]) if kind == "low" else float(above_[4])
+    beyond = threshold - level if kind == "low" else level - threshold
+    assert 0 < beyond <= 1.01 * immunity.STOP_MARGIN
+    assert "$&" not in below[4] + above_[4]
+
+
+def test_failing_transients_stop_early_and_leave_the_end_check_to_passing_ones(signoff_config,
+                                                                           tmp_path):
+    threshold = 0.7421
+    (point,) = run_deck(signoff_config, tmp_path, threshold)
+    outcome = model(above(threshold))
+    check(point, outcome)
+    log = (tmp_path / "build" / "runs").glob("*/ngspice.out")
+    stops = sum(text.count("condition met") for text in (path.read_text() for path in log))
+    assert stops > 0
+    assert point["tend_ps"] == pytest.approx(point["tstop_ps"], rel=1e-5)

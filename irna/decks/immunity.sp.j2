@@ -133,10 +133,11 @@ while j lt npts
         alter @v{{ task.pin|lower }}[pwl] = [ 0 $&base $&t0 $&base $&t1 $&level $&t3 $&base $&tfar $&base ]
       end
 
-      * A failing run stops at the first time point past the threshold. Up to there its
-      * time points are those of the whole run, so the verdict is the same.
-      stop when v({{ output|lower }}) < $&thrlo
-      stop when v({{ output|lower }}) > $&thrhi
+      * A failing run stops at a time point past the threshold. Up to there its time points
+      * are those of the whole run, so the verdict is the same. The stop levels are written
+      * out here, a microvolt beyond the thresholds, because $& prints only six digits.
+      stop when v({{ output|lower }}) < {{ task.stop_below|n }}
+      stop when v({{ output|lower }}) > {{ task.stop_above|n }}
       tran $&tmax $&tstop 0 $&tmax
       delete all
       set tp = $curplot
