@@ -158,7 +158,9 @@ bound at that value (max(5%, 2 ps) for delay and slew, max(5% of H, 15 mV) for H
 {table}
 
 The bisection took {irna_transients} transients in {irna_seconds:.1f} s with irna's options and
-{signoff_transients} transients in {signoff_seconds:.1f} s with signoff's.
+{signoff_transients} transients in {signoff_seconds:.1f} s with signoff's. The differences stay
+small because irna's decks bound the time step directly, to a {noise_steps}th of a noise
+transient and a {nldm_steps}th of an NLDM one, so trtol decides few steps.
 """
 
 
@@ -175,7 +177,8 @@ def report(result: dict, run: str, command: str) -> str:
                          cell=result["cell"], pin=result["pin"], run=run, command=command,
                          slew_ps=slew * 1e12, nldm_load_ff=load * 1e15, kind=KIND,
                          width_ps=width * 1e12, noise_load_ff=noise_load * 1e15, table=table,
-                         resolution_mv=RESOLUTION * 1e3,
+                         resolution_mv=RESOLUTION * 1e3, noise_steps=immunity.STEPS_PER_RUN,
+                         nldm_steps=nldm.STEPS_PER_RUN,
                          irna_transients=result["transients"]["irna"],
                          irna_seconds=result["seconds"]["irna"],
                          signoff_transients=result["transients"]["signoff"],
