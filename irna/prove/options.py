@@ -90,8 +90,10 @@ def threshold(ctx: Context, found: dict, width: float, load: float, runner: Runn
 
 def measure(config, corner: str, build: Path) -> dict:
     ctx = make_context(config, corner, prepare(config, CELL, build))
-    runner = Runner(build)
-    found = probe.probe(ctx, runner)
+    found = probe.probe(ctx, Runner(build))
+
+    # Simulated afresh, so that the times compare
+    runner = Runner(build, use_cache=False)
     contexts = {"irna": ctx, "signoff": signoff_context(ctx)}
 
     slew, load = nldm_point(found)
