@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from irna.left_out import (INCLUDES, StudyError, arcs_of, configuration, left_out, limits_of,
-                           medians, pairs, variants)
+                           medians, pairs, reading, variants)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "nokit_cell"
@@ -121,3 +121,11 @@ def test_a_limits_file_without_the_arc_bounds_fails(tmp_path):
     (root / INCLUDES[0]).write_text('kind = "models"\n[limits]\narc_error_pct = 5\n')
     with pytest.raises(StudyError, match="arc_error_ps"):
         limits_of(root)
+
+
+def test_reading_blames_the_models_only_where_the_arcs_hold():
+    figures = medians(four_tables(0.96, 1.15), CELL)
+    inside = reading(CELL, "tt", "extracted", 0.99, figures, "cell_fall")
+    past = reading(CELL, "tt", "extracted", 1.01, figures, "cell_fall")
+    assert "device models" in inside and "+15.0% signed" in inside
+    assert "in question" in past and "device models" not in past
