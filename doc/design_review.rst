@@ -75,7 +75,8 @@ test or run that covers it. A row whose part is not built yet says so.
        netlist keys; irna is driven by the configuration it is given. signoff's own trtol
        and abstol follow irna's line in its decks and win there (R8.1).
      - ``tests/test_config.py``; signoff's reference check reported the extracted nand4_1
-       at 11.6% in run 20261219T221602Z-b249a6d-dirty, on the netlist irna had used.
+       at 11.6% in run 20261220T035054Z-f15cecf of ``make left-out``, on the netlist irna had
+       used.
    * - DR8
      - Trapezoid-indexed propagated tables may miss a coupled glitch's ROP by over 25 mV.
      - medium
@@ -112,16 +113,18 @@ test or run that covers it. A row whose part is not built yet says so.
        the cell out.
    * - DR13
      - Found by run. The extracted nand4_1 misses the kit reference: median 11.6% against
-       10%, its falling delay and slew 15% to 17% slower than the kit's tables while its
-       rising edges lie within 5%. The plain netlist is as slow at heavy loads, so the
-       combined device models, not the extraction or the method, give the weaker
-       four-high pull-down.
+       10%, its falling delay and slew 14% to 18% slower than the kit's tables at every
+       load while its rising edges lie within 6%, and irna's tables lie within 0.14 of the
+       allowed error of signoff's direct runs. On the kit's netlist the falling edges are
+       19% fast at the lightest load and 14% to 16% slow at the heaviest, where the cell's
+       own parasitics matter least, so the combined device models give a weaker four-high
+       pull-down than the kit's tables assume.
      - high
      - None in the method. nand4_1 is left out of the library and stands in
        ``signoff/pending`` with its measured error; its playback rows and the nand4_1
        length fault of the requirements wait for it, and the same fault on nor3_2 stands in.
-     - ``signoff run signoff/irna-ci.toml``, check reference, in run
-       20261219T221602Z-b249a6d-dirty.
+     - ``make left-out``, runs 20261220T035054Z-f15cecf (extraction) and
+       20261220T040025Z-f15cecf (kit's netlist), ``reports/left-out.md``.
    * - R6.1
      - A table that refinement knows to be out of bound is still written, and six random
        playback points can miss the known fault.

@@ -195,6 +195,23 @@ def medians(rows: list[dict], cell: str) -> dict:
     return result
 
 
+def by_load(rows: list[dict], cell: str, table: str) -> tuple[float, float, float]:
+    """Signed median of irna / kit - 1 at the first, middle and last load of the kit's index, in %."""
+    columns: dict[int, list[float]] = {}
+    for row in rows:
+        if row["cell"] != cell or row["table"] != table:
+            continue
+        parts = str(row["index"]).split()
+        if len(parts) != 2 or not parts[1].isdigit():
+            raise StudyError(f"{cell} {table}: index {row['index']!r} is not 'SLEW LOAD'")
+        columns.setdefault(int(parts[1]), []).append(row["own_ps"] / row["kit_ps"] - 1)
+    if not columns:
+        raise StudyError(f"signoff compared no {table} of {cell} with the kit")
+    loads = sorted(columns)
+    return tuple(100 * statistics.median(columns[load])
+                 for load in (loads[0], loads[len(loads) // 2], loads[-1]))
+
+
 def pairs(first: list[dict], second: list[dict], cell: str) -> dict:
     """Median of first over second - 1 at the kit's common points, per table, in %."""
     key = lambda row: (row["arc"], row["table"], row["index"])
@@ -308,6 +325,21 @@ def report_text(root: Path, cells: dict, runs: dict, command: str) -> str:
                          + " | ".join(cell_text(medians_[table]) for table in TABLES) + " |")
     lines.append("")
 
+    lines += ["The table below splits the same comparison by load: the signed median of "
+              "irna / kit - 1 in % at the lightest, the middle and the heaviest load of the "
+              "kit's index.", "",
+              "| cell | corner | netlist | table | lightest load | middle load | heaviest load |",
+              "|---|---|---|---|---|---|---|"]
+    for (cell, corner), _ in sorted(cells.items()):
+        for netlist, result in runs.items():
+            if cell not in result["cells"] or corner not in result["reference"]:
+                continue
+            for table in TABLES:
+                values = by_load(result["reference"][corner], cell, table)
+                lines.append(f"| {cell} | {corner} | {netlist} | {table} | "
+                             + " | ".join(f"{value:+.1f}" for value in values) + " |")
+    lines.append("")
+
     lines += ["## 2. Against signoff's direct runs", "",
               "signoff's arcs check simulates each arc of the written tables at one grid point and "
               "one point between, on the netlist of the folder. The columns per table give the "
@@ -369,7 +401,8 @@ def reading(cell: str, corner: str, netlist: str, worst: float, medians_: dict,
     if worst <= 1:
         return (f"{head} The same tables lie within {worst:.2f} of the allowed error of "
                 f"signoff's direct runs of this netlist at every arc point, so the distance lies "
-                f"between the device models and the kit's tables, not in irna's characterisation.")
+                f"between the netlist that signoff simulates and the kit's tables, not in irna's "
+                f"characterisation.")
     return (f"{head} The tables miss signoff's direct runs by {worst:.2f} of the allowed error, "
             f"so irna's characterisation of this netlist is in question.")
 

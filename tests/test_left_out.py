@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from irna.left_out import (INCLUDES, StudyError, arcs_of, configuration, left_out, limits_of,
-                           medians, pairs, reading, variants)
+                           by_load, medians, pairs, reading, variants)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "nokit_cell"
@@ -127,5 +127,15 @@ def test_reading_blames_the_models_only_where_the_arcs_hold():
     figures = medians(four_tables(0.96, 1.15), CELL)
     inside = reading(CELL, "tt", "extracted", 0.99, figures, "cell_fall")
     past = reading(CELL, "tt", "extracted", 1.01, figures, "cell_fall")
-    assert "device models" in inside and "+15.0% signed" in inside
-    assert "in question" in past and "device models" not in past
+    assert "not in irna's characterisation" in inside and "+15.0% signed" in inside
+    assert "in question" in past and "not in irna's" not in past
+
+
+def test_by_load_takes_the_lightest_middle_and_heaviest_columns():
+    rows = [reference("cell_fall", kit * (1 + load / 10), kit, f"{slew} {load}")
+            for slew, kit in ((0, 10.0), (1, 30.0)) for load in range(5)]
+    assert by_load(rows, CELL, "cell_fall") == pytest.approx((0.0, 20.0, 40.0))
+    with pytest.raises(StudyError):
+        by_load(rows, CELL, "cell_rise")
+    with pytest.raises(StudyError, match="not 'SLEW LOAD'"):
+        by_load([reference("cell_fall", 1.0, 1.0, "garbled")], CELL, "cell_fall")
