@@ -89,7 +89,7 @@ def build(config_path: str, corner: str) -> str:
                      f"{figure(figures, f'spec.playback_{short}_ratio')} | {points} | {transients} |")
 
     lines += ["", "## 2. Jobs", "",
-              "Each job is one pin and step, run in its own ngspice sessions on one core.", "",
+              "Each job is one pin and step, and a noise job one kind, run on one core.", "",
               "| job | seconds | points | transients |", "|---|---|---|---|"]
     for job in sorted(jobs["jobs"], key=lambda item: -item["seconds"]):
         lines.append(f"| {job['job']} | {job['seconds']:.0f} | {job['points']} | {job['transients']} |")

@@ -1,29 +1,61 @@
 # Budget measurements
 
-The rows below compare the budget of the plan's section 11 with two runs. The CI run is
-`.ci/run` on a clean clone under `taskset -c 0,1` (2 cores), library run
-20261219T224559Z-c31607a; its job figures are in `reports/ci-sample.md`. The 8-core run is
-`irna characterise signoff/irna-ci.toml --jobs 8` with nand4_1 still in the sample, run
-20261219T221602Z-b249a6d-dirty, before nand4_1 was left out.
+The rows below compare the budget of the plan's section 11 with two runs of the CI sample on
+this machine, each on 2 cores (`taskset -c 0,1`) of a clean clone while other cores ran other
+work. Before is commit 90b6fb6: `irna characterise signoff/irna-ci.toml --jobs 2` (library run
+20261220T030022Z-90b6fb6) and then `signoff run signoff/irna-ci.toml`; its set-up (58 s) and
+unit tests (15 s) were timed apart. After is `.ci/run` with an empty HOME on commit b2049f4
+(library run 20261220T035541Z-b2049f4), whose job figures are in `reports/ci-sample.md`.
 
 ## 1. Rows
 
 The measured figures are given against the plan's estimates in the table below.
 
-| work | plan | measured |
-|---|---|---|
-| CI sample characterisation | about 27 core-minutes for 11 pin-state pairs | nor3_2 alone (3 pairs): 1303 core-seconds, 733 s wall on 2 cores |
-| immunity, one pin and state | about 145 s | 356 s to 387 s on one core (17,387 to 23,062 transients) |
-| transient, average | 80 ms | 19 ms (1115 s for 59,378 transients) |
-| CI playback and paths | about 4 core-minutes | 79 s, signoff check spec |
-| CI faults, 5 entries | about 6 core-minutes | 426 s, signoff check faults |
-| whole CI | within 60 minutes on 2 cores | 1289 s |
-| CI sample with nand4_1, 8 workers | not estimated | 137,174 transients, 481 s wall |
-| whole library at tt | goal 10 minutes on 8 cores | not run: 6 of its 8 cells are not built or left out |
+| work | plan | before (90b6fb6) | after (b2049f4) |
+|---|---|---|---|
+| CI sample characterisation, nor3_2 | about 27 core-minutes for 11 pin-state pairs | 1352 s wall, 2405 core-seconds in 6 jobs | 945 s wall, 1804 core-seconds in 15 jobs |
+| immunity, one pin and state | about 145 s | 632 s to 755 s | 460 s to 536 s over its four jobs |
+| transients of the noise jobs | not estimated | 59,378 in 2098 core-seconds | 59,378 in 1504 core-seconds |
+| transient, average | 80 ms | 35 ms | 25 ms |
+| unit tests | not estimated | 15 s | 28 s |
+| CI playback and paths | about 4 core-minutes | 137 s, signoff check spec | 123 s |
+| CI faults, 5 entries | about 6 core-minutes | 822 s, signoff check faults | 440 s |
+| whole signoff run | not estimated | 961 s | 566 s |
+| whole CI | within 60 minutes on 2 cores | about 2390 s, the sum of its parts | 1602 s |
+| whole library at tt | goal 10 minutes on 8 cores | not run | not run: 6 of its 8 cells are not built or left out |
+
+The fault builds inside signoff's fault check took the times below, read from the file times
+in build/signoff/irna-ci/faults.
+
+| fault | build before | check before | build after | check after |
+|---|---|---|---|---|
+| nor3_2_width_at_90_percent | 562 s | 128 s | 325 s | 115 s |
+| nor3_2_rip_criterion | 38 s | 128 s | 23 s | 108 s |
+| nor3_2_high_low_swapped | 7 s | 123 s | 4 s | 98 s |
+| nor3_2_load_pf_as_ff | 7 s | 5 s | 4 s | 5 s |
+| nor3_2_pull_down_long | 280 s | 3 s | 106 s | 3 s |
 
 ## 2. Notes
 
-The rail-edge band (finding DR12) costs about 2.5 times the transients the plan counted
-for a pin and state, so the immunity row is over its estimate. A transient costs a quarter
-of the plan's 80 ms, because the step limit is a share of the run and the simulator runs
-at reltol 1e-3, so the CI rows stay inside their limits.
+The written library is the same. The libraries of the two runs differ only in their run
+line, and a third run of the same changes (20261220T033111Z-90b6fb6-dirty) gave stored results
+equal to the before run's in every value and with the same points and transients per pin.
+
+The time was cut in four places, none of which changes a table, grid, bound or fault.
+
+- A transient that fails stops at its first time point past the threshold, a microvolt
+  beyond it. The time points up to there are those of the whole run, so the verdict is the
+  same. This took 28% off the core time of the noise jobs.
+- A noise job covers one pin and one kind, so two workers share a pin evenly. The beyond-rail
+  kinds take under 10 s each.
+- signoff planted the faults in the order of the configuration, as many at once as it had
+  cores, so the longest build now comes first.
+- The pull-down fault lengthens a device whose gate is B, so its build remakes B's NLDM
+  tables only.
+
+Probes already start from the interpolated table, with a bracket of 20 mV each side, and take
+8.1 transients a probe on pin A. A narrower bracket would move the probe values, which become
+table entries where a probe misses, so it was not adopted.
+
+This machine ran nor3_2/A/immunity in 711 s where the machine of the first landing took
+356 s, so the before figures were measured again here rather than taken from that landing.
