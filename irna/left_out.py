@@ -121,10 +121,11 @@ def run(command: list[str], folder: Path, log: Path) -> int:
 def characterise_and_judge(root: Path, variant: Variant, jobs: int) -> dict:
     folder = prepare_folder(root, variant)
     config = f"signoff/{STUDY}.toml"
-    built = run([sys.executable, "-m", "irna.cli", "characterise", config, "--jobs", str(jobs)],
-                folder, folder / "characterise.txt")
-    if built != 0:
-        raise StudyError(f"irna characterise failed in {folder} (see characterise.txt)")
+    for corner in sorted(variant.corners):
+        built = run([sys.executable, "-m", "irna.cli", "characterise", config, "--corner", corner,
+                     "--jobs", str(jobs)], folder, folder / f"characterise.{corner}.txt")
+        if built != 0:
+            raise StudyError(f"irna characterise failed in {folder} (see characterise.{corner}.txt)")
     judged = run(["signoff", "run", config, "--only", CHECKS], folder, folder / "signoff.txt")
     if judged not in (0, 1):
         raise StudyError(f"signoff run failed to judge in {folder} (exit {judged})")
@@ -135,13 +136,17 @@ def stored(root: Path, variant: Variant) -> dict:
     """What a study folder's runs left: signoff's report and irna's run."""
     folder = root / variant.root
     report_path = folder / "build" / "signoff" / STUDY / "report.json"
-    summary_path = folder / "build" / "results" / "tt" / "summary.json"
-    for path in (report_path, summary_path, folder / "signoff.txt"):
+    summaries = {corner: folder / "build" / "results" / corner / "summary.json"
+                 for corner in sorted(variant.corners)}
+    for path in (report_path, folder / "signoff.txt", *summaries.values()):
         if not path.is_file():
             raise StudyError(f"{path} is missing; run the study first")
-    summary = json.loads(summary_path.read_text())
+    runs = {corner: json.loads(path.read_text()).get("run", {}).get("id")
+            for corner, path in summaries.items()}
+    if not all(runs.values()):
+        raise StudyError(f"{folder}: a corner's results name no run")
     return {"folder": folder.relative_to(root), "report": json.loads(report_path.read_text()),
-            "verdict": last_line(folder / "signoff.txt"), "irna_run": summary.get("run", {}),
+            "verdict": last_line(folder / "signoff.txt"), "irna_runs": runs,
             "reference": reference_rows(folder / "build" / "signoff" / STUDY / "models")}
 
 
@@ -310,9 +315,10 @@ def report_text(root: Path, cells: dict, runs: dict, command: str) -> str:
 
     lines += ["## 1. Against the kit's tables", "",
               "signoff's reference check compares each timing table with the kit's own at the "
-              "kit's index points. The median error is that of signoff's figure; the columns "
-              "per table give the median of |irna / kit - 1| and, in parentheses, the signed "
-              "median, both in %.", "",
+              "kit's index points. The median error is the median of |irna / kit - 1| over the "
+              "cell's entries, as signoff takes its figure (section 5 gives signoff's own); the "
+              "columns per table give the same median and, in parentheses, the signed median, "
+              "both in %.", "",
               "| cell | corner | netlist | median error % | bound % | " + " | ".join(TABLES) + " |",
               "|---|---|---|---|---|" + "---|" * len(TABLES)]
     for (cell, corner), (reason, _) in sorted(cells.items()):
@@ -388,7 +394,8 @@ def report_text(root: Path, cells: dict, runs: dict, command: str) -> str:
     for netlist, result in runs.items():
         figures = [f"{median_figure(result['report'], corner, netlist):.2f} ({corner})"
                    for corner in sorted(result["reference"])]
-        lines.append(f"| {netlist} | `{result['folder']}` | {result['irna_run'].get('id', 'none')} | "
+        irna_runs = ", ".join(f"{run_id} ({corner})" for corner, run_id in result["irna_runs"].items())
+        lines.append(f"| {netlist} | `{result['folder']}` | {irna_runs} | "
                      f"{', '.join(figures)} | {result['verdict']} |")
     return "\n".join(lines) + "\n"
 

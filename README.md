@@ -77,7 +77,8 @@ with a probe still out of bound after two rounds is left out of the library.
 A noise job covers one pin and one noise kind, and an NLDM job one pin. Each job prints a
 line for each finished part, and the grid of a noise job a line for each tenth of its points.
 A transient that fails stops at its first time point past the threshold, because the time
-points up to there are those of the whole run. The jobs of a run can be listed and run one
+points up to there are those of the whole run, and only such a run may end before its stop
+time. The jobs of a run can be listed and run one
 at a time:
 
 | command | what it does |

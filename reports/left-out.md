@@ -10,7 +10,7 @@ run, because a folder under build/ has no shared lock folder beside it. Generate
 
 ## 1. Against the kit's tables
 
-signoff's reference check compares each timing table with the kit's own at the kit's index points. The median error is that of signoff's figure; the columns per table give the median of |irna / kit - 1| and, in parentheses, the signed median, both in %.
+signoff's reference check compares each timing table with the kit's own at the kit's index points. The median error is the median of |irna / kit - 1| over the cell's entries, as signoff takes its figure (section 5 gives signoff's own); the columns per table give the same median and, in parentheses, the signed median, both in %.
 
 | cell | corner | netlist | median error % | bound % | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|---|---|
@@ -59,5 +59,5 @@ Each folder was characterised by irna in the run named here and then judged by s
 
 | netlist | folder | irna run | signoff median % | signoff's last line |
 |---|---|---|---|---|
-| extracted | `build/left-out/extracted` | 20261220T035054Z-f15cecf | 11.61 (tt) | SIGNOFF FAIL irna-left-out (not signed off): 2 passed; failed: reference; not run: lock, logic, spec, rebuilt, goals, faults |
-| plain | `build/left-out/plain` | 20261220T040025Z-f15cecf | 8.10 (tt) | SIGNOFF PARTIAL irna-left-out (not signed off): 3 passed; not run: lock, logic, spec, rebuilt, goals, faults |
+| extracted | `build/left-out/extracted` | 20261220T035054Z-f15cecf (tt) | 11.61 (tt) | SIGNOFF FAIL irna-left-out (not signed off): 2 passed; failed: reference; not run: lock, logic, spec, rebuilt, goals, faults |
+| plain | `build/left-out/plain` | 20261220T040025Z-f15cecf (tt) | 8.10 (tt) | SIGNOFF PARTIAL irna-left-out (not signed off): 3 passed; not run: lock, logic, spec, rebuilt, goals, faults |
