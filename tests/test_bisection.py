@@ -11,7 +11,7 @@ import pytest
 from irna import config, immunity, kit
 from irna.context import Context
 from irna.netlist import Netlist
-from irna.spice import Runner, Schema, render
+from irna.spice import Runner, Schema, SpiceError, render
 
 ROOT = Path(__file__).resolve().parents[1]
 IDEAL = Path(__file__).parent / "cases" / "ideal_inverter.spice"
@@ -173,7 +173,7 @@ def task_values(kind, widths, guesses, warm, first_lo, fail_level):
 
 
 def run_deck(configuration, folder, threshold, kind="low", widths=(WIDE,), guesses=None, warm=None,
-             first_lo=immunity.FLOOR, probe_edges=False, **settings):
+             first_lo=immunity.FLOOR, probe_edges=False, replace=None, **settings):
     """Run the immunity deck on the ideal inverter; the output fails past mid-rail."""
     wrapper = folder / "ideal_inv.spice"
     wrapper.write_text(f".include {IDEAL}\n.param threshold = {threshold!r}\n")
@@ -184,6 +184,9 @@ def run_deck(configuration, folder, threshold, kind="low", widths=(WIDE,), guess
                        list(warm or [0] * len(widths)), first_lo, VDD / 2)
 
     deck = render("immunity.sp.j2", **ctx.deck_values(tasks=[task], **{**SETTINGS, **settings}))
+    if replace:
+        assert deck.count(replace[0]) == 1
+        deck = deck.replace(*replace)
     schema = immunity.SCHEMA
     if probe_edges:
         # Measure the applied glitch right after each transient of the deck itself
@@ -368,3 +371,10 @@ def test_failing_transients_stop_early_and_leave_the_end_check_to_passing_ones(s
     stops = sum(text.count("condition met") for text in (path.read_text() for path in log))
     assert stops > 0
     assert point["tend_ps"] == pytest.approx(point["tstop_ps"], rel=1e-5)
+
+
+def test_a_run_cut_short_away_from_the_threshold_fails(signoff_config, tmp_path):
+    # A stop that is not at a crossing, as an interrupted or aborted run would leave
+    cut = "      stop when time > 60p\n" + TRAN_LINE
+    with pytest.raises(SpiceError, match="transient stopped at"):
+        run_deck(signoff_config, tmp_path, 0.7421, replace=(TRAN_LINE, cut))
