@@ -183,9 +183,10 @@ test or run that covers it. A row whose part is not built yet says so.
      - high
      - With no table, grid, bound or fault changed: a noise job for each kind, so that two
        workers share a pin evenly; a failing transient stops at its first time point past
-       the threshold; the pull-down fault remakes only the pin whose device it lengthens.
-     - ``reports/budget.md``, measured on 2 cores; the written library compared with the
-       one made before the change.
+       the threshold; the longest fault build starts first; the pull-down fault remakes
+       only the pin whose device it lengthens.
+     - ``reports/budget.md``: 1602 s on 2 cores against about 2390 s before, and the
+       written library equal to the one made before the change but for its run line.
    * - S1
      - A Miller capacitance taken as the whole gate charge comes out near the pin
        capacitance, and one value serves both edges.
