@@ -170,6 +170,8 @@ def reference_rows(models: Path) -> dict:
                     row[key] = float(row[key])
                 except (KeyError, ValueError):
                     raise StudyError(f"{path}: row {row} has no number in {key}") from None
+            if row["kit_ps"] <= 0:
+                raise StudyError(f"{path}: row {row} has a kit value that is not positive")
         found[corner] = rows
     if not found:
         raise StudyError(f"no reference.CORNER.csv in {models}")
@@ -209,7 +211,7 @@ def by_load(rows: list[dict], cell: str, table: str) -> tuple[float, float, floa
         parts = str(row["index"]).split()
         if len(parts) != 2 or not parts[1].isdigit():
             raise StudyError(f"{cell} {table}: index {row['index']!r} is not 'SLEW LOAD'")
-        columns.setdefault(int(parts[1]), []).append(row["own_ps"] / row["kit_ps"] - 1)
+        columns.setdefault(int(parts[1]), []).extend(errors([row]))
     if not columns:
         raise StudyError(f"signoff compared no {table} of {cell} with the kit")
     loads = sorted(columns)

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from irna.left_out import (INCLUDES, StudyError, arcs_of, configuration, left_out, limits_of,
-                           by_load, medians, pairs, reading, variants)
+                           by_load, medians, pairs, reading, reference_rows, variants)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "nokit_cell"
@@ -139,3 +139,15 @@ def test_by_load_takes_the_lightest_middle_and_heaviest_columns():
         by_load(rows, CELL, "cell_rise")
     with pytest.raises(StudyError, match="not 'SLEW LOAD'"):
         by_load([reference("cell_fall", 1.0, 1.0, "garbled")], CELL, "cell_fall")
+
+
+def test_reference_rows_with_a_zero_or_garbled_kit_value_fail(tmp_path):
+    header = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+    for value in ("0", "n/a"):
+        (tmp_path / "reference.tt.csv").write_text(
+            header + f"{CELL},A-Y,combinational,cell_fall,0 0,13.3,{value}\n")
+        with pytest.raises(StudyError):
+            reference_rows(tmp_path)
+    (tmp_path / "reference.tt.csv").write_text(
+        header + f"{CELL},A-Y,combinational,cell_fall,0 0,13.3,18.0\n")
+    assert reference_rows(tmp_path)["tt"][0]["kit_ps"] == 18.0
