@@ -188,10 +188,27 @@ def test_capacitance_unit_scales_file_text(header, results, tmp_path):
                                tmp_path / "ff.lib", RUN).read_text()
     assert 'capacitive_load_unit (1, "pf")' in picofarad
     assert 'capacitive_load_unit (1, "ff")' in femtofarad
-    for pattern in (r"rise_capacitance : ([^;]+);", r'cell_rise \("irna_delay"\) \{\s*index_1 '
+    for pattern in (r"rise_capacitance : ([^;]+);", r'cell_rise \("irna_delay_\d+x\d+"\) \{\s*index_1 '
                     r'\("[^"]*"\);\s*index_2 \("([^,]+),'):
         ratio = first_number(femtofarad, pattern) / first_number(picofarad, pattern)
         assert ratio == pytest.approx(1000.0, rel=1e-9)
+
+
+def test_delay_template_for_each_size(header, results, tmp_path):
+    """ABC needs each delay table's template to hold indices of the table's own size."""
+    library = parse_liberty(write_library(results, header, "tt", tmp_path / "irna.lib", RUN).read_text())
+    templates = {str(group.args[0]).strip('"'): group for group in library.get_groups("lu_table_template")}
+    used = 0
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for group in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    table = timing.get_group(group)
+                    template = templates[str(table.args[0]).strip('"')]
+                    for key in ("index_1", "index_2"):
+                        assert template.get_array(key).shape == table.get_array(key).shape
+                    used += 1
+    assert used > 0
 
 
 def test_header_comment_and_ramp(header, results, tmp_path):

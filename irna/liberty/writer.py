@@ -18,7 +18,7 @@ TEMPLATES = Path(__file__).parent
 LIBRARY_TEMPLATE = "library.lib.j2"
 DIGITS = 10
 
-DELAY_TEMPLATE = "irna_delay"
+DELAY_TEMPLATE = "irna_delay_{rows}x{columns}"
 RAMP_TEMPLATE = "irna_ramp_template"
 RAMP_NAME = "irna_ramp"
 SUPPLY_NAMES = ("VGND", "VNB", "VPB", "VPWR")
@@ -178,7 +178,8 @@ def cell_model(result: dict, corner: str, header: Header) -> tuple[dict, list[di
             table = checked_table(need(nldm, group, f"{pin_where} nldm"),
                                   f"{pin_where} table {group}")
             slews.extend(table.index_1.tolist())
-            tables.append(library_table(table, group, DELAY_TEMPLATE, header))
+            template = DELAY_TEMPLATE.format(rows=len(table.index_1), columns=len(table.index_2))
+            tables.append(library_table(table, group, template, header))
         noise = need(data, "noise", pin_where)
         for kind in NOISE_KINDS:
             group = f"noise_immunity_{kind}"
@@ -212,6 +213,24 @@ def cell_model(result: dict, corner: str, header: Header) -> tuple[dict, list[di
         "timings": timings,
     }
     return model, voltages, slews
+
+
+def delay_templates(cells: list[dict]) -> list[dict]:
+    """One template for each delay table size, indexed by the first table of that size.
+
+    ABC's Liberty reader fails on a template without indices and on a table whose size
+    differs from its template's, so every size gets its own. Each table still gives its own
+    indices.
+    """
+    found: dict = {}
+    for cell in cells:
+        for timing in cell["timings"]:
+            for entry in timing["tables"]:
+                if entry["group"] in NLDM_TABLES and entry["template"] not in found:
+                    found[entry["template"]] = {"name": entry["template"],
+                                                "index_1": entry["index_1"],
+                                                "index_2": entry["index_2"]}
+    return [found[name] for name in sorted(found)]
 
 
 def ramp_waveform(slews: list[float], header: Header) -> dict:
@@ -257,7 +276,7 @@ def write_library(results: list[dict], header: Header, corner: str, path: Path,
     text = environment().get_template(LIBRARY_TEMPLATE).render(
         generator=__name__, command=command, run_id=run_id, name=library_name(corner),
         header=header, supplies={name: header.voltage_map[name] for name in SUPPLY_NAMES},
-        capacitive_load_unit=header.capacitive_load_unit, delay_template=DELAY_TEMPLATE,
+        capacitive_load_unit=header.capacitive_load_unit, delay_templates=delay_templates(cells),
         ramp_template=RAMP_TEMPLATE, ramp_name=RAMP_NAME, ramp=ramp_waveform(slews, header),
         input_voltages=voltages, cells=cells)
 
