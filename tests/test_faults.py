@@ -2,6 +2,7 @@
 # test_faults.py - fault moves against the specification's bounds
 # ------------------------------------------------------------------------------------------
 
+import json
 import math
 
 import pytest
@@ -11,7 +12,7 @@ from irna.liberty.writer import write_library
 from irna.prove.faults import FaultError, moves, table_move
 from irna.table import Table2D
 
-from test_liberty import INVERTER, cell_results
+from test_liberty import INVERTER, NAND, cell_results
 
 RUN = {"id": "test", "command": "pytest"}
 
@@ -107,3 +108,31 @@ def test_missing_cell_and_missing_library_fail(tmp_path, header):
         moves(clean, clean, "nokit_cell")
     with pytest.raises(Exception, match="not found|No such file"):
         moves(clean, tmp_path / "absent.lib", INVERTER)
+
+
+def test_cell_left_out_of_the_patched_library_is_compared_from_stored_results(tmp_path, header):
+    results = {}
+    for name, shift in (("clean", 0.0), ("patched", 0.3)):
+        root = tmp_path / name
+        result = cell_results(INVERTER, ["A"], "!A", "negative_unate", 1.0)
+        result["pins"]["A"]["noise"]["high"]["values"][1][1] += shift
+        stored = root / "build" / "results" / "tt" / f"{INVERTER}.json"
+        stored.parent.mkdir(parents=True)
+        stored.write_text(json.dumps(result))
+        results[name] = result
+    clean_lib = root_library = tmp_path / "clean" / "build" / "lib" / "tt" / "irna.lib"
+    write_library([results["clean"]], header, "tt", clean_lib, RUN)
+
+    # The patched library holds another cell only, as when the writer left the cell out
+    other = cell_results(NAND, ["A", "B"], "!(A&B)", "negative_unate", 1.0)
+    patched_lib = tmp_path / "patched" / "build" / "lib" / "tt" / "irna.lib"
+    write_library([other], header, "tt", patched_lib, RUN)
+
+    found = moves(root_library, patched_lib, INVERTER)
+    assert found[0].where == "A noise_immunity_high"
+    assert "left out of the patched library" in found[0].text
+    assert found[0].ratio > 1
+
+    (tmp_path / "patched" / "build" / "results" / "tt" / f"{INVERTER}.json").unlink()
+    with pytest.raises(FaultError, match="no stored results"):
+        moves(root_library, patched_lib, INVERTER)

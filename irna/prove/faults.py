@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import math
 import shlex
 import shutil
@@ -19,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from ..liberty.reader import read_library
+from ..table import Table2D
 
 LIBRARY = Path("build/lib/tt/irna_sky130_fd_sc_hd__tt.lib")
 
@@ -83,10 +85,43 @@ def table_move(group: str, clean, patched) -> tuple[float, str]:
     return moved / math.log(1 + TIME_SHARE), f"index moved by a factor of {math.exp(moved):.3g}"
 
 
+def stored_tables(path: Path) -> dict:
+    """(pin, group) -> table of a cell's stored results."""
+    if not path.is_file():
+        raise FaultError(f"no stored results at {path}")
+    result = json.loads(path.read_text())
+    tables = {}
+    for pin, entry in result.get("pins", {}).items():
+        for kind, data in entry.get("noise", {}).items():
+            tables[(pin, f"noise_immunity_{kind}")] = Table2D.from_dict(data)
+        for group, data in entry.get("nldm", {}).items():
+            tables[(pin, group)] = Table2D.from_dict(data)
+    if not tables:
+        raise FaultError(f"{path} holds no tables")
+    return tables
+
+
+def stored_moves(clean_path: Path, patched_path: Path) -> list[Move]:
+    """Moves between stored results, for a patched cell that the writer left out."""
+    clean, patched = stored_tables(clean_path), stored_tables(patched_path)
+    found = []
+    for (pin, group), table in clean.items():
+        if (pin, group) not in patched:
+            found.append(Move(f"{pin} {group}", math.inf, "table missing"))
+            continue
+        ratio, text = table_move(group, table, patched[(pin, group)])
+        found.append(Move(f"{pin} {group}", ratio, f"{text} (left out of the patched library)"))
+    return sorted(found, key=lambda move: -move.ratio)
+
+
 def moves(clean_path: Path, patched_path: Path, cell: str) -> list[Move]:
     clean, patched = read_library(clean_path), read_library(patched_path)
-    if cell not in clean.cells or cell not in patched.cells:
-        raise FaultError(f"{cell} is missing from {clean_path} or {patched_path}")
+    if cell not in clean.cells:
+        raise FaultError(f"{cell} is missing from {clean_path}")
+    if cell not in patched.cells:
+        results = Path("build/results/tt") / f"{cell}.json"
+        clean_root, patched_root = clean_path.parents[3], patched_path.parents[3]
+        return stored_moves(clean_root / results, patched_root / results)
     before, after = clean.cells[cell], patched.cells[cell]
     found = []
     for pin, view in before.pins.items():
