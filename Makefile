@@ -8,6 +8,7 @@ BIN     := $(VENV)/bin
 JOBS    ?= $(shell env -u OMP_NUM_THREADS nproc)
 CONFIG  ?= signoff/irna.toml
 CI_CONFIG ?= signoff/irna-ci.toml
+LIBRARY   := build/lib/tt/irna_sky130_fd_sc_hd__tt.lib
 
 export OMP_NUM_THREADS := 1
 
@@ -27,12 +28,17 @@ lib: setup
 	$(BIN)/irna characterise $(CONFIG) --jobs $(JOBS)
 	signoff run $(CONFIG)
 
-# Tests: unit tests, open items, CI sample built afresh and signed off whole
+# Tests: unit tests, open items, CI sample built afresh, its properties, signed off whole
 test: setup
 	$(BIN)/python -m pytest -q
 	$(BIN)/irna pending signoff/pending
 	$(BIN)/irna characterise $(CI_CONFIG) --jobs $(JOBS)
-	signoff run $(CI_CONFIG)
+	$(BIN)/python -m irna.prove.properties --lib $(LIBRARY) --results build/results/tt \
+		--report build/findings.md
+	signoff run $(CI_CONFIG); status=$$?; \
+	for log in build/signoff/$(basename $(notdir $(CI_CONFIG)))/faults/*/build.log; do \
+		[ -f "$$log" ] && echo "fault build $$(basename $$(dirname $$log)): $$(tail -n 1 $$log)"; \
+	done; exit $$status
 
 unit: setup
 	$(BIN)/python -m pytest -q

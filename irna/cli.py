@@ -9,6 +9,7 @@ import json
 import os
 import shlex
 import sys
+import time
 from pathlib import Path
 
 from . import flow, pending
@@ -65,6 +66,7 @@ def main(argv: list[str] | None = None) -> int:
             return flow.characterise(config, arguments.corner, arguments.jobs, arguments.only,
                                      pins, steps, command, kinds)
         if arguments.command == "write":
+            started = time.time()
             if arguments.cells or arguments.output:
                 if not (arguments.cells and arguments.output):
                     raise ConfigError("--cells and --output go together")
@@ -72,6 +74,7 @@ def main(argv: list[str] | None = None) -> int:
                                   Path(arguments.output), command)
                 return 0
             summary = flow.write_library_from_results(config, arguments.corner, command)
+            print(f"irna: library written in {time.time() - started:.1f} s", flush=True)
             return 0 if summary["library"] else 1
         if arguments.command == "jobs":
             print(f"{'job':50s} {'base points':>11s}")

@@ -46,7 +46,9 @@ def both():
 def test_shared_cells_have_same_netlist_keys(both):
     ci, full = both
     shared = [cell for cell in ci.cells if cell in full.cells]
-    assert shared == ci.cells
+
+    # inv_1 is in the CI sample only, as the smallest cell for the template faults
+    assert [cell for cell in ci.cells if cell not in shared] == ["sky130_fd_sc_hd__inv_1"]
     for cell in shared:
         assert ci.entry(cell).keys() == full.entry(cell).keys(), cell
         assert ci.entry(cell).source == full.entry(cell).source, cell

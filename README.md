@@ -17,7 +17,7 @@ Two commands do all the work on a fresh machine. Both create the Python environm
 | command | what it does |
 |---|---|
 | `make lib` | characterises the library of `signoff/irna.toml` at tt and signs it off with `signoff run` |
-| `make test` | runs the unit tests, characterises the CI sample of `signoff/irna-ci.toml` afresh, signs it off and prints the open items |
+| `make test` | runs the unit tests, characterises the CI sample of `signoff/irna-ci.toml` afresh, checks its table properties, signs it off and prints the open items and each fault build's time |
 
 CI runs `.ci/run`, which checks the machine's tools and calls `make test`.
 
@@ -37,7 +37,7 @@ failed stands on the list of open items, `signoff/pending`.
 |---|---|
 | ngspice 45 | every simulation, in batch mode |
 | OpenSTA (`sta`) | reading the Liberty, timing whole paths |
-| Yosys | reading the Liberty |
+| Yosys | reading the Liberty, mapping `tests/cases/small.v` with it (`yosys/map.ys`) |
 | Magic | the extracted netlists, through `signoff extract` |
 | signoff | sign-off of the library: Liberty reading, arcs, kit reference, benches, faults |
 
@@ -98,11 +98,33 @@ The proofs below run on every CI build.
 | delay and slew against ngspice, on and between grid points | max(5%, 2 ps) | `signoff run`, check arcs |
 | median delay and slew error against the kit's tables | 25% plain, 10% extracted | `signoff run`, check reference |
 | whole timed paths, OpenSTA against one ngspice transient | 10% | `irna/prove/paths.py`, signoff bench |
+| pin capacitance by a second method, each pin charged from a step through a series resistor, C = t_50 / (R ln 2), mean over sensitising states against the written rise and fall values | 10% | `irna/prove/capacitance.py`, signoff bench per cell |
+| mapping of `tests/cases/small.v` with every written Liberty, each Yosys run in its own empty TMPDIR, and the mapped netlist proved equal to the RTL with the cells' Liberty functions | maps and proves | `irna/prove/mapping.py`, signoff bench |
 | irna's decks at irna's simulator options against the same decks at signoff's, one NLDM point and one noise point | a tenth of the bounds above | `tests/test_options.py`, `reports/options.md` |
 
+The resistor of the capacitance check charges a linear pin of the written capacitance from
+20% to 80% in 100 ps, the ramp that measured the written value, because t_50 of a pin whose
+capacitance depends on its voltage depends on R. A discharge reaches 50% before the cell
+switches, so the Miller charge that follows is not seen, and the falling edge measures 17% to
+22% below the written value on every pin (the fall rows stand in `signoff/pending`).
+
+`make test` also checks the documents' claims on every noise table of the library it has
+just built (`irna/prove/properties.py`) and prints each violation as a finding, which does
+not fail CI. The claims and their limits are listed below.
+
+| claim | limit |
+|---|---|
+| H rises as W shrinks: at each load, H at the narrowest non-rail W against H at the widest | at least 50 mV higher |
+| no step toward narrower W falls | by more than 2 mV |
+| H rises with load: no step toward larger C falls | by more than 2 mV |
+| at loads where W_max >= 5 x t_d(C), the widest entry against the DC immunity height | within 15 mV |
+| below_low and above_high tables at every W >= t_d(C) | rail |
+
+The findings of the CI sample are kept in `reports/findings.md`, with the run that made them.
+
 The faults that the irna brief names (Release 1) are planted by patches in `tests/faults/`,
-each a `[[fault]]` entry that
-`signoff run` applies to a copy of the project.
+each a `[[fault]]` entry that `signoff run` applies to a copy of the project. `make test`
+prints the last line of each fault build's log, which gives the build's time.
 
 ## 5. Files
 
@@ -110,6 +132,7 @@ each a `[[fault]]` entry that
 |---|---|
 | `irna/` | the Python package |
 | `sta/` | OpenSTA Tcl |
+| `yosys/` | the Yosys mapping script |
 | `signoff/` | signoff configurations and the list of open items |
 | `tests/` | pytest tests, with `cases/` (inputs written here), `fixtures/` and `faults/` |
 | `libs/` | small generated Liberty samples |
