@@ -8,7 +8,8 @@ irna design review
 Findings DR1 to DR11 are those of the irna design review (section 1), made on the plan before
 design work; the plan was fixed as each states. DR12 and DR13 came from runs of the built
 method, and R6.1 to R6.3 from a second reading of the plan, and changed it in the same way.
-R8.1 to R8.4 came from the review of the first landing. S1 to S14 are the findings of the
+R8.1 to R8.4 came from the review of the first landing, and R3.1 to R3.4 from the runs that
+added inv_1, nand2_1 and buf_1 and the second checks. S1 to S14 are the findings of the
 Release 2 review and of its prototype runs (irna design review, sections 3 to 5); none of
 their parts is built yet.
 The table gives each failing case, its severity, the fix (or the reason for none) and the
@@ -31,8 +32,8 @@ test or run that covers it. A row whose part is not built yet says so.
      - Playback has its own deck and code, measures the applied 50% width on v(pin), takes
        VIL and VIH from its own secant-gain search and bisects arithmetically. The spec rows
        bound ``points`` from below.
-     - Fault entries ``rip_criterion`` and ``width_at_90_percent`` must fail
-       ``spec:playback_nor3_2_ratio``; ``tests/test_playback.py``.
+     - Fault entries ``inv_1_rip_criterion`` and ``inv_1_width_at_90_percent`` must fail
+       ``spec:playback_inv_1_ratio``; ``tests/test_playback.py``.
    * - DR2
      - An aborted transient prints "Timestep too small" and "aborted", leaves v(Y) one point
        long, a false pass, and still reaches the closing marker.
@@ -51,17 +52,20 @@ test or run that covers it. A row whose part is not built yet says so.
      - Fault rebuilds inside signoff's fault check overrun CI.
      - high
      - One entry per fault; each build remakes only what its check reads (the writer faults
-       rewrite the Liberty from stored results; the template faults recharacterise the low
-       table of nor3_2 pin A; the netlist fault remakes nor3_2's NLDM).
-     - ``signoff run signoff/irna-ci.toml``, check faults, under ``make test``.
+       rewrite the Liberty from stored results; the template faults recharacterise one noise
+       kind of inv_1, the smallest cell that shows the move; the netlist fault remakes the
+       NLDM of nor3_2 pin B).
+     - ``signoff run signoff/irna-ci.toml``, check faults, under ``make test``, which prints
+       each fault build's time; moves in ``reports/faults.md``.
    * - DR5
      - Pin capacitances written 25% low stay inside signoff's factor of 1.35, and nothing in
        CI times paths.
      - high
-     - Whole timed paths run in CI as a signoff bench with spec rows. The second capacitance
-       method is not built yet.
-     - Bench ``paths``, rows ``paths_error`` and ``paths_count``; the capacitance method
-       stands in ``signoff/pending`` as ``release1:capacitance``.
+     - Whole timed paths, mapping and the second capacitance method run in CI as signoff
+       benches with spec rows, and the table properties as a step of ``make test``.
+     - Benches ``paths``, ``mapping`` and ``capacitance_CELL``; fault entry
+       ``inv_1_capacitance_three_quarters`` (every capacitance written at 0.75) must fail
+       ``spec:capacitance_inv_1_rise``. The falling edge misses the method (R3.3).
    * - DR6
      - A W axis scaled at mid load never reaches the delay at heavy loads.
      - medium
@@ -85,8 +89,9 @@ test or run that covers it. A row whose part is not built yet says so.
    * - DR9
      - Yosys serves a stale converted Liberty after a rewrite at the same path.
      - medium
-     - Each mapping run gets its own empty TMPDIR. Not built yet.
-     - ``release1:mapping`` in ``signoff/pending``.
+     - Each mapping run gets its own short, empty TMPDIR.
+     - ``tests/test_mapping.py``: a Liberty rewritten at one path without the inverter must
+       fail to map; with a shared TMPDIR it mapped with the inverter of the earlier file.
    * - DR10
      - ``.lib sky130.lib.spice tt`` costs 5.75 s a session.
      - low
@@ -97,7 +102,7 @@ test or run that covers it. A row whose part is not built yet says so.
      - ROP compared with Vout at the unity-gain point trips on capacitive feedthrough.
      - high
      - ROP is compared with the pin's DC threshold as the next stage would see it.
-     - Playback; the property tests are not built yet (``release1:properties``).
+     - Playback; ``irna/prove/properties.py`` under ``make test``, ``reports/findings.md``.
    * - DR12
      - Found by run. Near the inertial delay H rises almost vertically: on nand4_1 pin D at
        47 fF, H is rail at 523 ps and 1.61 V at 552 ps. The rail edge crosses the table
@@ -136,7 +141,7 @@ test or run that covers it. A row whose part is not built yet says so.
        random points the width fault of DR1 moved the high table of nor3_2 pin A by 3.2
        bounds and still passed (worst ratio 0.89); with the edge points it fails at 2.31.
      - ``irna/flow.py`` (``misses_of``); ``tests/test_playback.py`` (point drawer); fault
-       entry ``nor3_2_width_at_90_percent``.
+       entry ``inv_1_width_at_90_percent``.
    * - R6.2
      - Two coupled glitches of equal height and 50% width but different shape give output
        dips about 100 mV apart, so one table entry cannot predict both within 25 mV.
@@ -187,6 +192,47 @@ test or run that covers it. A row whose part is not built yet says so.
        only the pin whose device it lengthens.
      - ``reports/budget.md``: 1602 s on 2 cores against about 2390 s before, and the
        written library equal to the one made before the change but for its run line.
+   * - R3.1
+     - Found by run. ABC's Liberty reader stopped with signal 11 (Yosys reports status B) on
+       the written library, whose delay template had no indices while each table gave its
+       own, and with indices it stopped on a table whose size differed from its template's.
+       ABC's default script also stops on a library without a buffer cell.
+     - high
+     - One delay template for each table size, indexed like its first table. The mapping
+       script uses ABC's area mapper (``strash; dch; amap``), which maps without a buffer.
+     - ``tests/test_liberty.py`` (a template for each size); bench ``mapping``.
+   * - R3.2
+     - Found by run. buf_1's low table has a vertical wall at the rail edge: past the edge
+       W*(C), H falls from 1.8 V to about 1.3 V within a few percent of W, because the first
+       stage switches fully at any height above about 1.3 V and the failure then depends on
+       W alone. A bilinear cell through which the wall runs misses at points on the far
+       side, at any grid size.
+     - high
+     - None in the table form. buf_1 is left out and stands in ``signoff/pending`` with its
+       measured error. Band steps of 5% (98 x 85 table) left probes at 1.88 of the bound,
+       and 4 refinement rounds with 24 points an axis at 2.09.
+     - Run 20261220T055554Z-ae0860b: a probe at 2.49 of the playback bound (W 423.6 ps, C 51.67 fF).
+   * - R3.3
+     - Found by run. The second capacitance method, t_50 / (R ln 2), weighs the first half of
+       the pin's swing only. On a falling input the cell switches after the 50% point, so the
+       Miller charge is not seen and every pin measures 17% to 22% below the charge over the
+       swing, which is what irna and the kit write. On a rising input the result depends on
+       R by up to 20% between 20 kOhm and 100 kOhm.
+     - medium
+     - R is set so that a linear pin of the written value charges from 20% to 80% in the
+       100 ps of the ramp that measured it; the rising edge then lies within 10% on every
+       pin. The falling rows stand in ``signoff/pending`` with their measured error.
+     - Benches ``capacitance_CELL``; ``tests/test_capacitance.py`` (a linear 2 fF pin
+       within 0.5%).
+   * - R3.4
+     - Found by run. At loads from 22 fF up, the widest entry of every low and high table of
+       nor3_2, inv_1 and nand2_1 lies 15 mV to 150 mV above H_dc although W_max >= 5 x t_d(C),
+       so the documents' claim does not hold there. Near the threshold the cell's net output
+       current is small, and a heavy load reaches VIL or VIH only slowly.
+     - low
+     - None; the properties report each such entry as a finding, which does not fail CI.
+     - ``reports/findings.md``: 166 findings, all of this rule, in run
+       20261220T055554Z-ae0860b.
    * - S1
      - A Miller capacitance taken as the whole gate charge comes out near the pin
        capacitance, and one value serves both edges.
