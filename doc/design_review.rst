@@ -32,8 +32,9 @@ test or run that covers it. A row whose part is not built yet says so.
      - Playback has its own deck and code, measures the applied 50% width on v(pin), takes
        VIL and VIH from its own secant-gain search and bisects arithmetically. The spec rows
        bound ``points`` from below.
-     - Fault entries ``inv_1_rip_criterion`` and ``inv_1_width_at_90_percent`` must fail
-       ``spec:playback_inv_1_ratio``; ``tests/test_playback.py``.
+     - Fault entries ``inv_1_rip_criterion`` and ``nor3_2_width_at_90_percent`` must fail
+       ``spec:playback_inv_1_ratio`` and ``spec:playback_nor3_2_ratio``;
+       ``tests/test_playback.py``.
    * - DR2
      - An aborted transient prints "Timestep too small" and "aborted", leaves v(Y) one point
        long, a false pass, and still reaches the closing marker.
@@ -52,9 +53,11 @@ test or run that covers it. A row whose part is not built yet says so.
      - Fault rebuilds inside signoff's fault check overrun CI.
      - high
      - One entry per fault; each build remakes only what its check reads (the writer faults
-       rewrite the Liberty from stored results; the template faults recharacterise one noise
-       kind of inv_1, the smallest cell that shows the move; the netlist fault remakes the
-       NLDM of nor3_2 pin B).
+       rewrite the Liberty from stored results; the RIP fault recharacterises the low table
+       of inv_1, the width fault the high table of nor3_2 pin A; the netlist fault remakes
+       the NLDM of nor3_2 pin B). On inv_1 the width fault moves the high table by 4.8
+       bounds, but refinement then leaves inv_1 out of the library, and signoff does not
+       count a bench that finds no cell as a catch, so that fault stays on nor3_2.
      - ``signoff run signoff/irna-ci.toml``, check faults, under ``make test``, which prints
        each fault build's time; moves in ``reports/faults.md``.
    * - DR5
@@ -141,7 +144,7 @@ test or run that covers it. A row whose part is not built yet says so.
        random points the width fault of DR1 moved the high table of nor3_2 pin A by 3.2
        bounds and still passed (worst ratio 0.89); with the edge points it fails at 2.31.
      - ``irna/flow.py`` (``misses_of``); ``tests/test_playback.py`` (point drawer); fault
-       entry ``inv_1_width_at_90_percent``.
+       entry ``nor3_2_width_at_90_percent``.
    * - R6.2
      - Two coupled glitches of equal height and 50% width but different shape give output
        dips about 100 mV apart, so one table entry cannot predict both within 25 mV.
