@@ -5,12 +5,12 @@
 from __future__ import annotations
 
 import math
-import os
 from functools import lru_cache
 from pathlib import Path
 
 import jinja2
 
+from ..files import write_atomic
 from ..table import Table2D, TableError
 from .header import Header, LibertyError, to_liberty
 
@@ -280,13 +280,4 @@ def write_library(results: list[dict], header: Header, corner: str, path: Path,
         ramp_template=RAMP_TEMPLATE, ramp_name=RAMP_NAME, ramp=ramp_waveform(slews, header),
         input_voltages=voltages, cells=cells)
 
-    # Write beside the target and rename, so a failed run leaves no partial library
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        temporary.write_text(text)
-        os.replace(temporary, path)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
-    return path
+    return write_atomic(path, text)

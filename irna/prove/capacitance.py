@@ -7,16 +7,15 @@ from __future__ import annotations
 import argparse
 import csv
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from irna.liberty.header import LibertyError
 from irna.liberty.reader import read_library
-from irna.prove.playback import (PlaybackError, environment, number_field, port_nodes,
-                                 read_cell, run_session, sensitising_states, state_name,
-                                 subckt_ports)
+from irna.prove.playback import (PlaybackError, bench_environment, environment, number_field,
+                                 port_nodes, read_cell, run_session, sensitising_states,
+                                 state_name, subckt_ports)
 
 # The series resistor charges a linear pin of the written capacitance from 20% to 80% in
 # the 100 ps of the ramp that measured the written value. t_50 depends on R wherever the
@@ -225,18 +224,11 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
 
     try:
-        settings = {}
-        for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-            if not os.environ.get(key):
-                raise CapacitanceError(f"environment variable {key} is not set")
-            settings[key] = os.environ[key]
         try:
-            vdd = float(settings["SIGNOFF_VDD"])
-        except ValueError:
-            raise CapacitanceError(f"SIGNOFF_VDD is not a number: {settings['SIGNOFF_VDD']!r}")
-        folder = Path(settings["SIGNOFF_DIR"])
-        results = measure(arguments.lib, arguments.cell, folder, Path(settings["SIGNOFF_HEADER"]),
-                          Path(settings["SIGNOFF_NETLIST"]), vdd)
+            folder, header, netlist, vdd = bench_environment()
+        except PlaybackError as error:
+            raise CapacitanceError(str(error)) from None
+        results = measure(arguments.lib, arguments.cell, folder, header, netlist, vdd)
         write_table(folder / "capacitance.csv", results)
         rise, fall = worst(results, "rise"), worst(results, "fall")
     except CapacitanceError as error:

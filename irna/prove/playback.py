@@ -707,6 +707,21 @@ def playback(lib_path: Path, cell: str, seed: int, edge: float, folder: Path, he
             "transients": bench.transients}
 
 
+def bench_environment() -> tuple[Path, Path, Path, float]:
+    """Run folder, SPICE header, netlist and supply that signoff gives a bench command."""
+    settings = {}
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        if not os.environ.get(key):
+            raise PlaybackError(f"environment variable {key} is not set")
+        settings[key] = os.environ[key]
+    try:
+        vdd = float(settings["SIGNOFF_VDD"])
+    except ValueError:
+        raise PlaybackError(f"SIGNOFF_VDD is not a number: {settings['SIGNOFF_VDD']!r}") from None
+    return (Path(settings["SIGNOFF_DIR"]), Path(settings["SIGNOFF_HEADER"]),
+            Path(settings["SIGNOFF_NETLIST"]), vdd)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m irna.prove.playback",
                                      description="Play a cell's Liberty noise tables back "
@@ -718,18 +733,9 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
 
     try:
-        settings = {}
-        for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-            if not os.environ.get(key):
-                raise PlaybackError(f"environment variable {key} is not set")
-            settings[key] = os.environ[key]
-        try:
-            vdd = float(settings["SIGNOFF_VDD"])
-        except ValueError:
-            raise PlaybackError(f"SIGNOFF_VDD is not a number: {settings['SIGNOFF_VDD']!r}")
+        folder, header, netlist, vdd = bench_environment()
         figures = playback(arguments.lib, arguments.cell, arguments.seed, arguments.edge,
-                           Path(settings["SIGNOFF_DIR"]), Path(settings["SIGNOFF_HEADER"]),
-                           Path(settings["SIGNOFF_NETLIST"]), vdd)
+                           folder, header, netlist, vdd)
     except PlaybackError as error:
         print(f"playback: {error}", file=sys.stderr)
         return 1

@@ -7,12 +7,12 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from irna.files import write_atomic
 from irna.liberty.header import LibertyError
 from irna.liberty.reader import read_library
 from irna.probe import td_at
@@ -331,16 +331,7 @@ def report_text(outcome: Outcome) -> str:
 
 
 def write_report(path: Path, text: str) -> None:
-    # Write beside the target and rename, so an interrupted run leaves no partial report
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        temporary.write_text(text)
-        os.replace(temporary, path)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
+    write_atomic(path, text)
 
 
 def main(argv: list[str] | None = None) -> int:
