@@ -235,7 +235,7 @@ test or run that covers it. A row whose part is not built yet says so.
      - low
      - None; the properties report each such entry as a finding, which does not fail CI.
      - ``reports/findings.md``: 166 findings, all of this rule, in run
-       20261220T055554Z-ae0860b.
+       20261220T063302Z-71618aa of ``.ci/run`` on 2 cores.
    * - S1
      - A Miller capacitance taken as the whole gate charge comes out near the pin
        capacitance, and one value serves both edges.

@@ -105,8 +105,9 @@ The proofs below run on every CI build.
 The resistor of the capacitance check charges a linear pin of the written capacitance from
 20% to 80% in 100 ps, the ramp that measured the written value, because t_50 of a pin whose
 capacitance depends on its voltage depends on R. A discharge reaches 50% before the cell
-switches, so the Miller charge that follows is not seen, and the falling edge measures 17% to
-22% below the written value on every pin (the fall rows stand in `signoff/pending`).
+switches, so the Miller charge that follows is not seen. In the CI run of library
+20261220T063302Z-71618aa the falling edge measured 17% to 22% below the written value on every
+pin and the rising edge 2.8% to 7.6%. The fall rows stand in `signoff/pending`.
 
 `make test` also checks the documents' claims on every noise table of the library it has
 just built (`irna/prove/properties.py`) and prints each violation as a finding, which does

@@ -59,3 +59,37 @@ table entries where a probe misses, so it was not adopted.
 
 This machine ran nor3_2/A/immunity in 711 s where the machine of the first landing took
 356 s, so the before figures were measured again here rather than taken from that landing.
+
+## 3. CI sample of three cells
+
+inv_1 and nand2_1 joined nor3_2 in the CI sample, with playback, capacitance and mapping
+benches and a sixth fault (buf_1 joined too, and stands in `signoff/pending`, so CI does not
+characterise it). `.ci/run` on a clean clone of commit 71618aa, with an empty HOME on 2 cores
+(`taskset -c 0,1`), exited 0 in 1984 s with library run 20261220T063302Z-71618aa. The parts
+were read from the file times of the run and the check times of signoff's report.json, and
+are compared below with the nor3_2 sample of commit b2049f4.
+
+| work | b2049f4, nor3_2 | 71618aa, nor3_2, inv_1, nand2_1 |
+|---|---|---|
+| set-up | not timed apart | 46 s |
+| unit tests | 28 s | 24 s |
+| characterisation | 945 s, 15 jobs | 1343 s, 30 jobs, 2667 core-seconds |
+| transients of the jobs | 59,378 of the noise jobs | 156,857 |
+| properties | not built | 1 s |
+| signoff before faults | 123 s | 144 s |
+| signoff faults | 443 s | 422 s |
+| whole CI | 1602 s | 1984 s |
+
+The fault builds took the times below, from each fault's patch log to its build log.
+
+| fault | build |
+|---|---|
+| nor3_2_width_at_90_percent | 313 s |
+| nor3_2_pull_down_long | 102 s |
+| inv_1_rip_criterion | 12 s |
+| nor3_2_high_low_swapped | 4 s |
+| inv_1_load_pf_as_ff | 4 s |
+| inv_1_capacitance_three_quarters | 4 s |
+
+The RIP fault builds inv_1 in 12 s where it built nor3_2 in 23 s, and the load fault is now
+caught by the capacitance bench of inv_1 in place of the arcs check.
