@@ -212,15 +212,17 @@ test or run that covers it. A row whose part is not built yet says so.
        side, at any grid size.
      - high
      - None in the table form. buf_1 is left out and stands in ``signoff/pending`` with its
-       measured error. Band steps of 5% (98 x 85 table) left probes at 1.88 of the bound,
-       and 4 refinement rounds with 24 points an axis at 2.09.
+       measured error. The buf_1 low job run alone with other constants (commit c4a3d18)
+       left probes at 1.88 of the bound with band steps of 5% (a 98 x 85 table), and at
+       2.09 with 4 refinement rounds and 24 added points an axis.
      - Run 20261220T055554Z-ae0860b: a probe at 2.49 of the playback bound (W 423.6 ps, C 51.67 fF).
    * - R3.3
      - Found by run. The second capacitance method, t_50 / (R ln 2), weighs the first half of
        the pin's swing only. On a falling input the cell switches after the 50% point, so the
        Miller charge is not seen and every pin measures 17% to 22% below the charge over the
        swing, which is what irna and the kit write. On a rising input the result depends on
-       R by up to 20% between 20 kOhm and 100 kOhm.
+       R: a prototype of the deck gave 3.90 fF at 20 kOhm and 4.83 fF at 100 kOhm on nor3_2
+       pin C, whose written value is 4.11 fF.
      - medium
      - R is set so that a linear pin of the written value charges from 20% to 80% in the
        100 ps of the ramp that measured it; the rising edge then lies within 10% on every

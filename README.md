@@ -107,7 +107,7 @@ The resistor of the capacitance check charges a linear pin of the written capaci
 capacitance depends on its voltage depends on R. A discharge reaches 50% before the cell
 switches, so the Miller charge that follows is not seen. In the CI run of library
 20261220T063302Z-71618aa the falling edge measured 17% to 22% below the written value on every
-pin and the rising edge 2.8% to 7.6%. The fall rows stand in `signoff/pending`.
+pin and the rising edge 2.8% to 7.6% below it. The fall rows stand in `signoff/pending`.
 
 `make test` also checks the documents' claims on every noise table of the library it has
 just built (`irna/prove/properties.py`) and prints each violation as a finding, which does
