@@ -36,7 +36,7 @@ def parser() -> argparse.ArgumentParser:
     write.add_argument("--cells", help="comma-separated cells of a sample, with --output")
     write.add_argument("--output", help="path of a sample library")
 
-    jobs = commands.add_parser("jobs", help="list jobs, longest first, with their base points")
+    jobs = commands.add_parser("jobs", help="list jobs, longest first, with points and transients")
     jobs.add_argument("config")
     jobs.add_argument("--corner", default="tt")
 
@@ -77,9 +77,7 @@ def main(argv: list[str] | None = None) -> int:
             print(f"irna: library written in {time.time() - started:.1f} s", flush=True)
             return 0 if summary["library"] else 1
         if arguments.command == "jobs":
-            print(f"{'job':50s} {'base points':>11s}")
-            for job, points, _ in flow.list_jobs(config, arguments.corner):
-                print(f"{job.name:50s} {points:11d}")
+            print("\n".join(flow.jobs_table(config, arguments.corner)))
             return 0
         if arguments.command == "job":
             result = flow.run_one(config, arguments.corner, arguments.name)

@@ -184,9 +184,10 @@ def base_points(job: Job, probe_result: dict) -> int:
     return nldm.SLEW_POINTS * len(grid.loads) * states * len(nldm.TABLES)
 
 
-# Rough transients a base point costs, for running the longest jobs first: a low or high
-# point bisects, a beyond-rail point is rail after one run, and an NLDM job's base grid is
-# about half of its runs
+# Rough transients a base point costs, for running the longest jobs first and for the
+# estimate that `irna jobs` prints: a low or high point bisects, a beyond-rail point is rail
+# after one run, and an NLDM job's base grid is about half of its runs. Screening is not
+# counted, so a pin with several states is estimated as if every state were kept.
 COST = {"low": 12.0, "high": 12.0, "below_low": 1.5, "above_high": 1.5, "": 2.0}
 
 
@@ -251,6 +252,11 @@ def characterise(config: Config, corner: str, jobs: int, only: list[str] | None 
             if ok:
                 done[job] = value
                 extra = f", {value['points']} points, {value['transients']} transients"
+                screens = [table["screen"] for table in value.get("tables", {}).values()
+                           if "screen" in table and len(table["screen"]["states"]) > 1]
+                for screen in screens:
+                    extra += (f", states kept {len(screen['kept'])} of {len(screen['states'])}"
+                              f" ({' '.join(screen['kept'])})")
                 print(f"irna: [{count}/{len(job_list)}] {job.name} {value['seconds']:.1f} s"
                       f"{extra}", flush=True)
             else:
@@ -426,6 +432,41 @@ def list_jobs(config: Config, corner: str) -> list[tuple[Job, int, float]]:
                     listing.append((job, base_points(job, probe_result),
                                     estimate(job, probe_result)))
     return sorted(listing, key=lambda item: -item[2])
+
+
+def last_run(config: Config, corner: str) -> dict[str, dict]:
+    """Figures of each job of the last characterisation run, from its jobs.json."""
+    path = results_dir(config, corner) / "jobs.json"
+    if not path.is_file():
+        return {}
+    try:
+        return {entry["job"]: entry for entry in json.loads(path.read_text())["jobs"]}
+    except (ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"{path.relative_to(config.root)} does not hold a job list: {error}") from None
+
+
+def jobs_table(config: Config, corner: str) -> list[str]:
+    """Each job, longest first: its base points and estimated transients before a run, and
+    the points and transients that the last run of it spent."""
+    last = last_run(config, corner)
+    lines = [f"{'job':50s} {'base points':>11s} {'estimated':>10s}   {'last run':>8s} "
+             f"{'points':>7s} {'transients':>10s} {'seconds':>8s}",
+             f"{'':50s} {'':>11s} {'transients':>10s}"]
+    total = [0, 0.0, 0, 0]
+    for job, points, transients in list_jobs(config, corner):
+        done = last.get(job.name)
+        tail = (f"{'':>8s} {done['points']:7d} {done['transients']:10d} {done['seconds']:8.1f}"
+                if done else f"{'':>8s} {'-':>7s} {'-':>10s} {'-':>8s}")
+        lines.append(f"{job.name:50s} {points:11d} {transients:10.0f}   {tail}")
+        total[0] += points
+        total[1] += transients
+        if done:
+            total[2] += done["points"]
+            total[3] += done["transients"]
+    lines.append(f"{'total':50s} {total[0]:11d} {total[1]:10.0f}   {'':>8s} {total[2]:7d} {total[3]:10d}")
+    if not last:
+        lines.append("no earlier run in this build folder; estimates only")
+    return lines
 
 
 def run_one(config: Config, corner: str, name: str) -> dict:

@@ -37,6 +37,10 @@ BOUND_FLOOR = 15e-3
 MAX_ROUNDS = 2
 MAX_ADDED = 8
 
+# State screening: states within this many playback bounds of the worst state at some
+# point of the 3 x 3 screen are characterised on the full grid
+SCREEN_BOUNDS = 2.0
+
 # Rail edge: bisection rounds on W per column, and the ratio of the band aligned to it
 EDGE_ROUNDS = 7
 BAND_RATIO = 1.1
@@ -299,10 +303,9 @@ def grow(grid: Grid, missed: list) -> tuple[list, list]:
 # ------------------------------------------------------------------------------------------
 
 def rail_tests(ctx: Context, probe: dict, pin: str, wanted: list, runner: Runner,
-               label: str, log: list, quiet: bool = False) -> dict:
+               label: str, log: list, states: list, quiet: bool = False) -> dict:
     """(kind, W, C) -> True where a glitch of full height passes in every state."""
     session = Session()
-    states = probe["pins"][pin]["states"]
     for kind, width, load in wanted:
         for state in states:
             session.add(state, kind, width, load)
@@ -314,10 +317,10 @@ def rail_tests(ctx: Context, probe: dict, pin: str, wanted: list, runner: Runner
 
 
 def find_edges(ctx: Context, probe: dict, pin: str, grids: dict, runner: Runner,
-               log: list) -> dict:
+               log: list, states: list) -> dict:
     """W*(C) per kind: the width below which no glitch up to vdd fails, per base column."""
     wanted = [(kind, w, c) for kind, grid in grids.items() for w in grid.widths for c in grid.loads]
-    rail = rail_tests(ctx, probe, pin, wanted, runner, "rail tests", log)
+    rail = rail_tests(ctx, probe, pin, wanted, runner, "rail tests", log, states)
 
     brackets = {}
     for kind, grid in grids.items():
@@ -331,7 +334,8 @@ def find_edges(ctx: Context, probe: dict, pin: str, grids: dict, runner: Runner,
     for round_ in range(EDGE_ROUNDS if brackets else 0):
         middles = {key: math.sqrt(low * high) for key, (low, high) in brackets.items()}
         rail = rail_tests(ctx, probe, pin, [(kind, w, c) for (kind, c), w in middles.items()],
-                          runner, f"rail edge {round_ + 1}", log, quiet=round_ + 1 < EDGE_ROUNDS)
+                          runner, f"rail edge {round_ + 1}", log, states,
+                          quiet=round_ + 1 < EDGE_ROUNDS)
         for (kind, load), middle in middles.items():
             brackets[(kind, load)][0 if rail[(kind, middle, load)] else 1] = middle
 
@@ -392,6 +396,65 @@ def merge(values: list, keep: tuple = (), share: float = 0.01) -> list[float]:
 
 
 # ------------------------------------------------------------------------------------------
+# State screening
+# ------------------------------------------------------------------------------------------
+
+def screen_points(grid: Grid) -> list[tuple[float, float]]:
+    """The 3 x 3 screen: each axis's ends and its middle point, all points of the base grid."""
+    pick = lambda axis: sorted({axis[0], axis[len(axis) // 2], axis[-1]})
+    return [(width, load) for width in pick(grid.widths) for load in pick(grid.loads)]
+
+
+def kept_states(heights: dict[str, list[float]], share: float = SCREEN_BOUNDS) -> list[str]:
+    """States within share of the playback bound of the worst state at some screen point.
+
+    heights maps each state to its H at the screen points, in one order for all states.
+    """
+    if not heights:
+        raise ImmunityError("state screening needs at least one state")
+    counts = {len(values) for values in heights.values()}
+    if len(counts) != 1 or not counts.pop():
+        raise ImmunityError(f"state screening needs H at the same points for every state, "
+                            f"got {[len(values) for values in heights.values()]}")
+    kept = set()
+    for index in range(len(next(iter(heights.values())))):
+        column = {state: values[index] for state, values in heights.items()}
+        for state, value in column.items():
+            if not math.isfinite(value):
+                raise ImmunityError(f"state screening: H of state {state} is {value}")
+        worst = min(column.values())
+        kept |= {state for state, value in column.items() if value - worst <= share * bound(worst)}
+    return [state for state in heights if state in kept]
+
+
+def screen_states(ctx: Context, probe: dict, pin: str, kind: str, grid: Grid, runner: Runner,
+                  points: dict, log: list) -> dict:
+    """Every sensitising state on the 3 x 3 screen; the states kept for the full grid.
+
+    A pin with one state has nothing to screen and runs no screen points.
+    """
+    states = probe["pins"][pin]["states"]
+    if len(states) == 1:
+        return {"states": list(states), "kept": list(states), "points": 0, "transients": 0}
+    session = Session()
+    where = screen_points(grid)
+    for state in states:
+        for width, load in where:
+            session.add(state, kind, width, load)
+    found = run_session(ctx, probe, pin, session, runner, "screen")
+    bad = [f"state {state} W {w:g} C {c:g}: {point.status}"
+           for (state, _, w, c), point in found.items() if point.status not in ("converged", "rail")]
+    if bad:
+        raise ImmunityError(f"{ctx.cell} pin {pin} {kind} screen: points without a result: {bad[:5]}")
+    points.update(found)
+    transients = sum(point.transients for point in found.values())
+    log.append({"label": "screen", "points": len(found), "transients": transients})
+    heights = {state: [found[(state, kind, w, c)].height for w, c in where] for state in states}
+    return {"states": list(states), "kept": kept_states(heights), "points": len(found),
+            "transients": transients}
+
+
+# ------------------------------------------------------------------------------------------
 # One pin
 # ------------------------------------------------------------------------------------------
 
@@ -404,10 +467,18 @@ def base_grid(probe: dict, pin: str) -> Grid:
 
 def characterise_pin(ctx: Context, probe: dict, pin: str, runner: Runner,
                      kinds: tuple = KINDS) -> dict:
-    states = probe["pins"][pin]["states"]
+    """A pin's noise tables of the given kinds, over the states that pass the screen.
+
+    A job holds one kind; with several kinds, the states kept are those of any kind.
+    """
     grids = {kind: base_grid(probe, pin) for kind in kinds}
     points: dict = {}
     log = []
+
+    screens = {kind: screen_states(ctx, probe, pin, kind, grids[kind], runner, points, log)
+               for kind in kinds}
+    states = [state for state in probe["pins"][pin]["states"]
+              if any(state in screen["kept"] for screen in screens.values())]
 
     def run(session: Session, label: str):
         if len(session):
@@ -428,7 +499,7 @@ def characterise_pin(ctx: Context, probe: dict, pin: str, runner: Runner,
         run(session, label)
 
     # Axes aligned to the rail edge, then every point of them
-    edges = find_edges(ctx, probe, pin, grids, runner, log)
+    edges = find_edges(ctx, probe, pin, grids, runner, log, states)
     grids = {kind: band_grid(grid, edges[kind]) for kind, grid in grids.items()}
     fill("grid", {})
 
@@ -478,7 +549,8 @@ def characterise_pin(ctx: Context, probe: dict, pin: str, runner: Runner,
         off = [(w, c, ratio) for w, c, ratio in misses(table, probe_results[kind], 1.0)
                if w not in grid.widths or c not in grid.loads]
         tables[kind] = {**table.as_dict(), "states": chosen,
-                        "added": [grid.added_widths, grid.added_loads]}
+                        "added": [grid.added_widths, grid.added_loads],
+                        "screen": screens[kind]}
         if off:
             remaining[kind] = sorted(off, key=lambda item: -item[2])
     return {"tables": tables, "log": log, "out_of_bound": remaining, "points": len(points),

@@ -171,3 +171,22 @@ def test_one_stage_equals_the_liberty_table(tmp_path):
 
     assert found[paths.key("p1", 70, 7, "rise")].delay == pytest.approx(rise(slew, load), abs=1e-16)
     assert found[paths.key("p1", 70, 7, "fall")].delay == pytest.approx(fall(slew, load), abs=1e-16)
+
+
+# ------------------------------------------------------------------------------------------
+# Non-unate arcs: the edge at each stage is the one the chain's side states make
+# ------------------------------------------------------------------------------------------
+
+XNOR_A_FOLLOWS = paths.Stage("case_xnor2", "A", {"B": 1}, False)
+
+
+@pytest.mark.parametrize("xnor", [XNOR_A, XNOR_A_FOLLOWS])
+def test_non_unate_stage_is_timed_for_the_chains_edges(tmp_path, xnor):
+    # The side pins are tied in the Verilog, and OpenSTA propagates those constants through
+    # the function, so the non_unate arc is timed only for the edge that the side state
+    # makes: asked for the other input edge, OpenSTA 3.1 found no path (run on this
+    # machine). check_path inside run_sta fails on any other edge.
+    library = paths.read_liberty(CASE_LIB)
+    chain = paths.Chain("p1", [NAND_A, xnor, NAND_B])
+    found = paths.run_sta(library, [chain], [40e-12, 400e-12], [2e-15], tmp_path)
+    assert len(found) == 4

@@ -93,3 +93,46 @@ def test_job_names_parse_both_ways():
 def test_garbled_job_names_fail(name):
     with pytest.raises(FlowError):
         parse_job(name)
+
+
+# ------------------------------------------------------------------------------------------
+# irna jobs: the table of points and transients
+# ------------------------------------------------------------------------------------------
+
+class Config:
+    def __init__(self, root):
+        self.root = root
+
+
+def test_jobs_table_prints_estimates_and_last_run(tmp_path, monkeypatch):
+    from irna import flow
+    listing = [(Job("nokit_cell", "A", "immunity", "low"), 77, 924.0),
+               (Job("nokit_cell", "A", "nldm"), 70, 140.0)]
+    monkeypatch.setattr(flow, "list_jobs", lambda config, corner: listing)
+    folder = tmp_path / "build" / "results" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "jobs.json").write_text(
+        '{"workers": 1, "seconds": 9, "jobs": [{"job": "nokit_cell/A/immunity/low", '
+        '"seconds": 12.5, "points": 101, "transients": 812}]}')
+    lines = flow.jobs_table(Config(tmp_path), "tt")
+    low = next(line for line in lines if line.startswith("nokit_cell/A/immunity/low"))
+    assert low.split()[1:] == ["77", "924", "101", "812", "12.5"]
+    nldm = next(line for line in lines if line.startswith("nokit_cell/A/nldm"))
+    assert nldm.split()[1:] == ["70", "140", "-", "-", "-"]
+    assert lines[-1].split()[1:] == ["147", "1064", "101", "812"]
+
+
+def test_jobs_table_without_a_run_says_so(tmp_path, monkeypatch):
+    from irna import flow
+    monkeypatch.setattr(flow, "list_jobs", lambda config, corner: [])
+    assert flow.jobs_table(Config(tmp_path), "tt")[-1].startswith("no earlier run")
+
+
+@pytest.mark.parametrize("text", ["not json", '{"jobs": [{"seconds": 1}]}', '{"workers": 1}'])
+def test_garbled_job_list_fails(tmp_path, text):
+    from irna import flow
+    folder = tmp_path / "build" / "results" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "jobs.json").write_text(text)
+    with pytest.raises(FlowError, match="job list"):
+        flow.last_run(Config(tmp_path), "tt")
