@@ -46,7 +46,11 @@ EDGE_ROUNDS = 7
 BAND_RATIO = 1.1
 TAIL_FACTORS = (1.1, 1.25, 1.5, 2.0, 3.0)
 
-STATUS = {1: "converged", 2: "rail", 3: "error", 4: "nonconverged"}
+# A check point runs one transient at a given height: 5 passes there, 6 fails there
+STATUS = {1: "converged", 2: "rail", 3: "error", 4: "nonconverged", 5: "passes", 6: "fails"}
+
+# A state that passes a check just below the lead state's height holds only a lower bound
+ABOVE = "above"
 
 SCHEMA = Schema({"irna-point": {"pin": str, "state": str, "kind": str, "block": float, "index": float,
                                 "w_ps": float, "c_ff": float, "h_mv": float, "code": float,
@@ -135,10 +139,11 @@ class Point:
 @dataclass
 class Session:
     """Points of one pin's tasks, run in one ngspice session."""
-    points: dict = field(default_factory=dict)   # (state, kind) -> [(w, c, guess)]
+    points: dict = field(default_factory=dict)   # (state, kind) -> [(w, c, guess, check)]
 
-    def add(self, state: str, kind: str, width: float, load: float, guess: float = 0.0):
-        self.points.setdefault((state, kind), []).append((width, load, guess))
+    def add(self, state: str, kind: str, width: float, load: float, guess: float = 0.0,
+            check: float = 0.0):
+        self.points.setdefault((state, kind), []).append((width, load, guess, check))
 
     def __len__(self):
         return sum(len(points) for points in self.points.values())
@@ -148,7 +153,7 @@ def order_points(points: list) -> tuple[list, list]:
     """Widest W first at each load, each warm-started from its wider neighbour."""
     ordered = sorted(set(points), key=lambda item: (item[1], -item[0]))
     warm = []
-    for index, (width, load, _) in enumerate(ordered):
+    for index, (width, load, *_) in enumerate(ordered):
         previous = index - 1 if index and ordered[index - 1][1] == load else -1
         warm.append(previous + 1)
     return ordered, warm
@@ -166,12 +171,12 @@ def run_session(ctx: Context, probe: dict, pin: str, session: Session, runner: R
         # ngspice reads a control line of limited length, so long lists go in blocks
         for start in range(0, len(ordered_all), BLOCK_POINTS):
             ordered, warm = order_points(ordered_all[start:start + BLOCK_POINTS])
-            stops = [stop_time(w, td_at(probe["pins"][pin], c_min, c_max, c)) for w, c, _ in ordered]
+            stops = [stop_time(w, td_at(probe["pins"][pin], c_min, c_max, c)) for w, c, *_ in ordered]
             values = dict(vars(task), block=len(tasks), widths=[p[0] for p in ordered],
                           **stop_levels(task.fail_below, task.fail_above),
                           loads=[p[1] for p in ordered], stops=stops,
                           steps=[max_step(stop) for stop in stops], warm=warm,
-                          guess=[p[2] for p in ordered])
+                          guess=[p[2] for p in ordered], check=[p[3] for p in ordered])
             tasks.append(values)
             layouts.append(ordered)
 
@@ -188,7 +193,7 @@ def run_session(ctx: Context, probe: dict, pin: str, session: Session, runner: R
         if not 0 <= block < len(tasks) or record["pin"] != pin \
                 or (record["state"], record["kind"]) != (tasks[block]["state"], tasks[block]["kind"]):
             raise ImmunityError(f"{ctx.cell}: result for an unknown task {record.fields}")
-        width, load, _ = layouts[block][int(record["index"])]
+        width, load, *_ = layouts[block][int(record["index"])]
         if not (math.isclose(record["w_ps"], width * 1e12, rel_tol=1e-5)
                 and math.isclose(record["c_ff"], load * 1e15, rel_tol=1e-5)):
             raise ImmunityError(f"{ctx.cell}: result {record.fields} does not match its point "
@@ -218,12 +223,19 @@ class Grid:
 
 
 def worst_over_states(points: dict, states: list, kind: str, width: float, load: float):
-    """Least H over states; the state that gave it."""
+    """Least H over states; the state that gave it.
+
+    A state whose point is only a lower bound (it passed a check just below another state's
+    height) cannot give the least H and is passed over.
+    """
     found = [(points[(state, kind, width, load)], state) for state in states
              if (state, kind, width, load) in points]
     if len(found) != len(states):
         raise ImmunityError(f"{kind} W {width:g} C {load:g}: {len(found)} of {len(states)} states")
-    return min(found, key=lambda item: item[0].height)
+    measured = [item for item in found if item[0].status != ABOVE]
+    if not measured:
+        raise ImmunityError(f"{kind} W {width:g} C {load:g}: no state has a measured height")
+    return min(measured, key=lambda item: item[0].height)
 
 
 def table_of(points: dict, states: list, kind: str, grid: Grid) -> tuple[Table2D, list]:
@@ -427,6 +439,15 @@ def kept_states(heights: dict[str, list[float]], share: float = SCREEN_BOUNDS) -
     return [state for state in heights if state in kept]
 
 
+def lead_of(heights: dict[str, list[float]]) -> str:
+    """The state with the least H at the most screen points; the earlier state on a tie."""
+    counts = {state: 0 for state in heights}
+    for index in range(len(next(iter(heights.values())))):
+        least = min(heights, key=lambda state: heights[state][index])
+        counts[least] += 1
+    return max(heights, key=lambda state: counts[state])
+
+
 def screen_states(ctx: Context, probe: dict, pin: str, kind: str, grid: Grid, runner: Runner,
                   points: dict, log: list) -> dict:
     """Every sensitising state on the 3 x 3 screen; the states kept for the full grid.
@@ -435,7 +456,8 @@ def screen_states(ctx: Context, probe: dict, pin: str, kind: str, grid: Grid, ru
     """
     states = probe["pins"][pin]["states"]
     if len(states) == 1:
-        return {"states": list(states), "kept": list(states), "points": 0, "transients": 0}
+        return {"states": list(states), "kept": list(states), "lead": states[0], "points": 0,
+                "transients": 0}
     session = Session()
     where = screen_points(grid)
     for state in states:
@@ -450,13 +472,68 @@ def screen_states(ctx: Context, probe: dict, pin: str, kind: str, grid: Grid, ru
     transients = sum(point.transients for point in found.values())
     log.append({"label": "screen", "points": len(found), "transients": transients})
     heights = {state: [found[(state, kind, w, c)].height for w, c in where] for state in states}
-    return {"states": list(states), "kept": kept_states(heights), "points": len(found),
+    kept = kept_states(heights)
+    return {"states": list(states), "kept": kept,
+            "lead": lead_of({state: heights[state] for state in kept}), "points": len(found),
             "transients": transients}
 
 
 # ------------------------------------------------------------------------------------------
 # One pin
 # ------------------------------------------------------------------------------------------
+
+def check_height(lead: Point, vdd: float, resolution: float = RESOLUTION) -> float:
+    """Height at which another state is checked against the lead state's result: vdd where
+    the lead is rail, one resolution below its height where it converged, and none (0) where
+    the lead has no result or that height is not above 0, so that the state is bisected."""
+    if lead.status == "rail":
+        return vdd
+    if lead.status == "converged" and lead.height - resolution > 0:
+        return lead.height - resolution
+    return 0.0
+
+
+def measure_states(session_run, wanted: dict, leads: dict, states: list, points: dict,
+                   vdd: float, label: str) -> None:
+    """Each wanted point (kind -> [(W, C, guess)]) in every state, into points.
+
+    The lead state is bisected at each point. Every other state is checked by one transient
+    just below the lead's height (at vdd where the lead is rail) and bisected only where it
+    fails there. Where all pass, the least H over states lies within the resolution below
+    the lead's, as a bisection of each state would find it: every state passed at the check
+    height and the lead failed at its own. session_run(session, label) runs a session and
+    returns its points.
+    """
+    session = Session()
+    for kind, items in wanted.items():
+        for width, load, guess in items:
+            if (leads[kind], kind, width, load) not in points:
+                session.add(leads[kind], kind, width, load, guess=guess)
+    points.update(session_run(session, label))
+
+    checks, full = Session(), Session()
+    for kind, items in wanted.items():
+        for width, load, guess in items:
+            height = check_height(points[(leads[kind], kind, width, load)], vdd)
+            for state in states:
+                if state == leads[kind] or (state, kind, width, load) in points:
+                    continue
+                if height:
+                    checks.add(state, kind, width, load, check=height)
+                else:
+                    full.add(state, kind, width, load, guess=guess)
+    for (state, kind, width, load), point in session_run(checks, f"{label} checks").items():
+        if point.status == "passes":
+            status = "rail" if point.height >= vdd else ABOVE
+            points[(state, kind, width, load)] = Point(point.height, status, point.transients)
+        elif point.status == "fails":
+            lead = points[(leads[kind], kind, width, load)]
+            full.add(state, kind, width, load, guess=max(lead.height - WARM_SPAN, FLOOR))
+        else:
+            raise ImmunityError(f"check of state {state} {kind} W {width:g} C {load:g} "
+                                f"gave status {point.status}")
+    points.update(session_run(full, f"{label} bisections"))
+
 
 def base_grid(probe: dict, pin: str) -> Grid:
     entry = probe["pins"][pin]
@@ -480,23 +557,25 @@ def characterise_pin(ctx: Context, probe: dict, pin: str, runner: Runner,
     states = [state for state in probe["pins"][pin]["states"]
               if any(state in screen["kept"] for screen in screens.values())]
 
-    def run(session: Session, label: str):
-        if len(session):
-            found = run_session(ctx, probe, pin, session, runner, label)
-            points.update(found)
-            log.append({"label": label, "points": len(found),
-                        "transients": sum(point.transients for point in found.values())})
+    leads = {kind: screen["lead"] for kind, screen in screens.items()}
+
+    def session_run(session: Session, label: str) -> dict:
+        if not len(session):
+            return {}
+        found = run_session(ctx, probe, pin, session, runner, label)
+        log.append({"label": label, "points": len(found),
+                    "transients": sum(point.transients for point in found.values())})
+        return found
+
+    def run(wanted: dict, label: str):
+        measure_states(session_run, wanted, leads, states, points, ctx.vdd, label)
 
     def fill(label: str, guesses: dict):
-        session = Session()
-        for kind, grid in grids.items():
-            for state in states:
-                for width in grid.widths:
-                    for load in grid.loads:
-                        if (state, kind, width, load) not in points:
-                            guess = guesses[kind](width, load) if kind in guesses else 0.0
-                            session.add(state, kind, width, load, guess=guess)
-        run(session, label)
+        wanted = {kind: [(width, load, guesses[kind](width, load) if kind in guesses else 0.0)
+                         for width in grid.widths for load in grid.loads
+                         if any((state, kind, width, load) not in points for state in states)]
+                  for kind, grid in grids.items()}
+        run(wanted, label)
 
     # Axes aligned to the rail edge, then every point of them
     edges = find_edges(ctx, probe, pin, grids, runner, log, states)
@@ -508,16 +587,13 @@ def characterise_pin(ctx: Context, probe: dict, pin: str, runner: Runner,
     probe_results: dict = {kind: {} for kind in kinds}
     regions: dict = {kind: None for kind in kinds}
     for round_ in range(1, MAX_ROUNDS + 2):
-        session = Session()
-        wanted = {}
+        wanted, guessed = {}, {}
         for kind, grid in grids.items():
             table, _ = table_of(points, states, kind, grid)
             wanted[kind] = [centre for centre in centres(grid, table, 1.0)
                             if centre not in probe_results[kind] and inside(centre, regions[kind])]
-            for width, load in wanted[kind]:
-                for state in states:
-                    session.add(state, kind, width, load, guess=table(width, load))
-        run(session, f"probes {round_}")
+            guessed[kind] = [(width, load, table(width, load)) for width, load in wanted[kind]]
+        run(guessed, f"probes {round_}")
         for kind in kinds:
             for width, load in wanted[kind]:
                 point, _ = worst_over_states(points, states, kind, width, load)
@@ -543,7 +619,7 @@ def characterise_pin(ctx: Context, probe: dict, pin: str, runner: Runner,
         bad = [f"{kind} W {w:g} C {c:g}: {status}"
                for (state, kind_, w, c), point in points.items()
                if kind_ == kind and w in grid.widths and c in grid.loads
-               for status in [point.status] if status not in ("converged", "rail")]
+               for status in [point.status] if status not in ("converged", "rail", ABOVE)]
         if bad:
             raise ImmunityError(f"{ctx.cell} pin {pin}: points without a result: {bad[:5]}")
         off = [(w, c, ratio) for w, c, ratio in misses(table, probe_results[kind], 1.0)

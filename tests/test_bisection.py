@@ -160,7 +160,7 @@ def signoff_config():
     return config.load("signoff/irna-ci.toml", root=ROOT)
 
 
-def task_values(kind, widths, guesses, warm, first_lo, fail_level):
+def task_values(kind, widths, guesses, warm, first_lo, fail_level, checks=None):
     high = kind == "high"
     stops = [immunity.stop_time(width, TD) for width in widths]
     fail_below, fail_above = (-1e3, fail_level) if high else (fail_level, 1e3)
@@ -169,11 +169,12 @@ def task_values(kind, widths, guesses, warm, first_lo, fail_level):
                 fail_below=fail_below, fail_above=fail_above,
                 **immunity.stop_levels(fail_below, fail_above),
                 first_lo=first_lo, widths=widths, loads=[LOAD] * len(widths), stops=stops,
-                steps=[immunity.max_step(stop) for stop in stops], warm=warm, guess=guesses)
+                steps=[immunity.max_step(stop) for stop in stops], warm=warm, guess=guesses,
+                check=checks or [0.0] * len(widths))
 
 
 def run_deck(configuration, folder, threshold, kind="low", widths=(WIDE,), guesses=None, warm=None,
-             first_lo=immunity.FLOOR, probe_edges=False, replace=None, **settings):
+             first_lo=immunity.FLOOR, probe_edges=False, replace=None, checks=None, **settings):
     """Run the immunity deck on the ideal inverter; the output fails past mid-rail."""
     wrapper = folder / "ideal_inv.spice"
     wrapper.write_text(f".include {IDEAL}\n.param threshold = {threshold!r}\n")
@@ -181,7 +182,7 @@ def run_deck(configuration, folder, threshold, kind="low", widths=(WIDE,), guess
     ctx = Context(configuration, kit.corner("tt"), cell, [])
     widths = list(widths)
     task = task_values(kind, widths, list(guesses or [0.0] * len(widths)),
-                       list(warm or [0] * len(widths)), first_lo, VDD / 2)
+                       list(warm or [0] * len(widths)), first_lo, VDD / 2, checks)
 
     deck = render("immunity.sp.j2", **ctx.deck_values(tasks=[task], **{**SETTINGS, **settings}))
     if replace:
@@ -378,3 +379,35 @@ def test_a_run_cut_short_away_from_the_threshold_fails(signoff_config, tmp_path)
     cut = "      stop when time > 60p\n" + TRAN_LINE
     with pytest.raises(SpiceError, match="transient stopped at"):
         run_deck(signoff_config, tmp_path, 0.7421, replace=(TRAN_LINE, cut))
+
+
+# ------------------------------------------------------------------------------------------
+# Check points: one transient at a given height
+# ------------------------------------------------------------------------------------------
+
+def test_check_just_below_and_just_above_the_threshold(signoff_config, tmp_path):
+    threshold = 0.7421
+    below, above_, wide_fail = run_deck(signoff_config, tmp_path, threshold,
+                                        widths=[WIDE, WIDE * 0.9, WIDE * 0.8],
+                                        checks=[threshold - 0.0005, threshold + 0.0005, 1.8],
+                                        warm=[0, 1, 2])
+    assert immunity.STATUS[int(below["code"])] == "passes"
+    assert immunity.STATUS[int(above_["code"])] == "fails"
+    assert immunity.STATUS[int(wide_fail["code"])] == "fails"
+    for point, height in ((below, threshold - 0.0005), (above_, threshold + 0.0005)):
+        assert int(point["ntran"]) == 1
+        assert point["h_mv"] == pytest.approx(height * 1000, abs=1e-3)
+
+
+def test_check_at_the_supply_that_passes(signoff_config, tmp_path):
+    (point,) = run_deck(signoff_config, tmp_path, 2.0, checks=[VDD])
+    assert (immunity.STATUS[int(point["code"])], point["h_mv"], int(point["ntran"])) == \
+        ("passes", 1800.0, 1)
+
+
+def test_check_results_do_not_warm_start_a_later_point(signoff_config, tmp_path):
+    # A check's height is not a converged H, so the next point starts cold, as alone
+    threshold = 0.7421
+    _, later = run_deck(signoff_config, tmp_path, threshold, widths=[WIDE, WIDE / 2],
+                        checks=[1.0, 0.0], warm=[0, 1])
+    check(later, model(above(threshold)))

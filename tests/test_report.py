@@ -40,3 +40,54 @@ def test_missing_figure_fails():
     assert figure({"spec.paths_error": 5.087}, "spec.paths_error") == "5.09"
     with pytest.raises(ReportError):
         figure({}, "spec.paths_error")
+
+
+# ------------------------------------------------------------------------------------------
+# The cell's own kit median, the worst path through it and the screen
+# ------------------------------------------------------------------------------------------
+
+from irna.report import cell_median, screening, worst_path
+
+
+def reference_row(cell, table, own, kit):
+    return {"cell": cell, "arc": "A", "timing_type": "combinational", "table": table,
+            "index": "0 0", "own_ps": str(own), "kit_ps": str(kit)}
+
+
+def test_cell_median_against_hand_calculation():
+    # errors 10%, 2%, 30% (and another cell's 50%): the median of the cell's three is 10%
+    rows = [reference_row(CELL, "cell_rise", 110, 100), reference_row(CELL, "rise_transition", 49, 50),
+            reference_row(CELL, "cell_fall", 13, 10), reference_row("nokit_cell", "cell_rise", 15, 10)]
+    assert cell_median(rows, CELL) == pytest.approx(10.0)
+    assert cell_median(rows[::-1], CELL) == pytest.approx(10.0)
+
+
+def test_cell_median_needs_entries_and_numbers():
+    with pytest.raises(ReportError):
+        cell_median([reference_row("nokit_cell", "cell_rise", 1, 1)], CELL)
+    with pytest.raises(ReportError):
+        cell_median([reference_row(CELL, "cell_rise", "x", 1)], CELL)
+
+
+def path_row(path, error, stages):
+    return {"path": path, "error_pct": str(error), "stages": stages}
+
+
+def test_worst_path_takes_the_largest_magnitude_through_the_cell_in_both_orders():
+    rows = [path_row("p1", -6.5, f"{CELL}.A nokit_inv.A"), path_row("p2", 4.0, f"nokit_inv.A {CELL}.B"),
+            path_row("p3", 9.0, "nokit_inv.A")]
+    assert worst_path(rows, CELL) == "6.50 (p1)"
+    assert worst_path(rows[::-1], CELL) == "6.50 (p1)"
+    assert worst_path(rows, "nokit_other") == "in no path"
+    with pytest.raises(ReportError):
+        worst_path([path_row("p1", "nan%", f"{CELL}.A")], CELL)
+
+
+def test_screening_lists_pins_with_several_states_and_fails_without_a_screen():
+    result = {"cell": CELL, "pins": {
+        "A": {"noise": {"low": {"screen": {"states": ["B0", "B1"], "kept": ["B1"]}}}},
+        "B": {"noise": {"low": {"screen": {"states": ["none"], "kept": ["none"]}}}}}}
+    assert screening(result) == [f"| {CELL} | A | low | 1 of 2 | B0 |"]
+    del result["pins"]["A"]["noise"]["low"]["screen"]
+    with pytest.raises(ReportError):
+        screening(result)

@@ -34,6 +34,7 @@ compose pstop values {{ task.stops|map('n')|join(' ') }} 0
 compose pmax values {{ task.steps|map('n')|join(' ') }} 0
 compose pwarm values {{ task.warm|join(' ') }} 0
 compose pguess values {{ task.guess|map('n')|join(' ') }} 0
+compose pcheck values {{ task.check|map('n')|join(' ') }} 0
 let npts = {{ task.widths|length }}
 let res = pw * 0
 let rstat = pw * 0
@@ -99,6 +100,13 @@ while j lt npts
       let phase = 1
     end
   end
+
+  * a check point runs one transient at the given height and reports pass or fail
+  let check = pcheck[j]
+  if check gt 0
+    let h = check
+    let phase = 6
+  end
   let ntran = 0
   let widen = 0
   let step = span
@@ -159,6 +167,11 @@ while j lt npts
       end
 
       * bracket rules
+      if phase eq 6
+        let code = 5 + fail
+        let value = h
+        let done = 1
+      else
       if phase eq 0
         if fail eq 0
           let code = 2
@@ -248,6 +261,7 @@ while j lt npts
             end
           end
         end
+      end
       end
       end
       if widen gt maxwiden

@@ -731,15 +731,19 @@ def table(rows: list[Row]) -> list[str]:
     return lines
 
 
-def write_csv(rows: list[Row], path: Path) -> None:
+def write_csv(rows: list[Row], chains: list[Chain], path: Path) -> None:
+    """One line per delay, with the stages (cell.pin) that the path runs through."""
+    stages = {chain.name: " ".join(f"{stage.cell}.{stage.pin}" for stage in chain.stages)
+              for chain in chains}
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["path", "edge", "slew_ps", "load_ff", "sta_ps", "spice_ps", "error_pct",
-                         "status"])
+                         "status", "stages"])
         for row in rows:
             writer.writerow([row.chain, row.edge, f"{row.slew * 1e12:g}", f"{row.load * 1e15:g}",
                              f"{row.sta * 1e12:.4f}", f"{row.spice * 1e12:.4f}",
-                             f"{row.error_pct:.3f}", "miss" if row.misses else "met"])
+                             f"{row.error_pct:.3f}", "miss" if row.misses else "met",
+                             stages[row.chain]])
 
 
 # ------------------------------------------------------------------------------------------
@@ -810,7 +814,7 @@ def prove(config: configmod.Config, corner_name: str, build: Path) -> tuple[list
         for slew, load, edge in itertools.product(SLEWS, LOADS, EDGES):
             index = key(chain.name, slew * 1e12, load * 1e15, edge)
             rows.append(Row(chain.name, edge, slew, load, found[index].delay, measured[index]))
-    write_csv(rows, folder / "paths.csv")
+    write_csv(rows, chains, folder / "paths.csv")
     return chains, rows, notes
 
 

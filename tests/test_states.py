@@ -1,0 +1,117 @@
+# ------------------------------------------------------------------------------------------
+# test_states.py - the lead state bisected, the other states checked just below it
+# ------------------------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from irna import immunity
+from irna.immunity import ABOVE, ImmunityError, Point, measure_states, worst_over_states
+
+VDD = 1.8
+RES = immunity.RESOLUTION
+
+
+class Fake:
+    """Sessions on states with known failure heights (None: rail); bisection lands within
+    one resolution above the height, as the deck's does, and counts 7 transients."""
+
+    def __init__(self, heights):
+        self.heights = heights
+        self.labels = []
+
+    def __call__(self, session, label):
+        self.labels.append((label, len(session)))
+        found = {}
+        for (state, kind), items in session.points.items():
+            true = self.heights[state]
+            for width, load, guess, check in items:
+                if check:
+                    fails = true is not None and check > true
+                    found[(state, kind, width, load)] = Point(check, "fails" if fails else "passes", 1)
+                elif true is None:
+                    found[(state, kind, width, load)] = Point(VDD, "rail", 1)
+                else:
+                    found[(state, kind, width, load)] = Point(true + RES / 2, "converged", 7)
+        return found
+
+
+def least(heights, lead, order):
+    points = {}
+    fake = Fake(heights)
+    measure_states(fake, {"low": [(1e-10, 1e-15, 0.0)]}, {"low": lead}, list(order), points,
+                   VDD, "grid")
+    point, state = worst_over_states(points, list(order), "low", 1e-10, 1e-15)
+    return point, state, points, fake
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_lead_least_others_pass_their_check(order):
+    point, state, points, fake = least({"a": 0.800, "b": 0.850}, "a", order)
+    assert state == "a" and point.height == pytest.approx(0.800 + RES / 2)
+    assert points[("b", "low", 1e-10, 1e-15)].status == ABOVE
+    assert [label for label, count in fake.labels if count] == ["grid", "grid checks"]
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_other_state_lower_than_the_lead_is_bisected(order):
+    point, state, points, fake = least({"a": 0.850, "b": 0.800}, "a", order)
+    assert state == "b" and point.height == pytest.approx(0.800 + RES / 2)
+    assert [label for label, count in fake.labels if count] == ["grid", "grid checks",
+                                                                 "grid bisections"]
+
+
+def test_other_state_just_inside_and_just_past_the_check():
+    # The check lies one resolution below the lead's H (0.8005): a state failing at 0.7995
+    # passes it, one failing at 0.7994 is bisected
+    _, state, _, _ = least({"a": 0.800, "b": 0.7996}, "a", ("a", "b"))
+    assert state == "a"
+    _, state, _, _ = least({"a": 0.800, "b": 0.7994}, "a", ("a", "b"))
+    assert state == "b"
+
+
+def test_least_matches_bisection_of_every_state_within_the_resolution():
+    heights = {"s0": 0.81, "s1": 0.7993, "s2": 0.80, "s3": None}
+    point, _, _, _ = least(heights, "s2", heights)
+    truth = min(h for h in heights.values() if h is not None)
+    assert truth < point.height <= truth + RES
+
+
+def test_rail_lead_checks_at_the_supply():
+    point, state, points, _ = least({"a": None, "b": None}, "a", ("a", "b"))
+    assert point.status == "rail" and point.height == VDD
+    assert points[("b", "low", 1e-10, 1e-15)].status == "rail"
+    point, state, _, _ = least({"a": None, "b": 1.2}, "a", ("a", "b"))
+    assert state == "b" and point.status == "converged"
+
+
+def test_lead_without_a_result_has_the_others_bisected():
+    assert immunity.check_height(Point(0.5, "error", 3), VDD) == 0.0
+    assert immunity.check_height(Point(0.5, "nonconverged", 24), VDD) == 0.0
+    assert immunity.check_height(Point(0.0005, "converged", 9), VDD) == 0.0
+    assert immunity.check_height(Point(0.8, "converged", 7), VDD) == pytest.approx(0.8 - RES)
+    assert immunity.check_height(Point(VDD, "rail", 1), VDD) == VDD
+
+
+def test_check_with_another_status_fails():
+    def broken(session, label):
+        return {(state, kind, w, c): Point(1.0, "error" if check else "converged", 1)
+                for (state, kind), items in session.points.items() for w, c, _, check in items}
+    with pytest.raises(ImmunityError, match="gave status error"):
+        measure_states(broken, {"low": [(1e-10, 1e-15, 0.0)]}, {"low": "a"}, ["a", "b"], {},
+                       VDD, "grid")
+
+
+def test_lower_bounds_alone_give_no_height():
+    points = {("a", "low", 1.0, 1.0): Point(0.8, ABOVE, 1)}
+    with pytest.raises(ImmunityError, match="no state has a measured height"):
+        worst_over_states(points, ["a"], "low", 1.0, 1.0)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_lead_is_the_state_least_at_most_screen_points(order):
+    heights = {"a": [0.8, 0.8, 0.9], "b": [0.85, 0.85, 0.7]}
+    assert immunity.lead_of({state: heights[state] for state in order}) == "a"
+    tie = {"a": [0.8, 0.9], "b": [0.9, 0.8]}
+    assert immunity.lead_of({state: tie[state] for state in order}) == order[0]
