@@ -22,11 +22,15 @@ $(VENV)/.done: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-# Main job: whole configured library at tt, then sign-off
+# Main job: whole configured library at tt, signed off whole, then its run report
+# (build/report.md: per cell the kit median, arcs, playback and path errors, points and
+# transients; the screen's states; each job's time)
 lib: setup
 	$(BIN)/irna pending signoff/pending
 	$(BIN)/irna characterise $(CONFIG) --jobs $(JOBS)
-	signoff run $(CONFIG)
+	signoff run $(CONFIG); status=$$?; \
+	$(BIN)/python -m irna.report $(CONFIG) --output build/report.md || status=2; \
+	exit $$status
 
 # Tests: unit tests, open items, CI sample built afresh, its properties, signed off whole
 test: setup

@@ -123,7 +123,7 @@ def model(fails, first_lo=immunity.FLOOR, guess=0.0, vdd=VDD, resolution=immunit
                 high, phase, height = height, 2, low
             else:
                 low, widen, step = height, widen + 1, step * 2
-                if height + step >= vdd:
+                if height + step >= vdd or widen >= max_widen:
                     if vdd_fails:
                         high, phase = vdd, 3
                     else:
@@ -304,16 +304,28 @@ def test_warm_guess_200_mv_off_widens_and_converges(signoff_config, tmp_path, of
     assert threshold < point["h_mv"] / 1000 <= threshold + LANDING
 
 
-@pytest.mark.parametrize("offset", [-0.2, 0.2])
-def test_seventh_widening_is_an_error(signoff_config, tmp_path, offset):
+def test_seventh_downward_widening_is_an_error(signoff_config, tmp_path):
     # With the 20 mV span the sixth widening already lies 2.54 V from the guess, beyond
-    # either rail, so the bracket ends at first_lo or at the supply before a seventh; a 1 mV
-    # span reaches the widening limit inside the rails
+    # either rail, so the bracket ends at first_lo before a seventh; a 1 mV span reaches the
+    # widening limit inside the rails
     threshold = 0.9037
-    guess = threshold + offset
+    guess = threshold + 0.2
     (point,) = run_deck(signoff_config, tmp_path, threshold, guesses=[guess], warm_span=1e-3)
     outcome = model(above(threshold), guess=guess, warm_span=1e-3)
     assert outcome.code == 3 and outcome.widenings == immunity.MAX_WIDEN + 1
+    check(point, outcome)
+
+
+@pytest.mark.parametrize("threshold, code", [(0.9037, 1), (2.0, 2)])
+def test_sixth_upward_widening_goes_to_the_supply(signoff_config, tmp_path, threshold, code):
+    # A 1 mV span widens upward to 63 mV above the guess in six steps; the sixth goes to the
+    # supply instead, so a height far above the guess converges and a rail point is rail
+    # (seen on mux2i_1 pin S, whose rail edge at the greatest load lies between 839 ps and
+    # 1.2 ns in one state only)
+    guess = 0.7037
+    (point,) = run_deck(signoff_config, tmp_path, threshold, guesses=[guess], warm_span=1e-3)
+    outcome = model(above(threshold), guess=guess, warm_span=1e-3)
+    assert outcome.code == code and outcome.widenings == immunity.MAX_WIDEN
     check(point, outcome)
 
 

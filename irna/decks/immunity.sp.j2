@@ -220,7 +220,8 @@ while j lt npts
             let lo = h
             let widen = widen + 1
             let step = step * 2
-            if h + step ge vdd
+            * the last upward widening goes to the supply, the first bracket's upper end
+            if (h + step ge vdd) | (widen ge maxwiden)
               if vddfails eq 1
                 let hi = vdd
                 let phase = 3
