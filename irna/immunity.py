@@ -121,8 +121,13 @@ def max_step(stop: float) -> float:
     Against W/10 on the edges and a run share of 1/400, H moved by at most 0.64 mV on the
     extracted nand4_1, pin A, low and high (48 points, 4.5 ps to 2.7 ns, 0.5 to 110 fF), and a
     transient took 27 ms in place of 50 ms.
+
+    The limit is the run over 200.5, not 200: with a whole number of steps in the run, a
+    settled transient of a221oi_1 (C1, high, W 84.8 ps, C 3.21 fF, H 1.78326 V) reached its
+    stop time with a last step of 1e-23 s, and ngspice aborted it with "Timestep too small"
+    at time = tstop; over 200.5 it ran through.
     """
-    return stop / STEPS_PER_RUN
+    return stop / (STEPS_PER_RUN + 0.5)
 
 
 # ------------------------------------------------------------------------------------------

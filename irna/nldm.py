@@ -23,6 +23,7 @@ MAX_ADDED = 8
 ARC_SHARE = 0.05
 ARC_FLOOR = 2e-12
 CAP_SLEW = 100e-12
+# Not a whole number of steps in a run, as in immunity.max_step
 STEPS_PER_RUN = 1000
 
 SCHEMA = Schema({"irna-arc": {"run": float, "delay_ps": float, "slew_ps": float,
@@ -69,7 +70,7 @@ def make_run(ctx: Context, probe: dict, pin: str, state: str, out_edge: str, sle
     settle = td_at(entry, probe["c_min"], probe["c_max"], load) + SLEW_MAX * load / probe["c_max"]
     tstop = START + slew / RAMP_SHARE + 4 * settle + 100e-12
     return {"pin": pin, "state": state, "pwl": pwl, "load": load, "tstop": tstop,
-            "tstep": tstop / STEPS_PER_RUN, "in_edge": "rise" if in_rises else "fall",
+            "tstep": tstop / (STEPS_PER_RUN + 0.5), "in_edge": "rise" if in_rises else "fall",
             "out_edge": out_edge, "slew": slew}
 
 

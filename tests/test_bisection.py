@@ -423,3 +423,12 @@ def test_check_results_do_not_warm_start_a_later_point(signoff_config, tmp_path)
     _, later = run_deck(signoff_config, tmp_path, threshold, widths=[WIDE, WIDE / 2],
                         checks=[1.0, 0.0], warm=[0, 1])
     check(later, model(above(threshold)))
+
+
+@pytest.mark.parametrize("stop", [1.81319e-9, 1e-9, 3.7e-10])
+def test_step_limit_leaves_no_whole_number_of_steps(stop):
+    # A whole number of steps once ended a settled run with a 1e-23 s step, which ngspice
+    # aborted at the stop time
+    count = stop / immunity.max_step(stop)
+    assert count == pytest.approx(immunity.STEPS_PER_RUN + 0.5)
+    assert abs(count - round(count)) > 0.4
