@@ -26,7 +26,6 @@ MIN_SPAN = 4e-3
 RAIL_GAP = 0.1
 STOP_MARGIN = 1e-6
 FLOOR = 1e-3
-DC_MARGIN = 5e-3
 SETTLE_TIME_CONSTANTS = 5
 STEPS_PER_RUN = 200
 BLOCK_POINTS = 100
@@ -95,10 +94,10 @@ def make_task(ctx: Context, probe: dict, pin: str, state: str, kind: str) -> Tas
         output_low = not output_low
     fail_below, fail_above = (-1e3, entry["vil"]) if output_low else (entry["vih"], 1e3)
 
-    if kind in ("low", "high"):
-        first_lo = max(FLOOR, entry["dc_states"][state]["hdc"][kind] - DC_MARGIN)
-    else:
-        first_lo = FLOOR
+    # The search may widen down to 1 mV in every kind. H_dc - 5 mV, the floor of the low and
+    # high kinds before, was passed at wide glitches: clkinv_8 at 0.5 fF fails at 0.828 V
+    # for W from 1.2 to 5.5 ns, 5.5 mV below its H_dc of 0.8335 V, and those points were errors.
+    first_lo = FLOOR
     sign = 1 if kind in ("low", "above_high") else -1
     return Task(pin, state, kind, levels, vdd if held_high else 0.0, sign, fail_below,
                 fail_above, first_lo)
