@@ -191,8 +191,20 @@ def base_points(job: Job, probe_result: dict) -> int:
 COST = {"low": 12.0, "high": 12.0, "below_low": 1.5, "above_high": 1.5, "": 2.0}
 
 
+# A transient's time grows with the cell's transistors: about 12 ms with 4 (nand2_1), 25 ms
+# with 12 (nor3_2) and 37 ms with 20 (clkinv_8) in run 20261220T090853Z-64a6427, so the order
+# weighs each job by its transistors plus 4
+DEVICE_OFFSET = 4
+
+
 def estimate(job: Job, probe_result: dict) -> float:
+    """Rough transients of a job, for the order of the pool only."""
     return base_points(job, probe_result) * COST[job.kind]
+
+
+def weight(job: Job, probe_result: dict) -> float:
+    """Rough cost of a job in transient time, which sets the longest-first order."""
+    return estimate(job, probe_result) * (probe_result["devices"] + DEVICE_OFFSET)
 
 
 # ------------------------------------------------------------------------------------------
@@ -242,7 +254,7 @@ def characterise(config: Config, corner: str, jobs: int, only: list[str] | None 
         job_list = [job for cell in probes for pin in probes[cell]["pins"]
                     if not pins or pin in pins for step in steps
                     for job in jobs_of(cell, pin, step, kinds)]
-        job_list.sort(key=lambda job: -estimate(job, probes[job.cell]))
+        job_list.sort(key=lambda job: -weight(job, probes[job.cell]))
         done: dict[Job, dict] = {}
         futures = {pool.submit(guarded, run_job, config, corner, job, probes[job.cell]): job
                    for job in job_list}
@@ -430,8 +442,8 @@ def list_jobs(config: Config, corner: str) -> list[tuple[Job, int, float]]:
             for step in STEPS:
                 for job in jobs_of(cell, pin, step):
                     listing.append((job, base_points(job, probe_result),
-                                    estimate(job, probe_result)))
-    return sorted(listing, key=lambda item: -item[2])
+                                    estimate(job, probe_result), weight(job, probe_result)))
+    return [item[:3] for item in sorted(listing, key=lambda item: -item[3])]
 
 
 def last_run(config: Config, corner: str) -> dict[str, dict]:

@@ -190,7 +190,7 @@ def probe(ctx: Context, runner: Runner) -> dict:
     truth = {cellmod.state_name(dict(zip(logic.inputs, key))): value
              for key, value in logic.table.items()}
     result = {"function": logic.function(), "truth": truth, "c_min": C_MIN, "c_max": load,
-              "slew_at_c_max": slew, "pins": {}}
+              "slew_at_c_max": slew, "devices": devices(ctx.netlist.path.read_text()), "pins": {}}
     for pin in pins:
         states = logic.sensitising(pin)
         entry = per_pin[pin]
@@ -204,6 +204,12 @@ def probe(ctx: Context, runner: Runner) -> dict:
             "td": {"c_min": at_min[pin][0], "c_max": at_max[pin][0]},
         }
     return result
+
+
+def devices(netlist: str) -> int:
+    """Transistors of a subckt, as instance (X) and MOSFET (M) lines; a transient's cost
+    grows with them."""
+    return sum(1 for line in netlist.splitlines() if line.lstrip()[:1].upper() in ("X", "M"))
 
 
 def td_at(pin_probe: dict, c_min: float, c_max: float, load: float) -> float:

@@ -136,3 +136,25 @@ def test_garbled_job_list_fails(tmp_path, text):
     (folder / "jobs.json").write_text(text)
     with pytest.raises(FlowError, match="job list"):
         flow.last_run(Config(tmp_path), "tt")
+
+
+def test_devices_counts_instance_and_mosfet_lines_only():
+    from irna.probe import devices
+    text = (".subckt nokit_cell A Y VGND VNB VPB VPWR\n"
+            "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+            "+ ad=0.17\n"
+            "* M9 a comment\n"
+            "  m1 Y A VPWR VPB pfet w=1\n"
+            "C0 Y VGND 0.5f\n"
+            ".ends\n")
+    assert devices(text) == 2
+
+
+def test_heavier_cell_weighs_more_at_equal_points():
+    from irna import flow
+    job = Job("nokit_cell", "A", "immunity", "low")
+    grid = {"pins": {"A": {"states": ["none"], "td": {"c_min": 1e-11, "c_max": 1e-9}}},
+            "c_min": 5e-16, "c_max": 5e-14}
+    light, heavy = dict(grid, devices=4), dict(grid, devices=20)
+    assert flow.estimate(job, light) == flow.estimate(job, heavy)
+    assert flow.weight(job, heavy) == pytest.approx(3 * flow.weight(job, light))

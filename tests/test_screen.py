@@ -86,5 +86,4 @@ def test_one_state_runs_no_screen():
 
     found = immunity.screen_states(None, probe, "A", "low", Grid([1, 2, 3], [1, 2, 3]),
                                    Runner(), {}, [])
-    assert found == {"states": ["none"], "kept": ["none"], "lead": "none", "points": 0,
-                     "transients": 0}
+    assert found == {"states": ["none"], "kept": ["none"], "points": 0, "transients": 0}

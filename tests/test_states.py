@@ -40,8 +40,8 @@ class Fake:
 def least(heights, lead, order):
     points = {}
     fake = Fake(heights)
-    measure_states(fake, {"low": [(1e-10, 1e-15, 0.0)]}, {"low": lead}, list(order), points,
-                   VDD, "grid")
+    measure_states(fake, {"low": [(1e-10, 1e-15, 0.0)]}, {"low": lambda w, c: lead}, list(order),
+                   points, VDD, "grid")
     point, state = worst_over_states(points, list(order), "low", 1e-10, 1e-15)
     return point, state, points, fake
 
@@ -99,8 +99,8 @@ def test_check_with_another_status_fails():
         return {(state, kind, w, c): Point(1.0, "error" if check else "converged", 1)
                 for (state, kind), items in session.points.items() for w, c, _, check in items}
     with pytest.raises(ImmunityError, match="gave status error"):
-        measure_states(broken, {"low": [(1e-10, 1e-15, 0.0)]}, {"low": "a"}, ["a", "b"], {},
-                       VDD, "grid")
+        measure_states(broken, {"low": [(1e-10, 1e-15, 0.0)]}, {"low": lambda w, c: "a"},
+                       ["a", "b"], {}, VDD, "grid")
 
 
 def test_lower_bounds_alone_give_no_height():
@@ -109,9 +109,32 @@ def test_lower_bounds_alone_give_no_height():
         worst_over_states(points, ["a"], "low", 1.0, 1.0)
 
 
+def resolved(entries):
+    """Points dict from (state, W, C, H, status) entries of the low kind."""
+    return {(state, "low", w, c): Point(h, status, 1) for state, w, c, h, status in entries}
+
+
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
-def test_lead_is_the_state_least_at_most_screen_points(order):
-    heights = {"a": [0.8, 0.8, 0.9], "b": [0.85, 0.85, 0.7]}
-    assert immunity.lead_of({state: heights[state] for state in order}) == "a"
-    tie = {"a": [0.8, 0.9], "b": [0.9, 0.8]}
-    assert immunity.lead_of({state: tie[state] for state in order}) == order[0]
+def test_lead_is_the_least_state_at_the_nearest_resolved_point(order):
+    # a is least at narrow W, b at wide W; the query points lie nearer one or the other
+    points = resolved([("a", 1e-11, 1e-15, 0.9, "converged"), ("b", 1e-11, 1e-15, 1.0, "converged"),
+                       ("a", 1e-9, 1e-15, 0.85, "converged"), ("b", 1e-9, 1e-15, 0.80, "converged")])
+    lead = immunity.nearest_least(points, list(order), "low")
+    assert lead(2e-11, 1e-15) == "a"
+    assert lead(5e-10, 2e-15) == "b"
+
+
+def test_lead_passes_over_lower_bounds_and_partial_points():
+    # At the first point b holds only a lower bound, so a is least there; the second point
+    # lacks b and is not resolved, although it lies nearer
+    points = resolved([("a", 1e-11, 1e-15, 0.9, "converged"), ("b", 1e-11, 1e-15, 0.85, ABOVE),
+                       ("a", 1e-10, 1e-15, 0.5, "converged")])
+    assert immunity.nearest_least(points, ["a", "b"], "low")(1e-10, 1e-15) == "a"
+    points[("b", "low", 1e-10, 1e-15)] = Point(0.4, "converged", 7)
+    assert immunity.nearest_least(points, ["a", "b"], "low")(1e-10, 1e-15) == "b"
+
+
+def test_lead_without_a_resolved_point_fails():
+    points = resolved([("a", 1e-11, 1e-15, 0.9, "converged")])
+    with pytest.raises(ImmunityError, match="no point has a result in every state"):
+        immunity.nearest_least(points, ["a", "b"], "low")

@@ -16,7 +16,7 @@ Two commands do all the work on a fresh machine. Both create the Python environm
 
 | command | what it does |
 |---|---|
-| `make lib` | characterises the library of `signoff/irna.toml` at tt and signs it off with `signoff run` |
+| `make lib` | characterises the library of `signoff/irna.toml` at tt, signs it off whole with `signoff run` and writes `build/report.md`: per cell the kit median error, the worst arc, playback's worst ratio, the worst path through it, and the points and transients spent; the states that the screen kept; each job's time |
 | `make test` | runs the unit tests, characterises the CI sample of `signoff/irna-ci.toml` afresh, checks its table properties, signs it off and prints the open items and each fault build's time |
 
 CI runs `.ci/run`, which checks the machine's tools and calls `make test`.
@@ -74,6 +74,21 @@ edge runs through the corners of the band cells. Every cell whose corners spread
 the playback bound is probed at its centre; a miss adds its W and C to the axes, and a cell
 with a probe still out of bound after two rounds is left out of the library.
 
+A pin with several sensitising states (a221oi_1, mux2i_1, xnor2_1) is screened first: each
+state is bisected at the 3 x 3 points of the base grid (each axis's ends and middle point),
+and only the states within twice the playback bound of the least at some screen point are
+characterised further. On every later point the state that was least at the most screen
+points, the lead, is bisected; each other kept state runs one transient 1 mV (the
+resolution) below the lead's height, or at vdd where the lead is rail, and is bisected only
+where it fails there. The table keeps the least height over the states, which is therefore
+that of a bisection of every kept state, within the resolution. Playback takes the worst
+over all states, screened out or not.
+
+The search of a point may widen its bracket down to 1 mV in every noise kind, and its sixth
+upward widening goes to vdd. Both came from runs of the new cells: clkinv_8 fails 5.5 mV below
+its DC immunity height at 0.5 fF, and one state of mux2i_1 pin S turns rail between two
+neighbouring widths at the greatest load.
+
 A noise job covers one pin and one noise kind, and an NLDM job one pin. Each job prints a
 line for each finished part, and the grid of a noise job a line for each tenth of its points.
 A transient that fails stops at its first time point past the threshold, because the time
@@ -84,7 +99,7 @@ at a time:
 | command | what it does |
 |---|---|
 | `irna characterise CONFIG --jobs N` | every job, longest first, on N workers, then the Liberty |
-| `irna jobs CONFIG` | the jobs with their base points |
+| `irna jobs CONFIG` | the jobs, longest first, with their base points and estimated transients, and the points, transients and seconds that the last run in this build folder spent on each |
 | `irna job CONFIG CELL/PIN/immunity/KIND` or `CELL/PIN/nldm` | one job |
 | `irna write CONFIG` | the Liberty again from stored results |
 
