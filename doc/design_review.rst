@@ -8,8 +8,9 @@ irna design review
 Findings DR1 to DR11 are those of the irna design review (section 1), made on the plan before
 design work; the plan was fixed as each states. DR12 and DR13 came from runs of the built
 method, and R6.1 to R6.3 from a second reading of the plan, and changed it in the same way.
-R8.1 to R8.4 came from the review of the first landing, and R3.1 to R3.4 from the runs that
-added inv_1, nand2_1 and buf_1 and the second checks. S1 to S14 are the findings of the
+R8.1 to R8.4 came from the review of the first landing, R3.1 to R3.4 from the runs that
+added inv_1, nand2_1 and buf_1 and the second checks, and R4.1 to R4.7 from the runs that
+added a221oi_1, mux2i_1, xnor2_1 and clkinv_8. S1 to S14 are the findings of the
 Release 2 review and of its prototype runs (irna design review, sections 3 to 5); none of
 their parts is built yet.
 The table gives each failing case, its severity, the fix (or the reason for none) and the
@@ -46,9 +47,15 @@ test or run that covers it. A row whose part is not built yet says so.
    * - DR3
      - Refinement and a221oi_1 on one core break the budgets.
      - high
-     - Per-table indices, warm brackets, count limits, direct model includes. State
-       screening and jobs sliced by pin are not built yet (a221oi_1 is pending).
-     - Each job prints its points and transients; CI time on 2 cores in the closing note.
+     - Per-table indices, warm brackets, count limits, direct model includes, state
+       screening on the 3 x 3 grid, jobs sliced by pin and noise kind and run longest first
+       (by points and transistors). The screen kept every state of a221oi_1, mux2i_1 and
+       xnor2_1 (R4.1), so a pin's further states are checked by one transient below the lead
+       state's height and bisected only where they fail there. The 10-minute goal for the
+       whole library on 8 cores is not met (``reports/library.md``).
+     - ``irna jobs`` prints each job's points and transients, estimated and of the last run;
+       whole-library runs on 8 and 2 cores in ``reports/library.md``;
+       ``tests/test_screen.py``, ``tests/test_states.py``.
    * - DR4
      - Fault rebuilds inside signoff's fault check overrun CI.
      - high
@@ -238,6 +245,78 @@ test or run that covers it. A row whose part is not built yet says so.
      - None; the properties report each such entry as a finding, which does not fail CI.
      - ``reports/findings.md``: 166 findings, all of this rule, in run
        20261220T063302Z-71618aa of ``.ci/run`` on 2 cores.
+   * - R4.1
+     - Found by run. The screen keeps a state within twice the playback bound of the least at
+       some screen point. The states of a221oi_1 (3 on pins A1 to B2, 9 on C1), mux2i_1 and
+       xnor2_1 lie closer than that (their DC immunity heights within 10 mV), so every state
+       was kept in every job, and bisecting each state on the full grid cost a221oi_1 pin C1
+       about 9 times a single state.
+     - high
+     - On every point after the screen, the lead state, least at the nearest point resolved
+       so far, is bisected; every other kept state runs one transient 1 mV below the lead's
+       height (at vdd where the lead is rail) and is bisected only where it fails there. The
+       least height over states is then that of a bisection of every state, within the
+       1 mV resolution: every state passed at the check height and the lead failed at its
+       own. A lead fixed per pin (the state least at the most screen points) cost more than
+       bisecting both states on xnor2_1, whose states take turns as the least.
+     - ``tests/test_states.py`` (both orders, a state just inside and just past the check,
+       a rail lead, a lead without a result); ``tests/test_bisection.py`` (check points on
+       the deck); transients per job in ``reports/library.md``.
+   * - R4.2
+     - Found by run. On mux2i_1 pin S the least height over states turns from state A00A11
+       (1.2 V) to state A01A10 (0.87 V) between 839 ps and 1.03 ns at the greatest loads,
+       where A01A10 turns rail; the band followed only the edge where every state is rail, at
+       narrower W, and a probe missed by 1.61 bounds (run 20261220T090853Z-64a6427).
+     - high
+     - Rail edges are also found per state, for each state whose first failing base width
+       differs from the common one on some column, and the band adds the loads at which each
+       such edge meets its widths.
+     - ``tests/test_band.py`` (a state's own bracket, in both orders; two edges through band
+       corners).
+   * - R4.3
+     - Found by run. A warm bracket of 4 mV widened upward six times reaches only 0.5 V above
+       its guess, and a point past the rail edge of one state of mux2i_1 pin S became an
+       error (run 20261220T083120Z-c2be57e-dirty, W 839 ps, C 69.7 fF).
+     - high
+     - The sixth upward widening goes to vdd, the first bracket's upper end, so the point
+       ends rail or converges.
+     - ``tests/test_bisection.py``: the sixth upward widening reaches the supply, a seventh
+       downward one is an error.
+   * - R4.4
+     - Found by run. With a step limit of exactly one 200th of the run, a settled transient of
+       a221oi_1 (pin C1, high, W 84.8 ps, C 3.21 fF, H 1.78326 V, state A11A20B10B21)
+       reached its stop time with a last step of 1e-23 s, and ngspice aborted it with
+       "Timestep too small" at time = tstop. The parser rejected the session, as it must.
+     - high
+     - The limit is the run over 200.5 (and over 1000.5 in the NLDM deck); the same session
+       block ran through. The abort reproduced with that block alone at 200 and not at
+       200.5.
+     - ``tests/test_bisection.py`` (no whole number of steps); the deck was run by hand and
+       is not committed.
+   * - R4.5
+     - Found by run. clkinv_8 at 0.5 fF fails at 0.828 V for W from 1.2 to 5.5 ns, 5.5 mV
+       below its H_dc of 0.8335 V, so the first bracket's floor of H_dc - 5 mV failed and
+       those points were errors.
+     - high
+     - The bracket may widen down to 1 mV in every noise kind. On nand2_1, whose points
+       never needed it, the low jobs took 1% more transients (16,859 against 16,649 on pin
+       A).
+     - Run 20261220T090853Z-64a6427, clkinv_8 written.
+   * - R4.6
+     - Found by run. xnor2_1 pin A (low) has the wall of R3.2 at the rail edge where every
+       state is rail: past it, state B1's height falls from 1.8 V to 1.37 V within one 5% step
+       of W at 62.5 fF, and a probe misses by 1.19 bounds (run 20261220T090853Z-64a6427).
+     - high
+     - None in the table form; xnor2_1 is left out with its measured error, and CI keeps no
+       pin with more than one sensitising state.
+     - ``signoff/pending``.
+   * - R4.7
+     - Found by run. Jobs ran longest first by base points, but a transient of clkinv_8 (20
+       transistors) took 37 ms against 12 ms for nand2_1 (4), so clkinv_8's two noise jobs,
+       938 s and 800 s, started late and ended the 8-core run at 1946 s.
+     - medium
+     - Jobs are ordered by base points times transistors plus 4.
+     - ``tests/test_progress.py``; the job order of the 8-core run in ``reports/library.md``.
    * - S1
      - A Miller capacitance taken as the whole gate charge comes out near the pin
        capacitance, and one value serves both edges.

@@ -190,3 +190,36 @@ def test_non_unate_stage_is_timed_for_the_chains_edges(tmp_path, xnor):
     chain = paths.Chain("p1", [NAND_A, xnor, NAND_B])
     found = paths.run_sta(library, [chain], [40e-12, 400e-12], [2e-15], tmp_path)
     assert len(found) == 4
+
+
+# ------------------------------------------------------------------------------------------
+# Side states: the slowest of a pin's sensitising states
+# ------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_state_has_the_largest_delay_sum_in_either_order(order):
+    sums = [(("case_xnor2", "A", "B0"), 120e-12), (("case_xnor2", "A", "B1"), 150e-12)]
+    found = paths.slowest_of(dict(sums[k] for k in order))
+    assert found == {("case_xnor2", "A"): "B1"}
+
+
+def test_equal_sums_keep_the_earlier_state():
+    found = paths.slowest_of({("c", "A", "s0"): 1e-10, ("c", "A", "s1"): 1e-10})
+    assert found == {("c", "A"): "s0"}
+
+
+def test_garbled_delay_sum_fails():
+    with pytest.raises(paths.PathsError, match="delay sum"):
+        paths.slowest_of({("c", "A", "s0"): float("nan")})
+
+
+def test_chains_take_the_given_states():
+    library = paths.read_liberty(CASE_LIB)
+    states = {("case_xnor2", "A"): {"B": 1}}
+    options = paths.stage_options(library, ["case_nand2", "case_xnor2"], states)
+    xnor_a = next(stage for stage in options if (stage.cell, stage.pin) == ("case_xnor2", "A"))
+    assert xnor_a.state == {"B": 1} and not xnor_a.inverting
+    candidates = paths.candidate_stages(library, ["case_nand2", "case_xnor2"])
+    assert {(stage.cell, stage.pin) for stage in candidates} == {("case_xnor2", "A"),
+                                                                ("case_xnor2", "B")}
+    assert len(candidates) == 4

@@ -261,21 +261,79 @@ class Chain:
         return f"{self.name}: {route}"
 
 
-def stage_options(library: Library, cells: list[str]) -> list[Stage]:
-    """One stage per input pin, cells taken in turn so that neighbours differ."""
+def stage_options(library: Library, cells: list[str], states: dict | None = None) -> list[Stage]:
+    """One stage per input pin, cells taken in turn so that neighbours differ.
+
+    states maps (cell, pin) to the side state to use; a pin not in it takes its first
+    sensitising state.
+    """
     groups = []
     for name in cells:
         cell = library.cells[name]
         options = []
         for pin in cell.inputs:
-            state = cell.logic.sensitising(pin)[0]
+            state = (states or {}).get((name, pin)) or cell.logic.sensitising(pin)[0]
             options.append(Stage(name, pin, state, cell.logic.is_inverting(pin, state)))
         groups.append(options)
     return [stage for row in itertools.zip_longest(*groups) for stage in row if stage]
 
 
-def build_chains(library: Library, cells: list[str]) -> list[Chain]:
-    options = stage_options(library, cells)
+def candidate_stages(library: Library, cells: list[str]) -> list[Stage]:
+    """Every sensitising state of each pin that has more than one."""
+    found = []
+    for name in cells:
+        cell = library.cells[name]
+        for pin in cell.inputs:
+            states = cell.logic.sensitising(pin)
+            if len(states) > 1:
+                found += [Stage(name, pin, state, cell.logic.is_inverting(pin, state))
+                          for state in states]
+    return found
+
+
+def slowest_of(delays: dict[tuple, float]) -> dict[tuple, dict]:
+    """(cell, pin) -> the state whose delays, summed over edges, slews and loads, are largest.
+
+    delays maps (cell, pin, state name) to that sum; the earlier state wins a tie.
+    """
+    best: dict[tuple, tuple] = {}
+    for (cell, pin, state), total in delays.items():
+        if not math.isfinite(total):
+            raise PathsError(f"{cell}.{pin} state {state}: delay sum {total}")
+        if (cell, pin) not in best or total > best[(cell, pin)][1]:
+            best[(cell, pin)] = (state, total)
+    return {key: value[0] for key, value in best.items()}
+
+
+def slowest_states(library: Library, cells: list[str], netlists: dict, corner, models: list[str],
+                   options: str, folder: Path) -> dict[tuple, dict]:
+    """The side state of each pin with several: the slowest in one-stage ngspice runs.
+
+    The Liberty tables hold the slowest sensitising state at each point, as signoff requires
+    of a table without `when`, so the chains run each stage in the state that is slowest in
+    a one-stage run at the check's slews and loads.
+    """
+    candidates = candidate_stages(library, cells)
+    if not candidates:
+        return {}
+    chains = [Chain(f"q{k + 1}", [stage]) for k, stage in enumerate(candidates)]
+    # A one-stage run gets the time of a whole chain, since a slow state settles late
+    deck = spice_deck(library, chains, netlists, corner, models, options, SLEWS, LOADS,
+                      stages=MAX_STAGES)
+    measured = spice_delays(run_spice(deck, folder), chains, SLEWS, LOADS, corner.vdd)
+    sums: dict[tuple, float] = {}
+    states = {}
+    for chain, stage in zip(chains, candidates):
+        name = cellmod.state_name(stage.state)
+        states[(stage.cell, stage.pin, name)] = stage.state
+        sums[(stage.cell, stage.pin, name)] = sum(
+            measured[key(chain.name, slew * 1e12, load * 1e15, edge)]
+            for slew, load, edge in itertools.product(SLEWS, LOADS, EDGES))
+    return {(cell, pin): states[(cell, pin, name)] for (cell, pin), name in slowest_of(sums).items()}
+
+
+def build_chains(library: Library, cells: list[str], states: dict | None = None) -> list[Chain]:
+    options = stage_options(library, cells, states)
     if not options:
         raise PathsError("no cell to build a chain from")
     count = max(MIN_PATHS, math.ceil(len(options) / MAX_STAGES))
@@ -551,9 +609,10 @@ class Timeline:
     stop: float
 
 
-def timeline(library: Library, chains: list[Chain], slews) -> Timeline:
+def timeline(library: Library, chains: list[Chain], slews, stages: int = 0) -> Timeline:
+    """Input edges and stop time, with room for the longest chain or for stages, if more."""
     ramp = max(library.ramp(slew, edge) for slew in slews for edge in EDGES)
-    window = ramp + STAGE_TIME * (max(len(chain.stages) for chain in chains) + 2)
+    window = ramp + STAGE_TIME * (max([stages] + [len(chain.stages) for chain in chains]) + 2)
     return Timeline(START, START + window, START + 2 * window)
 
 
@@ -575,10 +634,11 @@ def instance_line(name: str, ports: tuple[str, ...], cell: LibertyCell, stage: S
 
 
 def spice_deck(library: Library, chains: list[Chain], netlists: dict[str, tuple[Path, tuple]],
-               corner: kitmod.Corner, models: list[str], options: str, slews, loads) -> str:
+               corner: kitmod.Corner, models: list[str], options: str, slews, loads,
+               stages: int = 0) -> str:
     n = spice.number
     vdd = corner.vdd
-    times = timeline(library, chains, slews)
+    times = timeline(library, chains, slews, stages)
     lines = [f"* irna whole-path check, {len(chains)} chains at {corner.name}"]
     lines += models
     lines += [f".temp {n(corner.temp)}", f".option {options}"]
@@ -799,10 +859,15 @@ def prove(config: configmod.Config, corner_name: str, build: Path) -> tuple[list
 
     cells, notes = chain_cells(config, library)
     netlists = read_netlists(library, cells, build / "netlists")
-    chains = build_chains(library, cells)
+    folder = build / "paths"
+    states = slowest_states(library, cells, netlists, corner, kit.model_lines(corner),
+                            config.spice_options, folder / "states")
+    for (cell, pin), state in sorted(states.items()):
+        notes.append(f"{short(cell)}.{pin} runs in state {cellmod.state_name(state)}, the slowest "
+                     f"of {len(library.cells[cell].logic.sensitising(pin))} in one-stage runs")
+    chains = build_chains(library, cells, states)
     check_arcs(library, chains)
 
-    folder = build / "paths"
     found = run_sta(library, chains, SLEWS, LOADS, folder)
     deck = spice_deck(library, chains, netlists, corner, kit.model_lines(corner),
                       config.spice_options, SLEWS, LOADS)

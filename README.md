@@ -65,7 +65,9 @@ with the geometric mean to 1 mV. A point where a glitch of full supply height pa
 rail entry, written as vdd.
 
 Near the inertial delay H rises almost vertically with falling W, so the edge of the rail
-region is where a table is hardest to interpolate. Each noise table therefore has its own
+region is where a table is hardest to interpolate. With several states, a state whose own
+rail edge lies apart from the common one gets a band of its own, because the least height
+over states has a wall wherever one of them turns rail. Each noise table therefore has its own
 axes. Runs at full height first locate the rail edge W*(C) on every column of the base grid
 (W from 0.1 x t_d at the least load to 5 x t_d at the greatest, C from 0.5 fF to the load at
 which the output slew reaches 1.5 ns, three points a decade). A band of widths in steps of
@@ -77,10 +79,10 @@ with a probe still out of bound after two rounds is left out of the library.
 A pin with several sensitising states (a221oi_1, mux2i_1, xnor2_1) is screened first: each
 state is bisected at the 3 x 3 points of the base grid (each axis's ends and middle point),
 and only the states within twice the playback bound of the least at some screen point are
-characterised further. On every later point the state that was least at the most screen
-points, the lead, is bisected; each other kept state runs one transient 1 mV (the
-resolution) below the lead's height, or at vdd where the lead is rail, and is bisected only
-where it fails there. The table keeps the least height over the states, which is therefore
+characterised further. On every later point the lead, the state that was least at the
+nearest point resolved so far, is bisected; each other kept state runs one transient 1 mV
+(the resolution) below the lead's height, or at vdd where the lead is rail, and is bisected
+only where it fails there. The table keeps the least height over the states, which is therefore
 that of a bisection of every kept state, within the resolution. Playback takes the worst
 over all states, screened out or not.
 
