@@ -257,8 +257,13 @@ test or run that covers it. A row whose part is not built yet says so.
        height (at vdd where the lead is rail) and is bisected only where it fails there. The
        least height over states is then that of a bisection of every state, within the
        1 mV resolution: every state passed at the check height and the lead failed at its
-       own. A lead fixed per pin (the state least at the most screen points) cost more than
-       bisecting both states on xnor2_1, whose states take turns as the least.
+       own. Transients per state and point on the low and high jobs of mux2i_1 and xnor2_1:
+       4.75 to 5.6 with each state bisected (run 20261220T083120Z-c2be57e-dirty: commit c2be57e with the
+       new cells' rows taken out of ``signoff/pending``), 3.2 to 6.6
+       with a lead fixed per pin, the state least at the most screen points (run
+       20261220T090853Z-64a6427; more than bisecting both states on xnor2_1, whose states take
+       turns as the least), and 3.2 to 4.3 with the nearest point's least state (run
+       20261220T094406Z-c22dac5).
      - ``tests/test_states.py`` (both orders, a state just inside and just past the check,
        a rail lead, a lead without a result); ``tests/test_bisection.py`` (check points on
        the deck); transients per job in ``reports/library.md``.
@@ -268,11 +273,11 @@ test or run that covers it. A row whose part is not built yet says so.
        where A01A10 turns rail; the band followed only the edge where every state is rail, at
        narrower W, and a probe missed by 1.61 bounds (run 20261220T090853Z-64a6427).
      - high
-     - Rail edges are also found per state, for each state whose first failing base width
-       differs from the common one on some column, and the band adds the loads at which each
-       such edge meets its widths.
-     - ``tests/test_band.py`` (a state's own bracket, in both orders; two edges through band
-       corners).
+     - None kept. Bands along each state's own rail edge as well (run
+       20261220T094406Z-c22dac5) brought pin S's low table within the bound, but left its
+       high table at 1.16 bounds and cost 60% to 80% more points on every pin of mux2i_1 and
+       xnor2_1. mux2i_1 is left out with its measured error.
+     - ``signoff/pending``.
    * - R4.3
      - Found by run. A warm bracket of 4 mV widened upward six times reaches only 0.5 V above
        its guess, and a point past the rail edge of one state of mux2i_1 pin S became an

@@ -320,125 +320,82 @@ def grow(grid: Grid, missed: list) -> tuple[list, list]:
 
 def rail_tests(ctx: Context, probe: dict, pin: str, wanted: list, runner: Runner,
                label: str, log: list, states: list, quiet: bool = False) -> dict:
-    """(kind, W, C) -> {state: True where a glitch of full height passes in that state}."""
+    """(kind, W, C) -> True where a glitch of full height passes in every state."""
     session = Session()
     for kind, width, load in wanted:
         for state in states:
             session.add(state, kind, width, load)
     found = run_session(ctx, probe, pin, session, runner, label, max_transients=1, quiet=quiet)
     log.append({"label": label, "points": len(found), "transients": len(found)})
-    return {(kind, width, load): {state: found[(state, kind, width, load)].status == "rail"
-                                  for state in states}
+    return {(kind, width, load): all(found[(state, kind, width, load)].status == "rail"
+                                     for state in states)
             for kind, width, load in wanted}
-
-
-def passes(flags: dict, group) -> bool:
-    """Rail in every state (group None) or in the one state named."""
-    return all(flags.values()) if group is None else flags[group]
-
-
-def first_fails(rail: dict, kind: str, grid: Grid, load: float, group) -> int | None:
-    """Index of the first W of the column that is not rail, where rail W lie below it."""
-    flags = [passes(rail[(kind, w, load)], group) for w in grid.widths]
-    if all(flags) or not any(flags) or not flags[0]:
-        return None
-    return flags.index(False)
-
-
-def edge_brackets(rail: dict, grids: dict, states: list) -> dict:
-    """(kind, group, C) -> [last rail W, first W that is not] on the base grid.
-
-    The group None is every state; a state gets a group of its own only where its first
-    failing width differs from the common one on some column.
-    """
-    brackets = {}
-    for kind, grid in grids.items():
-        common = {load: first_fails(rail, kind, grid, load, None) for load in grid.loads}
-        for load, index in common.items():
-            if index is not None:
-                brackets[(kind, None, load)] = [grid.widths[index - 1], grid.widths[index]]
-        for state in states if len(states) > 1 else []:
-            own = {load: first_fails(rail, kind, grid, load, state) for load in grid.loads}
-            if all(index == common[load] for load, index in own.items()):
-                continue
-            for load, index in own.items():
-                if index is not None:
-                    brackets[(kind, state, load)] = [grid.widths[index - 1], grid.widths[index]]
-    return brackets
 
 
 def find_edges(ctx: Context, probe: dict, pin: str, grids: dict, runner: Runner,
                log: list, states: list) -> dict:
-    """Rail edges per kind, each a list of (C, W*): W* is the width below which no glitch up
-    to vdd fails, per base column, first in every state and then for each state whose own
-    edge lies at another base width on some column.
-
-    The least H over states has a wall wherever one state turns rail, and a state whose
-    edge lies past the others' (mux2i_1 pin S, state A01A10) puts such a wall inside the
-    table, where a band along the common edge does not reach.
-    """
+    """W*(C) per kind: the width below which no glitch up to vdd fails, per base column."""
     wanted = [(kind, w, c) for kind, grid in grids.items() for w in grid.widths for c in grid.loads]
     rail = rail_tests(ctx, probe, pin, wanted, runner, "rail tests", log, states)
-    brackets = edge_brackets(rail, grids, states)
+
+    brackets = {}
+    for kind, grid in grids.items():
+        for load in grid.loads:
+            flags = [rail[(kind, w, load)] for w in grid.widths]
+            if all(flags) or not any(flags) or not flags[0]:
+                continue
+            first_fail = flags.index(False)
+            brackets[(kind, load)] = [grid.widths[first_fail - 1], grid.widths[first_fail]]
 
     for round_ in range(EDGE_ROUNDS if brackets else 0):
         middles = {key: math.sqrt(low * high) for key, (low, high) in brackets.items()}
-        wanted = sorted({(kind, w, c) for (kind, _, c), w in middles.items()})
-        rail = rail_tests(ctx, probe, pin, wanted, runner, f"rail edge {round_ + 1}", log, states,
+        rail = rail_tests(ctx, probe, pin, [(kind, w, c) for (kind, c), w in middles.items()],
+                          runner, f"rail edge {round_ + 1}", log, states,
                           quiet=round_ + 1 < EDGE_ROUNDS)
-        for (kind, group, load), middle in middles.items():
-            brackets[(kind, group, load)][0 if passes(rail[(kind, middle, load)], group) else 1] = middle
+        for (kind, load), middle in middles.items():
+            brackets[(kind, load)][0 if rail[(kind, middle, load)] else 1] = middle
 
-    edges: dict = {kind: {} for kind in grids}
-    for (kind, group, load), (low, high) in sorted(brackets.items(), key=lambda item: (
-            item[0][0], str(item[0][1]), item[0][2])):
-        edges[kind].setdefault(group, []).append((load, math.sqrt(low * high)))
-    return {kind: list(found.values()) for kind, found in edges.items()}
+    edges: dict = {kind: [] for kind in grids}
+    for (kind, load), (low, high) in sorted(brackets.items()):
+        edges[kind].append((load, math.sqrt(low * high)))
+    return edges
 
 
-def band_grid(grid: Grid, edges: list) -> Grid:
-    """Axes with a geometric band of W along the rail edges and the loads that put them on
-    corners.
+def band_grid(grid: Grid, edge: list) -> Grid:
+    """Axes with a geometric band of W along the rail edge and the loads that put it on corners.
 
-    Each band cell then has an edge through two opposite corners, where bilinear
+    Each band cell then has the edge through two opposite corners, where bilinear
     interpolation of a near-vertical rise in H stays within the playback bound. The band
-    reaches two steps past the edges on each side, so an edge that does not move with load
-    (the same W* on several columns) is still resolved in W. Several edges share one band
-    of widths, and each adds the loads at which it meets them.
+    reaches two steps past the edge on each side, so an edge that does not move with load
+    (the same W* on several columns) is still resolved in W.
     """
-    lines = []
-    for edge in edges:
-        if edge:
-            ordered = sorted(edge)
-            lines.append((np.array([c for c, _ in ordered]),
-                          np.maximum.accumulate([w for _, w in ordered])))
-    if not lines:
+    if not edge:
         return grid
-    low_edge = min(widths[0] for _, widths in lines)
-    high_edge = max(widths[-1] for _, widths in lines)
-    steps = math.ceil(math.log(high_edge / low_edge) / math.log(BAND_RATIO) - 1e-9)
-    band_w = low_edge * BAND_RATIO ** np.arange(-2, steps + 3)
+    loads = np.array([c for c, _ in sorted(edge)])
+    widths = np.maximum.accumulate([w for _, w in sorted(edge)])
+    steps = math.ceil(math.log(widths[-1] / widths[0]) / math.log(BAND_RATIO) - 1e-9)
+    band_w = widths[0] * BAND_RATIO ** np.arange(-2, steps + 3)
 
-    # Loads at which each edge meets each band width, where the edge rises with load
-    band_c, ranges = [], []
-    for loads, widths in lines:
-        rising = np.concatenate(([True], np.diff(widths) > 0))
-        if rising.sum() >= 2:
-            inside = (band_w >= widths[0]) & (band_w <= widths[-1])
-            found = np.exp(np.interp(np.log(band_w[inside]), np.log(widths[rising]),
-                                     np.log(loads[rising])))
-            if len(found):
-                band_c += found.tolist()
-                ranges.append((found.min() / BAND_RATIO, found.max() * BAND_RATIO))
+    # Loads at which the edge meets each band width, where the edge rises with load
+    rising = np.concatenate(([True], np.diff(widths) > 0))
+    band_c = np.array([])
+    if rising.sum() >= 2:
+        inside = (band_w >= widths[0]) & (band_w <= widths[-1])
+        band_c = np.exp(np.interp(np.log(band_w[inside]), np.log(widths[rising]),
+                                  np.log(loads[rising])))
 
-    # Past the widest edge H still falls steeply, so a short tail of widths follows each
-    tail_w = [widths[-1] * factor for _, widths in lines for factor in TAIL_FACTORS]
-    low_w, high_w = band_w[0], max(band_w[-1], max(tail_w))
+    # Past the widest edge H still falls steeply, so a short tail of widths follows
+    tail_w = widths[-1] * np.array(TAIL_FACTORS)
+    low_w, high_w = band_w[0], max(band_w[-1], tail_w[-1])
     widths_out = merge([w for w in grid.widths if not low_w < w < high_w]
-                       + band_w.tolist() + tail_w)
-    kept = [c for c in grid.loads if c in (grid.loads[0], grid.loads[-1])
-            or not any(low < c < high for low, high in ranges)]
-    loads_out = merge(kept + band_c, keep=(grid.loads[0], grid.loads[-1]))
+                       + band_w.tolist() + tail_w.tolist())
+    if len(band_c):
+        low_c, high_c = band_c.min(), band_c.max()
+        kept = [c for c in grid.loads if c in (grid.loads[0], grid.loads[-1])
+                or not low_c / BAND_RATIO < c < high_c * BAND_RATIO]
+    else:
+        kept = list(grid.loads)
+    loads_out = merge(kept + band_c.tolist(), keep=(grid.loads[0], grid.loads[-1]))
     return Grid(widths_out, loads_out)
 
 

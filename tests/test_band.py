@@ -19,7 +19,7 @@ EDGE = [(0.5e-15, 30e-12), (2e-15, 60e-12), (8e-15, 120e-12), (32e-15, 240e-12)]
 
 
 def test_band_puts_the_edge_on_its_corners():
-    grid = band_grid(Grid(list(WIDTHS), list(LOADS)), [EDGE])
+    grid = band_grid(Grid(list(WIDTHS), list(LOADS)), EDGE)
     ratio = immunity.BAND_RATIO
 
     # Each band width has the load at which the edge, log-linear between columns, meets it
@@ -39,7 +39,7 @@ def test_band_puts_the_edge_on_its_corners():
 
 
 def test_band_adds_a_tail_past_the_widest_edge():
-    grid = band_grid(Grid(list(WIDTHS), list(LOADS)), [EDGE])
+    grid = band_grid(Grid(list(WIDTHS), list(LOADS)), EDGE)
     for factor in immunity.TAIL_FACTORS:
         assert min(abs(math.log(w / (240e-12 * factor))) for w in grid.widths) < 0.01
 
@@ -51,7 +51,7 @@ def test_band_without_an_edge_is_the_base_grid():
 
 @pytest.mark.parametrize("edge", [[(0.5e-15, 60e-12)], [(0.5e-15, 60e-12), (2e-15, 60e-12)]])
 def test_edge_that_does_not_move_with_load_is_resolved_in_width(edge):
-    grid = band_grid(Grid(list(WIDTHS), list(LOADS)), [edge])
+    grid = band_grid(Grid(list(WIDTHS), list(LOADS)), edge)
     near = [w for w in grid.widths if 60e-12 / 1.3 < w < 60e-12 * 1.3]
     assert len(near) >= 5
     assert np.all(np.diff(np.log(near)) <= math.log(immunity.BAND_RATIO) * 1.001)
@@ -116,58 +116,3 @@ def test_misses_just_past_and_just_inside_half_the_bound():
     # Near 1.025 V half the bound is 25.6 mV
     assert misses(flat, {(1.5, 1.5): 1.0255}, 0.5) == []
     assert len(misses(flat, {(1.5, 1.5): 1.0258}, 0.5)) == 1
-
-
-# ------------------------------------------------------------------------------------------
-# Rail edges of several states
-# ------------------------------------------------------------------------------------------
-
-from irna.immunity import edge_brackets
-
-GRID_W = [10e-12, 100e-12, 1e-9, 10e-9]
-GRID_C = [1e-15, 10e-15]
-
-
-def flags(first_fail: dict) -> dict:
-    """Rail flags from each state's first failing width index per load."""
-    return {("low", w, c): {state: k < index[c] for state, index in first_fail.items()}
-            for k, w in enumerate(GRID_W) for c in GRID_C}
-
-
-@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
-def test_state_with_its_own_edge_gets_a_bracket_of_its_own(order):
-    # a fails from 100 ps at both loads, b from 1 ns at the heavier load
-    first = {"a": {1e-15: 1, 10e-15: 1}, "b": {1e-15: 1, 10e-15: 2}}
-    brackets = edge_brackets(flags({state: first[state] for state in order}),
-                             {"low": Grid(GRID_W, GRID_C)}, list(order))
-    assert brackets[("low", None, 10e-15)] == [10e-12, 100e-12]
-    assert brackets[("low", "b", 10e-15)] == [100e-12, 1e-9]
-    assert brackets[("low", "b", 1e-15)] == [10e-12, 100e-12]
-    assert not any(group == "a" for _, group, _ in brackets)
-
-
-def test_states_on_the_common_edge_add_no_bracket():
-    first = {"a": {1e-15: 1, 10e-15: 2}, "b": {1e-15: 1, 10e-15: 2}}
-    brackets = edge_brackets(flags(first), {"low": Grid(GRID_W, GRID_C)}, ["a", "b"])
-    assert set(brackets) == {("low", None, 1e-15), ("low", None, 10e-15)}
-
-
-def test_two_edges_each_run_through_band_corners():
-    common = [(0.5e-15, 30e-12), (2e-15, 60e-12), (8e-15, 120e-12), (32e-15, 240e-12)]
-    own = [(0.5e-15, 30e-12), (2e-15, 90e-12), (8e-15, 300e-12), (32e-15, 900e-12)]
-    grid = band_grid(Grid(list(WIDTHS), list(LOADS)), [common, own])
-    for edge in (common, own):
-        loads = np.log([c for c, _ in edge])
-        widths = np.log([w for _, w in edge])
-        # Band widths lie on one geometric sequence from the least edge width; the tails of
-        # the other edge may add widths between them
-        band = [w for w in grid.widths
-                if abs(math.log(w / 30e-12) / math.log(immunity.BAND_RATIO) % 1 - 0.5) > 0.49]
-        checked = 0
-        for w in band:
-            if widths[0] < math.log(w) < widths[-1]:
-                c = math.exp(np.interp(math.log(w), widths, loads))
-                assert min(abs(math.log(c / value)) for value in grid.loads) < 0.011
-                checked += 1
-        assert checked >= 5
-    assert max(grid.widths) >= 900e-12 * immunity.TAIL_FACTORS[-1] * 0.99

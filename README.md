@@ -65,9 +65,7 @@ with the geometric mean to 1 mV. A point where a glitch of full supply height pa
 rail entry, written as vdd.
 
 Near the inertial delay H rises almost vertically with falling W, so the edge of the rail
-region is where a table is hardest to interpolate. With several states, a state whose own
-rail edge lies apart from the common one gets a band of its own, because the least height
-over states has a wall wherever one of them turns rail. Each noise table therefore has its own
+region is where a table is hardest to interpolate. Each noise table therefore has its own
 axes. Runs at full height first locate the rail edge W*(C) on every column of the base grid
 (W from 0.1 x t_d at the least load to 5 x t_d at the greatest, C from 0.5 fF to the load at
 which the output slew reaches 1.5 ns, three points a decade). A band of widths in steps of
