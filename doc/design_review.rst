@@ -9,7 +9,7 @@ Findings DR1 to DR11 are those of the irna design review (section 1), made on th
 design work; the plan was fixed as each states. DR12 and DR13 came from runs of the built
 method, and R6.1 to R6.3 from a second reading of the plan, and changed it in the same way.
 R8.1 to R8.4 came from the review of the first landing, R3.1 to R3.4 from the runs that
-added inv_1, nand2_1 and buf_1 and the second checks, and R4.1 to R4.7 from the runs that
+added inv_1, nand2_1 and buf_1 and the second checks, and R4.1 to R4.8 from the runs that
 added a221oi_1, mux2i_1, xnor2_1 and clkinv_8. S1 to S14 are the findings of the
 Release 2 review and of its prototype runs (irna design review, sections 3 to 5); none of
 their parts is built yet.
@@ -296,8 +296,8 @@ test or run that covers it. A row whose part is not built yet says so.
      - The limit is the run over 200.5 (and over 1000.5 in the NLDM deck); the same session
        block ran through. The abort reproduced with that block alone at 200 and not at
        200.5.
-     - ``tests/test_bisection.py`` (no whole number of steps); the deck was run by hand and
-       is not committed.
+     - ``tests/test_bisection.py`` (no whole number of steps); the session's deck was run
+       with ngspice outside irna, with the limit edited, and is not committed.
    * - R4.5
      - Found by run. clkinv_8 at 0.5 fF fails at 0.828 V for W from 1.2 to 5.5 ns, 5.5 mV
        below its H_dc of 0.8335 V, so the first bracket's floor of H_dc - 5 mV failed and
@@ -322,6 +322,18 @@ test or run that covers it. A row whose part is not built yet says so.
      - medium
      - Jobs are ordered by base points times transistors plus 4.
      - ``tests/test_progress.py``; the job order of the 8-core run in ``reports/library.md``.
+   * - R4.8
+     - Found by run. The path check ran each stage in its pin's first sensitising state, but
+       the tables hold the slowest state at each point, as signoff requires of a table
+       without ``when``. Through a221oi_1, whose pull-up is weaker with one parallel pfet off,
+       OpenSTA's path delays lay up to 50% above the chain's (run 20261220T090853Z-64a6427,
+       14 of 24 delays beyond 10%).
+     - high
+     - Each pin with several states runs in the state that is slowest in one-stage ngspice
+       runs at the check's slews and loads (the delay sum over both edges). The same library
+       then gave a worst path error of 6.77%.
+     - ``tests/test_paths.py`` (the slowest pick in both orders, a tie, a garbled sum); bench
+       ``paths``.
    * - S1
      - A Miller capacitance taken as the whole gate charge comes out near the pin
        capacitance, and one value serves both edges.

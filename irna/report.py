@@ -35,7 +35,13 @@ def figure(figures: dict, name: str) -> str:
 
 
 def worst_arc(report: dict, cell: str, limits: dict) -> str:
-    """Largest |table - ngspice| over the specification's allowed error, among delay and slew."""
+    """Largest |table - ngspice| over the specification's allowed error, among delay and slew.
+
+    signoff gives ngspice's range over the side states. A delay table holds the slowest
+    state, so it is compared with the top of the range; a slew table holds the slew of the
+    state whose delay is slowest, which need not be the largest slew, so it is compared with
+    the nearest end of the range, and lies 0 off inside it.
+    """
     items = report.get("checks", {}).get("arcs", {}).get("items")
     if items is None:
         raise ReportError("signoff report has no arcs items")
@@ -47,8 +53,14 @@ def worst_arc(report: dict, cell: str, limits: dict) -> str:
     for item in items:
         if not item["name"].startswith(f"{cell}/") or "table_ps" not in item:
             continue
-        ratio, error = max((abs(item["table_ps"] - value) / max(share * abs(value), floor),
-                            abs(item["table_ps"] - value)) for value in item["ngspice_ps"])
+        low, high = min(item["ngspice_ps"]), max(item["ngspice_ps"])
+        table = item["table_ps"]
+        if "/slew/" in item["name"]:
+            value = min(max(table, low), high)
+        else:
+            value = high
+        ratio = abs(table - value) / max(share * abs(value), floor)
+        error = abs(table - value)
         if worst is None or ratio > worst[0]:
             worst = (ratio, item["name"], error)
     if worst is None:

@@ -91,3 +91,20 @@ def test_screening_lists_pins_with_several_states_and_fails_without_a_screen():
     del result["pins"]["A"]["noise"]["low"]["screen"]
     with pytest.raises(ReportError):
         screening(result)
+
+
+def test_worst_arc_compares_with_the_slowest_state():
+    # ngspice 938 to 1154 ps over the states; the table's 1188 ps is 34 ps (0.58 of 57.7 ps)
+    # above the slowest, not 250 ps above the fastest
+    spread = {"name": f"{CELL}/tt/delay/C1-Y/rise", "status": "pass", "text": "",
+              "table_ps": 1188.0, "ngspice_ps": [938.0, 1154.0]}
+    assert worst_arc(report(spread), CELL, LIMITS).startswith("0.59 (tt/delay/C1-Y/rise, 34.00 ps)")
+
+
+def test_worst_slew_is_off_the_range_only_outside_it():
+    inside = {"name": f"{CELL}/tt/slew/A1-Y/fall", "status": "pass", "text": "",
+              "table_ps": 194.8, "ngspice_ps": [192.5, 215.5]}
+    assert worst_arc(report(inside), CELL, LIMITS).startswith("0.00 (tt/slew/A1-Y/fall, 0.00 ps)")
+    # 4 ps below a range starting at 100 ps: 0.8 of the 5 ps bound
+    below = dict(inside, table_ps=96.0, ngspice_ps=[100.0, 120.0])
+    assert worst_arc(report(below), CELL, LIMITS).startswith("0.80 (tt/slew/A1-Y/fall, 4.00 ps)")

@@ -112,7 +112,7 @@ The proofs below run on every CI build.
 | playback of the noise tables at points the fit never used (the rail edge at every load and random points), own deck and code | max(5% of H, 15 mV) | `irna/prove/playback.py`, signoff bench |
 | delay and slew against ngspice, on and between grid points | max(5%, 2 ps) | `signoff run`, check arcs |
 | median delay and slew error against the kit's tables | 25% plain, 10% extracted | `signoff run`, check reference |
-| whole timed paths, OpenSTA against one ngspice transient | 10% | `irna/prove/paths.py`, signoff bench |
+| whole timed paths, OpenSTA against one ngspice transient of the chain, each stage of a pin with several sensitising states in the state that is slowest in one-stage ngspice runs, as the tables hold the slowest state | 10% | `irna/prove/paths.py`, signoff bench |
 | pin capacitance by a second method, each pin charged from a step through a series resistor, C = t_50 / (R ln 2), mean over sensitising states against the written rise and fall values | 10% | `irna/prove/capacitance.py`, signoff bench per cell |
 | mapping of `tests/cases/small.v` with every written Liberty, each Yosys run in its own empty TMPDIR, and the mapped netlist proved equal to the RTL with the cells' Liberty functions | maps and proves | `irna/prove/mapping.py`, signoff bench |
 | irna's decks at irna's simulator options against the same decks at signoff's, one NLDM point and one noise point | a tenth of the bounds above | `tests/test_options.py`, `reports/options.md` |
@@ -151,6 +151,6 @@ prints the last line of each fault build's log, which gives the build's time.
 | `yosys/` | the Yosys mapping script |
 | `signoff/` | signoff configurations and the list of open items |
 | `tests/` | pytest tests, with `cases/` (inputs written here), `fixtures/` and `faults/` |
-| `libs/` | small generated Liberty samples |
+| `libs/` | the generated Liberty of the whole library at tt, from the run its header names |
 | `reports/` | short reports, each naming its run |
 | `doc/` | the design review table |
