@@ -52,9 +52,10 @@ test or run that covers it. A row whose part is not built yet says so.
        (by points and transistors). The screen kept every state of a221oi_1, mux2i_1 and
        xnor2_1 (R4.1), so a pin's further states are checked by one transient below the lead
        state's height and bisected only where they fail there. The 10-minute goal for the
-       whole library on 8 cores is not met (``reports/library.md``).
-     - ``irna jobs`` prints each job's points and transients, estimated and of the last run;
-       whole-library runs on 8 and 2 cores in ``reports/library.md``;
+       whole library on 8 cores is not met (``reports/budget.md``, section 4).
+     - ``irna jobs`` prints each job's points and transients, estimated for the base grid and
+       spent in the last run; whole-library runs on 8 and 2 cores in ``reports/budget.md``
+       and ``reports/library.md``;
        ``tests/test_screen.py``, ``tests/test_states.py``.
    * - DR4
      - Fault rebuilds inside signoff's fault check overrun CI.

@@ -458,12 +458,14 @@ def last_run(config: Config, corner: str) -> dict[str, dict]:
 
 
 def jobs_table(config: Config, corner: str) -> list[str]:
-    """Each job, longest first: its base points and estimated transients before a run, and
-    the points and transients that the last run of it spent."""
+    """Each job, longest first: its base points and the transients estimated for its base
+    grid, before a run, and the points and transients that the last run of it spent. The
+    band and refinement are not in the estimate: in run 20261220T102103Z-a14b349 the jobs
+    spent 294,624 transients against an estimate of 57,522."""
     last = last_run(config, corner)
-    lines = [f"{'job':50s} {'base points':>11s} {'estimated':>10s}   {'last run':>8s} "
+    lines = [f"{'job':50s} {'base points':>11s} {'base grid':>10s}   {'last run':>8s} "
              f"{'points':>7s} {'transients':>10s} {'seconds':>8s}",
-             f"{'':50s} {'':>11s} {'transients':>10s}"]
+             f"{'':50s} {'':>11s} {'estimate':>10s}"]
     total = [0, 0.0, 0, 0]
     for job, points, transients in list_jobs(config, corner):
         done = last.get(job.name)

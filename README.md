@@ -99,7 +99,7 @@ at a time:
 | command | what it does |
 |---|---|
 | `irna characterise CONFIG --jobs N` | every job, longest first, on N workers, then the Liberty |
-| `irna jobs CONFIG` | the jobs, longest first, with their base points and estimated transients, and the points, transients and seconds that the last run in this build folder spent on each |
+| `irna jobs CONFIG` | the jobs, longest first, with their base points and the transients estimated for the base grid alone (band and refinement come on top), and the points, transients and seconds that the last run in this build folder spent on each |
 | `irna job CONFIG CELL/PIN/immunity/KIND` or `CELL/PIN/nldm` | one job |
 | `irna write CONFIG` | the Liberty again from stored results |
 
