@@ -82,14 +82,17 @@ nearest point resolved so far, is bisected; each other kept state runs one trans
 (the resolution) below the lead's height, or at vdd where the lead is rail, and is bisected
 only where it fails there. The table keeps the least height over the states, which is therefore
 that of a bisection of every kept state, within the resolution. Playback takes the worst
-over all states, screened out or not.
+over all states, screened out or not. In the whole-library run the screen kept every state
+of a221oi_1, whose states lie closer than the cut (`reports/library.md`, section 2).
 
 The search of a point may widen its bracket down to 1 mV in every noise kind, and its sixth
 upward widening goes to vdd. Both came from runs of the new cells: clkinv_8 fails 5.5 mV below
 its DC immunity height at 0.5 fF, and one state of mux2i_1 pin S turns rail between two
 neighbouring widths at the greatest load.
 
-A noise job covers one pin and one noise kind, and an NLDM job one pin. Each job prints a
+A noise job covers one pin and one noise kind, and an NLDM job one pin. Jobs start longest
+first, weighed by their base points and the cell's transistors, since a transient of clkinv_8
+(20 transistors) takes about three times one of nand2_1 (4). Each job prints a
 line for each finished part, and the grid of a noise job a line for each tenth of its points.
 A transient that fails stops at its first time point past the threshold, because the time
 points up to there are those of the whole run, and only such a run may end before its stop

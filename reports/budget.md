@@ -93,3 +93,61 @@ The fault builds took the times below, from each fault's patch log to its build 
 
 The RIP fault builds inv_1 in 12 s where it built nor3_2 in 23 s, and the load fault is now
 caught by the capacitance bench of inv_1 in place of the arcs check.
+
+## 4. Whole library
+
+`make lib` builds the library of `signoff/irna.toml` at tt: nor3_2, nand2_1, a221oi_1 on its
+extraction and clkinv_8 (nand4_1, buf_1, mux2i_1 and xnor2_1 stand in `signoff/pending`).
+It ran on clean clones of commit a14b349. On 8 cores (`make lib JOBS=8`, library run
+20261220T102103Z-a14b349) signoff's part ran on cores 4 to 7 from the time the 2-core runs
+below started on cores 0 to 3. The 2-core run is `taskset -c 0,1 make lib` with an empty
+HOME (library run RUN2). The rows are set against the plan's section 11.
+
+| work | plan | 8 cores | 2 cores |
+|---|---|---|---|
+| characterisation | goal: 10 minutes wall on 8 cores | 1331 s, 55 jobs, 9898 core-seconds | CHAR2 |
+| longest job | about 5 minutes (one a221oi_1 pin) | clkinv_8/A/immunity/high, 1003 s, 24,911 transients | LONG2 |
+| transients | not estimated | 294,624 | TRAN2 |
+| `signoff run signoff/irna.toml` | not estimated | about 650 s, of which the spec benches 622 s, one after another | SIGN2 |
+| whole `make lib`, with set-up and the run report | not estimated | 2014 s | MAKE2 |
+
+Per cell, from the 8-core run's job log:
+
+| cell | core-seconds | points | transients |
+|---|---|---|---|
+| a221oi_1 (extraction, 21 pin-state pairs) | 4696 | 47,422 | 122,237 |
+| nor3_2 | 2086 | 12,066 | 61,851 |
+| clkinv_8 | 2103 | 10,591 | 48,008 |
+| nand2_1 | 1012 | 12,937 | 62,528 |
+
+The goal of 10 minutes on 8 cores is not met. The two noise jobs of clkinv_8 alone took 861 s
+and 1003 s: its transients take about 37 ms against 12 ms on nand2_1, because it has 20
+transistors, and its rail-edge band holds 4,333 and 5,433 points. The 9 states of a221oi_1
+pin C1 cost 20,491 transients on its low job, 2.0 a state and point, where a bisection of
+each state took 4.75 to 5.6 on mux2i_1 and xnor2_1 (review row R4.1). The NLDM job of C1
+took 666 s, since each of its points is simulated in all 9 states.
+
+The earlier run of commit 64a6427 (library run 20261220T090853Z-64a6427), which also
+characterised mux2i_1 and xnor2_1 with the lead fixed per pin and ordered the jobs by base
+points alone, took 1946 s on 8 cores and 14,450 core-seconds; its mux2i_1 and xnor2_1 jobs
+took 5,166 of them.
+
+## 5. CI sample after these changes
+
+`.ci/run` on a clean clone of commit a14b349, with an empty HOME on 2 cores (`taskset -c 2,3`,
+as the 2-core whole-library run held cores 0 and 1), ran at the same time as that run and a
+4-core CI run of commit 5a3cd09 (exit 0 in 1662 s), so all 8 cores were busy. It exited 0 in 2496 s with library run 20261220T104602Z-a14b349
+(`reports/ci-sample.md`); its cells are those of section 3.
+
+| work | 71618aa (section 3) | a14b349 |
+|---|---|---|
+| unit tests | 24 s | 36 s |
+| characterisation | 1343 s, 2667 core-seconds | 1733 s, 3434 core-seconds |
+| transients of the jobs | 156,857 | 157,880 |
+| signoff faults | 422 s | 513 s |
+| whole CI | 1984 s | 2496 s |
+
+The transients rose by 0.65%, from the search floor of 1 mV (review row R4.5); the single-state
+cells of the CI sample take no screen and no checks. The core time per transient rose from
+17 ms to 22 ms with every core of the machine busy, which this comparison does not separate
+from the change.
