@@ -101,17 +101,20 @@ extraction and clkinv_8 (nand4_1, buf_1, mux2i_1 and xnor2_1 stand in `signoff/p
 It ran on clean clones of commit a14b349. On 8 cores (`make lib JOBS=8`, library run
 20261220T102103Z-a14b349) signoff's part ran on cores 4 to 7 from the time the 2-core runs
 below started on cores 0 to 3. The 2-core run is `taskset -c 0,1 make lib` with an empty
-HOME (library run RUN2). The rows are set against the plan's section 11.
+HOME (library run 20261220T104523Z-a14b349). For its first 44 minutes the other six cores ran
+the signoff part of the 8-core run and two CI runs; after that they were idle but for a CI
+run of commit 76226d5 on cores 2 to 7 from 11:45 to 12:08 UTC. The rows are set against the plan's section 11.
 
 | work | plan | 8 cores | 2 cores |
 |---|---|---|---|
-| characterisation | goal: 10 minutes wall on 8 cores | 1331 s, 55 jobs, 9898 core-seconds | CHAR2 |
-| longest job | about 5 minutes (one a221oi_1 pin) | clkinv_8/A/immunity/high, 1003 s, 24,911 transients | LONG2 |
-| transients | not estimated | 294,624 | TRAN2 |
-| `signoff run signoff/irna.toml` | not estimated | about 650 s, of which the spec benches 622 s, one after another | SIGN2 |
-| whole `make lib`, with set-up and the run report | not estimated | 2014 s | MAKE2 |
+| characterisation | goal: 10 minutes wall on 8 cores | 1331 s, 55 jobs, 9898 core-seconds | 5133 s, 10,110 core-seconds |
+| longest job | about 5 minutes (one a221oi_1 pin) | clkinv_8/A/immunity/high, 1003 s, 24,911 transients | the same job, 1096 s |
+| transients | not estimated | 294,624 | 294,624; the written library equals the 8-core one but for its header |
+| set-up, `signoff run signoff/irna.toml` and the run report (the rest of `make lib`) | not estimated | 683 s; signoff's spec check 622 s, most of it the a221oi_1 playback, the last bench to end | 717 s; spec check 649 s |
+| whole `make lib` | not estimated | 2014 s | 5850 s |
 
-Per cell, from the 8-core run's job log:
+Both runs ended `SIGNOFF OPEN irna (not signed off): 4 passed; open: liberty, spec; not
+applicable: rebuilt, goals, faults`. Per cell, from the 8-core run's job log:
 
 | cell | core-seconds | points | transients |
 |---|---|---|---|
@@ -121,8 +124,8 @@ Per cell, from the 8-core run's job log:
 | nand2_1 | 1012 | 12,937 | 62,528 |
 
 The goal of 10 minutes on 8 cores is not met. The two noise jobs of clkinv_8 alone took 861 s
-and 1003 s: its transients take about 37 ms against 12 ms on nand2_1, because it has 20
-transistors, and its rail-edge band holds 4,333 and 5,433 points. The 9 states of a221oi_1
+and 1003 s: its transients took about 37 ms against 12 ms on nand2_1 (20 transistors against
+4), and its rail-edge bands hold 4,333 and 5,433 points. The 9 states of a221oi_1
 pin C1 cost 20,491 transients on its low job, 2.0 a state and point, where a bisection of
 each state took 4.75 to 5.6 on mux2i_1 and xnor2_1 (review row R4.1). The NLDM job of C1
 took 666 s, since each of its points is simulated in all 9 states.
