@@ -198,7 +198,8 @@ DEVICE_OFFSET = 4
 
 
 def estimate(job: Job, probe_result: dict) -> float:
-    """Rough transients of a job, for the order of the pool only."""
+    """Rough transients of a job's base grid, which `irna jobs` prints; the pool's order
+    weighs it by the cell's transistors (weight)."""
     return base_points(job, probe_result) * COST[job.kind]
 
 

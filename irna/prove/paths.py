@@ -291,7 +291,7 @@ def candidate_stages(library: Library, cells: list[str]) -> list[Stage]:
     return found
 
 
-def slowest_of(delays: dict[tuple, float]) -> dict[tuple, dict]:
+def slowest_of(delays: dict[tuple, float]) -> dict[tuple, str]:
     """(cell, pin) -> the state whose delays, summed over edges, slews and loads, are largest.
 
     delays maps (cell, pin, state name) to that sum; the earlier state wins a tie.
