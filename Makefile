@@ -25,12 +25,15 @@ $(VENV)/.done: pyproject.toml
 # Main job: whole configured library at tt, signed off whole, then its run report
 # (build/report.md: per cell the kit median, arcs, noise tables written and left out,
 # playback and path errors, points and transients; the screen's states; each job's time;
-# pin capacitance per edge beside the second method's and the kit's)
+# pin capacitance per edge beside the second method's and the kit's), and the stage
+# reference cases with their sweep findings (build/stage-reference.md, build/stage-findings.md)
 lib: setup
 	$(BIN)/irna pending signoff/pending
 	$(BIN)/irna characterise $(CONFIG) --jobs $(JOBS)
 	signoff run $(CONFIG); status=$$?; \
 	$(BIN)/python -m irna.report $(CONFIG) --output build/report.md || status=2; \
+	$(BIN)/python -m irna.prove.stage_report $(CONFIG) --output build/stage-reference.md \
+		--findings build/stage-findings.md || status=2; \
 	exit $$status
 
 # Tests: unit tests, open items, CI sample built afresh, its properties, signed off whole

@@ -11,10 +11,12 @@ method, and R6.1 to R6.3 from a second reading of the plan, and changed it in th
 R8.1 to R8.4 came from the review of the first landing, R3.1 to R3.4 from the runs that
 added inv_1, nand2_1 and buf_1 and the second checks, and R4.1 to R4.8 from the runs that
 added a221oi_1, mux2i_1, xnor2_1 and clkinv_8. S1 to S14 are the findings of the
-Release 2 review and of its prototype runs (irna design review, sections 3 to 5); none of
-their parts is built yet. T1 to T5 are the findings of the review of table granularity,
+Release 2 review and of its prototype runs (irna design review, sections 3 to 5); of their
+parts, the stage, its reference cases, the replay, the lumped check and the sweeps are built.
+T1 to T5 are the findings of the review of table granularity,
 per-edge capacitance, SDF and specify (irna design review, section 6), and R15.1 to R15.3
 came from the runs that wrote buf_1, mux2i_1 and xnor2_1 with tables left out alone.
+R9.1 to R9.3 came from the runs that built the coupled stage and its reference cases.
 The table gives each failing case, its severity, the fix (or the reason for none) and the
 test or run that covers it. A row whose part is not built yet says so.
 
@@ -98,8 +100,9 @@ test or run that covers it. A row whose part is not built yet says so.
    * - DR8
      - Trapezoid-indexed propagated tables may miss a coupled glitch's ROP by over 25 mV.
      - medium
-     - Release 2 measures 20 stage cases first. Not built yet.
-     - ``release2:propagated_noise`` in ``signoff/pending``.
+     - Release 2 measures 20 stage cases a kind first, with pairs of equal RIP height and
+       50% width but different shape. The cases are built; the propagated tables are not.
+     - Spec rows ``stage_CELL_pairs``; ``release2:propagated_noise`` in ``signoff/pending``.
    * - DR9
      - Yosys serves a stale converted Liberty after a rewrite at the same path.
      - medium
@@ -374,7 +377,9 @@ test or run that covers it. A row whose part is not built yet says so.
      - Four victim drives where the sweeps need five, and no budget for fault rebuilds.
      - low
      - inv_6 is added and the budget rows recounted.
-     - Not built yet: ``release2:sweeps``.
+     - The stage benches sweep the victim drive over inv_1, _2, _4, _6 and _8
+       (``tests/cases/stages.toml``); the budget rows on 2 cores stand in
+       ``reports/budget.md`` section 8.
    * - S7
      - The one-node CCS-noise model misses ROP by up to 431 mV above VIL.
      - high
@@ -385,7 +390,9 @@ test or run that covers it. A row whose part is not built yet says so.
        shape family by up to 56 mV.
      - high
      - The prediction integrates a receiver model over the simulated RIP waveform.
-     - Not built yet: ``release2:stage``.
+     - The replay half is built: spec rows ``stage_CELL_replay`` and
+       ``stage_CELL_replay_over`` hold the receiver alone, driven by each saved RIP, to 1 mV
+       of ROP_direct (R9.1). The prediction is not built yet: ``release2:stage``.
    * - S9
      - The kit's ccsnoise data differ from the combined models by 14% to 23% in median.
      - high
@@ -402,7 +409,9 @@ test or run that covers it. A row whose part is not built yet says so.
      - high
      - At least two reference cases per kind within 0.8 to 1.2 of the failure ROP, loads
        down to 0.5 fF.
-     - Not built yet: ``release2:stage``.
+     - Spec rows ``stage_CELL_near_flip`` and ``stage_CELL_loads`` on the cases of
+       ``tests/cases/stages.toml``; the margin of the prediction is not built yet
+       (``release2:stage``).
    * - S12
      - A missed stage case written as a pending row fails CI, and the fallback form had no
        budget.
@@ -412,8 +421,12 @@ test or run that covers it. A row whose part is not built yet says so.
    * - S13
      - Plain charge sharing overestimates RIP by 1.45 to 3 times.
      - medium
-     - A lumped second simulation or a closed form with the holding resistance.
-     - Not built yet: ``release2:stage``.
+     - A closed form with the victim driver's holding resistance plus half the wire's and
+       the aggressor's own edge, within a factor of 1.2, chosen on fast-aggressor cases
+       (R9.3).
+     - Spec rows ``stage_CELL_lumped``, ``_lumped_doubled`` and ``_lumped_halved``;
+       ``tests/test_stage.py`` compares the closed form with an ngspice run of the lumped
+       circuit.
    * - S14
      - Model tables over the full axes add about 1 MB of Liberty per pin and state.
      - medium
@@ -502,3 +515,36 @@ test or run that covers it. A row whose part is not built yet says so.
        steps along the wall were not tried on a whole table, so no file says that no table
        can hold the wall.
      - ``python -m irna.wall``, ``reports/wall.md``.
+   * - R9.1
+     - Found by run. The replay gap grows with the stage's largest time step. At 2 ps it
+       reached 0.85 mV on clkinv_8 (case low_above_b, ROP_direct 1781 mV) and 0.17 to 0.52
+       mV on the other four cells; at 1 ps a prototype on inv_1 gave 0.05 mV, as the study
+       of the plan found, and 5 ps gave 0.22 mV with RIP moving by up to 0.7 mV from the
+       1 ps values.
+     - medium
+     - The stage runs at 1 ps (``tests/cases/stages.toml``, ``step_ps``), so that a gap near
+       1 mV would point at the saving or probing, not at the step.
+     - Spec rows ``stage_CELL_replay``; ``reports/stage-reference.md`` gives each case's gap.
+   * - R9.2
+     - Found by run. The low kind's aggressor rises through inv_4's pfets, which slow under
+       a large Cc whatever the input slew (its own 20% to 80% time ran from 160 to 340 ps
+       on inv_1's low cases), so a fast-aggressor partner cannot match a slow-aggressor
+       case near the threshold; at 2 ps clkinv_8's low pair_a matched in height and width
+       but its rise shares differed by 0.198 against the 0.2 that a pair needs.
+     - low
+     - The low kind's pairs lie at 0.25 to 0.3 of the threshold height, and a third low pair
+       was added, so that a pair that misses stays in the set and is reported.
+     - Spec rows ``stage_CELL_pairs``; ``reports/stage-reference.md``.
+   * - R9.3
+     - Found by run. On the low cases of inv_1 (victim wire 1 kOhm) the closed form with R
+       equal to the driver's holding resistance alone read 0.71 to 0.94 of the direct RIP
+       with drive 1, and R_hold plus the whole wire 1.00 to 1.15; plain charge sharing read
+       about twice the direct RIP. R_hold plus half the wire read 0.87 to 1.07 with drive 1
+       and 0.74 to 0.88 with drives 2 to 8, whose holding resistance is smaller than the
+       wire's.
+     - medium
+     - The lumped case is a drive-1 case and the factor 1.2, which Cc doubled (ratios about
+       0.72) and halved (about 1.6) both leave.
+     - Spec rows ``stage_CELL_lumped*``; ``reports/stage-reference.md`` section on the
+       second calculation.
+

@@ -16,7 +16,7 @@ Two commands do all the work on a fresh machine. Both create the Python environm
 
 | command | what it does |
 |---|---|
-| `make lib` | characterises the library of `signoff/irna.toml` at tt, signs it off whole with `signoff run` and writes `build/report.md`: per cell the kit median error, the worst arc, playback's worst ratio, the worst path through it, and the points and transients spent; the states that the screen kept; each job's time |
+| `make lib` | characterises the library of `signoff/irna.toml` at tt, signs it off whole with `signoff run` and writes `build/report.md`: per cell the kit median error, the worst arc, playback's worst ratio, the worst path through it, and the points and transients spent; the states that the screen kept; each job's time; and `build/stage-reference.md` with the stage cases and sweep findings |
 | `make test` | runs the unit tests, characterises the CI sample of `signoff/irna-ci.toml` afresh, checks its table properties, signs it off and prints the open items and each fault build's time |
 
 CI runs `.ci/run`, which checks the machine's tools and calls `make test`.
@@ -188,6 +188,38 @@ not fail CI. The claims and their limits are listed below.
 | below_low and above_high tables at every W >= t_d(C) | rail |
 
 The findings of the CI sample are kept in `reports/findings.md`, with the run that made them.
+
+A coupled stage (Release 2) is run for every single-stage cell by its stage bench
+(`irna/prove/stage.py`, decks `stage.sp.j2`, `stage_replay.sp.j2` and `stage_hold.sp.j2`).
+A victim inverter of the kit (drive 1, 2, 4, 6 or 8, input at a rail) holds a wire of 10
+segments, coupled segment by segment to an aggressor wire that the kit's inv_4 switches
+against the victim's level. The cell on the netlist signoff supplies receives the glitch at
+the victim's far end with its other pins tied to a sensitising state and a load on Y. One
+ngspice session runs every case of a cell and noise kind (low: victim low, aggressor
+rising; high: victim high, aggressor falling), switching the driver, the pin and the
+element values with `alter`. Each case gives RIP, its 50% width and the share of the width
+before the peak, ROP_direct (the peak of Y from rest in the direction the kind drives it)
+and the verdict against the pin's written VIL or VIH. The checks are listed below.
+
+| check | bound | figure |
+|---|---|---|
+| reference cases of each kind, fixed in `tests/cases/stages.toml` | at least 20 | `cases` |
+| cases of each kind with ROP_direct within 0.8 to 1.2 times the ROP at which the verdict flips | at least 2 | `near_flip` |
+| RIP below 0.9, within 0.9 to 1.1 and above 1.1 times the DC threshold height, in each kind | none missing | `bands_missing` |
+| loads from 0.5 fF to the cell's greatest, in each kind | reached | `loads_short` |
+| pairs of equal RIP (5 mV) and 50% width (2%) whose rise shares differ by 0.2 or more, a fast aggressor with a weak victim against a slow aggressor with a strong one | at least 2 a kind | `pairs` |
+| the receiver alone, replaying each saved RIP waveform (13 digits a value) from an ideal source | 1 mV to ROP_direct | `replay_worst_mv`, `replay_over` |
+| one case's RIP against the closed form R Cc (vdd / T) (1 - exp(-T / tau)), R the victim driver's holding resistance plus half the wire's, T the aggressor's own edge | within a factor of 1.2, and outside it with Cc doubled or halved | `lumped_ratio*` |
+
+The cases are chosen by `python -m irna.prove.stage_cases signoff/irna.toml --lib LIB
+--cells ... --output tests/cases/stages.toml`, which searches each case's Cc for a target
+RIP or ROP and matches each pair's fast-aggressor case to its slow-aggressor case by Newton
+steps on Cc and the victim's ground cap. The bench also sweeps Cc, the aggressor's slew, the
+victim's ground cap and its drive, five values each about a base case of each kind, and
+prints each step against the article's stated direction by more than 1 mV as a finding,
+which does not fail CI. `python -m irna.prove.stage_report CONFIG --output
+reports/stage-reference.md --findings reports/findings.md` writes the reference set and the
+findings from a signoff run.
 
 The faults that the specification names (Release 1) are planted by patches in `tests/faults/`,
 each a `[[fault]]` entry that `signoff run` applies to a copy of the project. `make test`
