@@ -516,14 +516,16 @@ test or run that covers it. A row whose part is not built yet says so.
        can hold the wall.
      - ``python -m irna.wall``, ``reports/wall.md``.
    * - R9.1
-     - Found by run. The replay gap grows with the stage's largest time step. At 2 ps it
-       reached 0.85 mV on clkinv_8 (case low_above_b, ROP_direct 1781 mV) and 0.17 to 0.52
-       mV on the other four cells; at 1 ps a prototype on inv_1 gave 0.05 mV, as the study
-       of the plan found, and 5 ps gave 0.22 mV with RIP moving by up to 0.7 mV from the
-       1 ps values.
+     - Found by run. The replay gap stayed far above the 0.05 mV that the plan's study
+       found. At irna's own tolerance (reltol 1e-3) it reached 0.85 mV on clkinv_8 with
+       steps of 2 ps and 0.69 mV with 1 ps (case high_above_a, ROP_direct 1474 mV), and on
+       two cases of nor3_2 it stayed between 0.20 and 0.40 mV from 1 ps down to 0.25 ps, so
+       the step was not the cause. With reltol 1e-4 the same cases gave 0.03 to 0.05 mV
+       (nor3_2) and 0.17 mV (clkinv_8) at 1 ps, and ROP_direct itself moved by up to 0.5 mV.
      - medium
-     - The stage runs at 1 ps (``tests/cases/stages.toml``, ``step_ps``), so that a gap near
-       1 mV would point at the saving or probing, not at the step.
+     - The stage and replay decks set reltol 1e-4 over irna's line and run with steps of
+       at most 1 ps, which cost about as much as 1e-3 had, so that a gap near 1 mV would
+       point at the saving or probing.
      - Spec rows ``stage_CELL_replay``; ``reports/stage-reference.md`` gives each case's gap.
    * - R9.2
      - Found by run. The low kind's aggressor rises through inv_4's pfets, which slow under

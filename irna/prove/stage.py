@@ -41,6 +41,11 @@ PAIR_HEIGHT = 5e-3
 PAIR_WIDTH = 0.02
 PAIR_SHARE = 0.2
 
+# The stage and its replay run at this relative tolerance, tighter than irna's 1e-3: at 1e-3
+# the gap between them stayed at 0.2 to 0.7 mV from 1 ps down to 0.25 ps steps, which is
+# the solver's tolerance, and at 1e-4 it fell to about 0.05 mV
+RELTOL = 1e-4
+
 # Replay and sweeps
 REPLAY_BOUND = 1e-3
 SWEEP_STEP = 1e-3
@@ -524,7 +529,7 @@ class Bench:
             segments=self.stage.segments, victim_r=self.stage.victim_r,
             aggressor_r=self.stage.aggressor_r, aggressor_ground=self.stage.aggressor_ground,
             inputs=[pin.lower() for pin in self.inputs], output=self.output.lower(),
-            open=OPEN, closed=CLOSED, cases=tasks)
+            open=OPEN, closed=CLOSED, reltol=RELTOL, cases=tasks)
         found = {}
         for tag, fields in records:
             if tag != "case":
@@ -584,7 +589,7 @@ def replay(bench: Bench, outcome: Outcome, waveform: Waveform, ports: list[str],
     records, origin = session(
         bench.folder, f"replay_{case.name}", "stage_replay.sp.j2",
         header=bench.header, netlist=bench.netlist, cell=bench.cell, vdd=bench.vdd, case=task,
-        step=bench.stage.step, stop=stop)
+        step=bench.stage.step, stop=stop, reltol=RELTOL)
     if len(records) != 1 or records[0][0] != "replay" or records[0][1].get("name") != case.name:
         raise StageError(f"{origin}: expected one replay line for case {case.name}")
     fields = records[0][1]

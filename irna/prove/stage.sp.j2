@@ -6,6 +6,9 @@
 .include {{ drivers }}
 .include {{ netlist }}
 
+* Tighter than irna's own line; see RELTOL in stage.py
+.option reltol={{ reltol|n }}
+
 vsupply_gnd vgnd 0 0
 vsupply_pwr vpwr 0 {{ vdd|n }}
 

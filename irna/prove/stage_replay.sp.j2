@@ -4,6 +4,7 @@
 * irna stage replay {{ cell }} case {{ case.name }}: the receiver driven by the saved waveform at its pin
 .include {{ header }}
 .include {{ netlist }}
+.option reltol={{ reltol|n }}
 
 vsupply_gnd vgnd 0 0
 vsupply_pwr vpwr 0 {{ vdd|n }}
