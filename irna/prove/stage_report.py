@@ -7,6 +7,7 @@ from __future__ import annotations
 import argparse
 import csv
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -22,6 +23,17 @@ def read_rows(path: Path) -> list[dict]:
         raise ReportError(f"bench table not found: {path}")
     with path.open(newline="") as handle:
         return list(csv.DictReader(handle))
+
+
+def checkout(root: Path) -> str:
+    """Short commit of the working tree, marked dirty where tracked files differ."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
+                          capture_output=True, text=True)
+    if head.returncode != 0:
+        raise ReportError(f"{root} is not a git checkout: {head.stderr.strip()}")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                           capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + ("-dirty" if dirty else "")
 
 
 def stage_benches(config: configmod.Config) -> list[tuple[str, str]]:
@@ -91,6 +103,7 @@ def build(config_path: str, cases_path: Path, corner: str) -> tuple[str, str]:
     report = read_json(root / "build" / "signoff" / config.name / "report.json",
                        "signoff report")
     run = summary["run"]["id"]
+    commit = checkout(root)
     settings = stage_settings(cases_path)
     spec = root / "build" / "signoff" / config.name / "spec"
     command = f"python -m irna.prove.stage_report {config_path}"
@@ -102,9 +115,9 @@ def build(config_path: str, cases_path: Path, corner: str) -> tuple[str, str]:
         "holding its net at the level of the noise kind, an aggressor switching against it, "
         "the coupled wires and the characterised cell as receiver with its load. The cases are "
         "fixed in tests/cases/stages.toml. They were run by the stage benches of "
-        f"`signoff run {config_path}` on library run {run} (signoff verdict "
-        f"{report['verdict']}), and this report was generated from the benches' tables by "
-        f"`{command}`.",
+        f"`signoff run {config_path}` at commit {commit} on library run {run} (signoff "
+        f"verdict {report['verdict']}), and this report was generated from the benches' "
+        f"tables by `{command}`.",
         "",
         "## 1. Stage",
         "",
@@ -190,7 +203,8 @@ def build(config_path: str, cases_path: Path, corner: str) -> tuple[str, str]:
               "drive 1, 2, 4, 6, 8, five values each. A step against the stated direction by "
               "more than 1 mV on RIP or ROP_direct is a finding. The sweep runs and findings "
               f"are listed in reports/findings.md section {FINDINGS_TITLE[3:]!r}.", ""]
-    findings_text = sweep_section(config_path, run, command, sweep_lines)
+    findings_text = sweep_section(config_path, f"at commit {commit} on library run {run}",
+                                  command, sweep_lines)
     return "\n".join(lines) + "\n", findings_text
 
 
@@ -202,13 +216,14 @@ def bench_figures(figures: dict, bench: str) -> str:
     return ", ".join(f"{name.split('.', 1)[1]} {value:.4g}" for name, value in sorted(own.items()))
 
 
-def sweep_section(config_path: str, run: str, command: str, rows: list[str]) -> str:
+def sweep_section(config_path: str, where: str, command: str, rows: list[str]) -> str:
     lines = [FINDINGS_TITLE, "",
-             f"The stage sweeps of `signoff run {config_path}` on library run {run} were read "
-             f"from the benches' tables by `{command}`. Each factor (Cc, aggressor slew, victim "
-             "ground cap, victim drive) is swept over five values about a base case of each "
-             "kind. A step against the direction that the article states by more than 1 mV, "
-             "on RIP or on ROP_direct, is a finding.", "",
+             f"The stage sweeps of `signoff run {config_path}` {where} were read from the "
+             f"benches' tables by `{command}`. Each factor (Cc, aggressor slew, victim ground "
+             "cap, victim drive) is swept over five values about a base case of each kind. A "
+             "step against the direction that the article states (Glitch noise analysis and "
+             "crosstalk analysis, What is glitch violation) by more than 1 mV, on RIP or on "
+             "ROP_direct, is a finding.", "",
              "The sweep runs and findings of each cell are listed below; a finding's row "
              "gives the step.", "",
              "| cell | sweep runs or finding | findings or step |", "|---|---|---|"]

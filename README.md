@@ -197,7 +197,9 @@ against the victim's level. The cell on the netlist signoff supplies receives th
 the victim's far end with its other pins tied to a sensitising state and a load on Y. One
 ngspice session runs every case of a cell and noise kind (low: victim low, aggressor
 rising; high: victim high, aggressor falling), switching the driver, the pin and the
-element values with `alter`. Each case gives RIP, its 50% width and the share of the width
+element values with `alter`, with steps of at most 1 ps at reltol 1e-4, tighter than irna's
+own line, at which the replay gap stayed at 0.2 to 0.7 mV whatever the step (irna design
+review, R9.1). Each case gives RIP, its 50% width and the share of the width
 before the peak, ROP_direct (the peak of Y from rest in the direction the kind drives it)
 and the verdict against the pin's written VIL or VIH. The checks are listed below.
 

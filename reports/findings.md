@@ -178,3 +178,17 @@ The 146 findings are listed below.
 | sky130_fd_sc_hd__xnor2_1 | B | noise_immunity_low | dc height | C 66.39 fF, W 5581.45 ps | H 0.8076 V, H_dc 0.7830 V, off 24.6 mV | within 15 mV of H_dc where W >= 5 x t_d (5286.19 ps) |
 | sky130_fd_sc_hd__xnor2_1 | B | noise_immunity_low | dc height | C 68.31 fF, W 5581.45 ps | H 0.8079 V, H_dc 0.7830 V, off 25.0 mV | within 15 mV of H_dc where W >= 5 x t_d (5431.72 ps) |
 | sky130_fd_sc_hd__xnor2_1 | B | noise_immunity_low | dc height | C 70.29 fF, W 5581.45 ps | H 0.8076 V, H_dc 0.7830 V, off 24.6 mV | within 15 mV of H_dc where W >= 5 x t_d (5581.45 ps) |
+
+## Stage sweeps
+
+The stage sweeps of `signoff run signoff/irna.toml` at commit 210f4a5 on library run 20261220T210016Z-086df46 were read from the benches' tables by `python -m irna.prove.stage_report signoff/irna.toml`. Each factor (Cc, aggressor slew, victim ground cap, victim drive) is swept over five values about a base case of each kind. A step against the direction that the article states (Glitch noise analysis and crosstalk analysis, What is glitch violation) by more than 1 mV, on RIP or on ROP_direct, is a finding.
+
+The sweep runs and findings of each cell are listed below; a finding's row gives the step.
+
+| cell | sweep runs or finding | findings or step |
+|---|---|---|
+| sky130_fd_sc_hd__nor3_2 | 40 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | 40 | 0 |
+| sky130_fd_sc_hd__clkinv_8 | 40 | 0 |
+| sky130_fd_sc_hd__nand2_1 | 40 | 0 |
+| sky130_fd_sc_hd__inv_1 | 40 | 0 |
