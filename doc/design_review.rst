@@ -526,7 +526,9 @@ test or run that covers it. A row whose part is not built yet says so.
      - The stage and replay decks set reltol 1e-4 over irna's line and run with steps of
        at most 1 ps, which cost about as much as 1e-3 had, so that a gap near 1 mV would
        point at the saving or probing.
-     - Spec rows ``stage_CELL_replay``; ``reports/stage-reference.md`` gives each case's gap.
+     - Spec rows ``stage_CELL_replay``, whose worst gap was 0.064 to 0.173 mV over the five
+       cells in library run 20261220T210016Z-086df46; ``reports/stage-reference.md`` gives
+       each case's gap.
    * - R9.2
      - Found by run. The low kind's aggressor rises through inv_4's pfets, which slow under
        a large Cc whatever the input slew (its own 20% to 80% time ran from 160 to 340 ps
@@ -535,10 +537,13 @@ test or run that covers it. A row whose part is not built yet says so.
        but its rise shares differed by 0.198 against the 0.2 that a pair needs.
      - low
      - The low kind's pairs lie at 0.25 to 0.3 of the threshold height, and a third low pair
-       was added, so that a pair that misses stays in the set and is reported.
+       was added, so that a pair that misses stays in the set and is reported. In library
+       run 20261220T210016Z-086df46 (1 ps, reltol 1e-4) that pair's shares differ by 0.201,
+       on the edge, and every other pair of the five cells by 0.26 to 0.41.
      - Spec rows ``stage_CELL_pairs``; ``reports/stage-reference.md``.
    * - R9.3
-     - Found by run. On the low cases of inv_1 (victim wire 1 kOhm) the closed form with R
+     - Found by run. On the low cases of inv_1 (victim wire 1 kOhm, a trial at 2 ps steps
+       and reltol 1e-3) the closed form with R
        equal to the driver's holding resistance alone read 0.71 to 0.94 of the direct RIP
        with drive 1, and R_hold plus the whole wire 1.00 to 1.15; plain charge sharing read
        about twice the direct RIP. R_hold plus half the wire read 0.87 to 1.07 with drive 1
@@ -547,6 +552,8 @@ test or run that covers it. A row whose part is not built yet says so.
      - medium
      - The lumped case is a drive-1 case and the factor 1.2, which Cc doubled (ratios about
        0.72) and halved (about 1.6) both leave.
-     - Spec rows ``stage_CELL_lumped*``; ``reports/stage-reference.md`` section on the
-       second calculation.
+     - Spec rows ``stage_CELL_lumped*``: in library run 20261220T210016Z-086df46 the ratio
+       was 1.031 to 1.061 over the five cells, 0.724 to 0.754 with Cc doubled and 1.590 to
+       1.613 with Cc halved; ``reports/stage-reference.md`` section on the second
+       calculation.
 

@@ -28,7 +28,7 @@ def case(name="c", kind="low", cc=50e-15, slew=50e-12, ground=20e-15, drive=1, l
 
 
 def outcome(rip=0.5, width=300e-12, share=0.3, rop=0.1, flip=0.9, threshold=0.7, **keys):
-    return Outcome(case(**keys), rip, width, share, rop, flip, threshold, 100e-12, 1.8)
+    return Outcome(case(**keys), rip, width, share, rop, flip, threshold, 100e-12)
 
 
 def trapezoid(height, start, edge, top, rest=0.0, sign=1):
@@ -370,3 +370,42 @@ def test_written_case_file_reads_back(tmp_path):
     assert found.cases[1].pair == "low_pair_a"
     assert found.sweeps[0].values["cc"] == pytest.approx([50e-15, 75e-15, 100e-15, 125e-15,
                                                           150e-15])
+
+
+def run_of(pin_end, output_end, output_peak_value=1.8 - 0.3):
+    """Low kind on an inverter: the pin rises 0.6 V and falls back to `pin_end`, Y dips to
+    `output_peak_value` and ends at `output_end`; the aggressor makes one rising edge."""
+    time = np.linspace(0, 4e-9, 4001)
+    pin = np.interp(time, [0, 0.2e-9, 0.3e-9, 0.6e-9, 4e-9], [0, 0, 0.6, 0.6 * 0.5, pin_end])
+    output = np.interp(time, [0, 0.3e-9, 0.5e-9, 4e-9],
+                       [1.8, 1.8, output_peak_value, output_end])
+    aggressor = np.interp(time, [0, 0.2e-9, 0.4e-9, 4e-9], [0, 0, 1.8, 1.8])
+    return stage.Waveform(time, pin, output, aggressor)
+
+
+def test_runs_that_end_too_early_fail():
+    from irna.prove.playback import Function
+
+    function = Function("!A")
+    ok = stage.outcome_of(case(), run_of(0.059, 1.8 - 0.149), function, 0.7, 0.9, VDD)
+    assert ok.rip == pytest.approx(0.6)
+    assert ok.rop == pytest.approx(0.3)
+    assert ok.flip == pytest.approx(0.9)
+    with pytest.raises(StageError, match="input is still"):
+        stage.outcome_of(case(), run_of(0.061, 1.8 - 0.149), function, 0.7, 0.9, VDD)
+    with pytest.raises(StageError, match="output is still"):
+        stage.outcome_of(case(), run_of(0.059, 1.8 - 0.151), function, 0.7, 0.9, VDD)
+
+
+def test_case_count_is_the_least_over_the_kinds_in_either_order():
+    low = [outcome(kind="low", name=f"l{index}") for index in range(3)]
+    high = [outcome(kind="high", name=f"h{index}") for index in range(2)]
+    assert set_figures(low + high, 3e-15)["cases"] == 2
+    assert set_figures(high + low, 3e-15)["cases"] == 2
+    more_high = [outcome(kind="high", name=f"h{index}") for index in range(4)]
+    assert set_figures(low + more_high, 3e-15)["cases"] == 3
+
+
+def test_greatest_load_is_the_last_load_of_the_delay_tables():
+    # The sample's inv_1 delay tables end at 0.1424340741 pF
+    assert stage.greatest_load(SAMPLE, INV) == pytest.approx(0.1424340741e-12, rel=1e-9)

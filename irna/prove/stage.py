@@ -322,7 +322,6 @@ class Glitch:
     height: float
     width: float
     rise_share: float
-    peak_time: float
 
 
 def glitch_of(time: np.ndarray, values: np.ndarray, sign: int) -> Glitch:
@@ -336,7 +335,7 @@ def glitch_of(time: np.ndarray, values: np.ndarray, sign: int) -> Glitch:
     half = height / 2
     up = crossing(time, excursion, half, peak, -1)
     down = crossing(time, excursion, half, peak, 1)
-    return Glitch(height, down - up, (float(time[peak]) - up) / (down - up), float(time[peak]))
+    return Glitch(height, down - up, (float(time[peak]) - up) / (down - up))
 
 
 def output_peak(values: np.ndarray, sign: int) -> float:
@@ -391,7 +390,6 @@ class Outcome:
     flip: float
     threshold: float
     aggressor_slew: float
-    rest_output: float
     replay: float | None = None
 
     @property
@@ -431,7 +429,7 @@ def outcome_of(case: Case, waveform: Waveform, function, vil: float, vih: float,
     return Outcome(case, glitch.height, glitch.width, glitch.rise_share,
                    rop, flip_rop(rest, high, vil, vih),
                    threshold_height(case.kind, vil, vih, vdd),
-                   slew_2080(waveform.time, waveform.aggressor, vdd), rest)
+                   slew_2080(waveform.time, waveform.aggressor, vdd))
 
 
 # ------------------------------------------------------------------------------------------

@@ -161,7 +161,7 @@ The CI sample lost buf_1 and gained xnor2_1, whose noise tables are characterise
 alone, and the width fault moved from nor3_2 to inv_1. Each `.ci/run` below ran on a clean
 clone with an empty HOME on 2 cores (`taskset -c 0,1`) while the other six cores ran a
 whole-library `make lib` or the noise runs of its new cells. Before is commit 4d1f732; after
-is commit ec94409 (library run 20261220T174231Z-ec94409, `reports/ci-sample.md`). Commit
+is commit ec94409 (library run 20261220T174231Z-ec94409). Commit
 498bb91 characterised nand2_1's noise tables on both pins; its run stopped at the properties
 step (fixed in the next commit), so its signoff part ran afterwards as a separate command on
 the same cores, and its total is the sum of its parts.
@@ -207,3 +207,36 @@ Per cell, from the job log:
 | nand2_1 | 468 | 62,528 |
 | inv_1 | 197 | 33,501 |
 | buf_1 | 190 | 26,809 |
+
+## 8. Coupled stage benches
+
+The CI sample gained a stage bench for each of its single-stage cells (nor3_2, inv_1,
+nand2_1), and the whole library one for each of nor3_2, a221oi_1, clkinv_8, nand2_1 and
+inv_1. Each `.ci/run` below ran on a clean clone with an empty HOME on 2 cores
+(`taskset -c 0,1`) while the other six cores were idle. Before is commit f388d52 (library run
+20261220T190106Z-f388d52); after is commit 905fea9 (library run 20261220T214354Z-905fea9,
+`reports/ci-sample.md`).
+
+| work | f388d52 | 905fea9 |
+|---|---|---|
+| unit tests (576 and 613) | 23 s | 31 s |
+| characterisation | 1227 s | 1266 s |
+| the rest: set-up, open items, properties and `signoff run` whole | 350 s | 756 s |
+| of which signoff's spec check | 116 s | 492 s |
+| of which signoff's faults | 196 s | 217 s |
+| whole CI | 1600 s | 2053 s |
+
+Each stage bench of the CI sample runs 136 stage transients (47 reference cases, 40 sweep
+runs, 2 lumped variants, in two sessions), 47 replay sessions and one `dc` session, on one
+core: stage_nor3_2 took 268 s, stage_nand2_1 205 s and stage_inv_1 170 s, about 640
+core-seconds in all. They raised the spec check by 376 s of wall time on 2 cores, so CI takes
+34 minutes, of which Release 1's part is about 28. The stage decks run with steps of at most
+1 ps at reltol 1e-4 (irna design review, R9.1). Steps of at most 2 ps at the same tolerance
+cost about 0.6 of that on eight nor3_2 cases and left a worst replay gap of 0.12 mV against
+0.065 mV; this was measured on the side and is not in use.
+
+In the whole-library run (`make lib JOBS=6` on cores 2 to 7 of a clean clone of commit
+086df46, library run 20261220T210016Z-086df46, whose stage benches ran at commit 210f4a5),
+the five stage benches took 186 s (inv_1) to 343 s (clkinv_8) each within a spec check of
+459 s, while cores 0 and 1 ran a CI run.
+

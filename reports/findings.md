@@ -5,7 +5,7 @@ A finding does not fail CI.
 
 ## Noise table properties
 
-The noise tables of irna_sky130_fd_sc_hd__tt from run 20261220T174231Z-ec94409 were read back from the Liberty and checked against the stored probe results (H_dc and t_d), with `python -m irna.prove.properties`.
+The noise tables of irna_sky130_fd_sc_hd__tt from run 20261220T214354Z-905fea9 were read back from the Liberty and checked against the stored probe results (H_dc and t_d), with `python -m irna.prove.properties`.
 
 Every pin is held to the rules below. A rail entry equals the supply, and the least H_dc over the pin's sensitising states is used.
 
