@@ -409,3 +409,10 @@ def test_case_count_is_the_least_over_the_kinds_in_either_order():
 def test_greatest_load_is_the_last_load_of_the_delay_tables():
     # The sample's inv_1 delay tables end at 0.1424340741 pF
     assert stage.greatest_load(SAMPLE, INV) == pytest.approx(0.1424340741e-12, rel=1e-9)
+
+
+def test_replay_nodes_tie_the_other_pins_to_their_state():
+    nor = Case("c", "low", "B", {"A": 1, "C": 0}, 1, 50e-15, 50e-12, 20e-15, 3e-15)
+    nodes = ["a", "b", "c", "vgnd", "vgnd", "vpwr", "vpwr", "y"]
+    assert stage.replay_nodes(nor, nodes, ["A", "B", "C"], "Y") == \
+        ["vpwr", "replay", "vgnd", "vgnd", "vgnd", "vpwr", "vpwr", "out"]

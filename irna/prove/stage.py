@@ -558,31 +558,21 @@ def pwl_rows(waveform: Waveform, per_row: int = 4) -> list[str]:
     return [" ".join(pairs[index:index + per_row]) for index in range(0, len(pairs), per_row)]
 
 
-def replay_nodes(case: Case, ports: list[str], inputs: list[str], output: str) -> list[str]:
-    nodes = []
-    for port in ports:
-        if port in ("VGND", "VNB"):
-            nodes.append("vgnd")
-        elif port in ("VPWR", "VPB"):
-            nodes.append("vpwr")
-        elif port == case.pin:
-            nodes.append("replay")
-        elif port in inputs:
-            nodes.append("vpwr" if case.state[port] else "vgnd")
-        elif port == output:
-            nodes.append("out")
-        else:
-            raise StageError(f"subckt port {port} is neither a pin nor a supply")
-    return nodes
+def replay_nodes(case: Case, nodes: list[str], inputs: list[str], output: str) -> list[str]:
+    """The receiver's stage nodes (port_nodes) renamed for the replay deck: the pin to the
+    replay source, Y to its own load, the other inputs tied to their state's rail."""
+    names = {case.pin.lower(): "replay", output.lower(): "out"}
+    names.update({pin.lower(): "vpwr" if case.state[pin] else "vgnd"
+                  for pin in inputs if pin != case.pin})
+    return [names.get(node, node) for node in nodes]
 
 
-def replay(bench: Bench, outcome: Outcome, waveform: Waveform, ports: list[str],
-           function) -> None:
+def replay(bench: Bench, outcome: Outcome, waveform: Waveform, function) -> None:
     """Drives the receiver alone with the saved RIP and stores its output peak."""
     case = outcome.case
     task = {"name": case.name, "rows": pwl_rows(waveform),
-            "nodes": replay_nodes(case, ports, bench.inputs, bench.output), "load": case.load,
-            "sign": directions(function, case)[1]}
+            "nodes": replay_nodes(case, bench.nodes, bench.inputs, bench.output),
+            "load": case.load, "sign": directions(function, case)[1]}
     stop = float(waveform.time[-1])
     records, origin = session(
         bench.folder, f"replay_{case.name}", "stage_replay.sp.j2",
@@ -822,8 +812,7 @@ def measure(lib_path: Path, cell: str, cases_path: Path, kit_name: str, folder: 
             header: Path, netlist: Path, vdd: float) -> Result:
     try:
         facts = read_cell(lib_path, cell)
-        ports = subckt_ports(netlist, cell)
-        nodes = port_nodes(ports, facts)
+        nodes = port_nodes(subckt_ports(netlist, cell), facts)
     except PlaybackError as error:
         raise StageError(str(error)) from None
     if not header.is_file():
@@ -872,7 +861,7 @@ def measure(lib_path: Path, cell: str, cases_path: Path, kit_name: str, folder: 
             except StageError as error:
                 raise StageError(f"{cell}: {error}") from None
             if case.role == "reference":
-                replay(bench, outcome, waveform, ports, facts.function)
+                replay(bench, outcome, waveform, facts.function)
                 outcomes.append(outcome)
             else:
                 others.append(outcome)
