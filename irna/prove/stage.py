@@ -18,6 +18,7 @@ import numpy as np
 from irna.kit import KitError, load_kit
 from irna.liberty.header import LibertyError
 from irna.liberty.reader import read_library
+from irna.netlist import NetlistError, subckt
 from irna.prove.playback import (PlaybackError, bench_environment, environment, port_nodes,
                                  read_cell, run_session, sensitising_states, state_name,
                                  subckt_ports)
@@ -448,11 +449,10 @@ def driver_text(kit_spice: Path, library: str) -> str:
     blocks = []
     for drive in DRIVES:
         cell = f"{library}__inv_{drive}"
-        match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*$", text,
-                          re.M | re.S | re.I)
-        if not match:
-            raise StageError(f"{kit_spice} has no subckt {cell}")
-        block = match.group(0)
+        try:
+            block = subckt(text, cell, str(kit_spice))
+        except NetlistError as error:
+            raise StageError(str(error)) from None
         ports = block.splitlines()[0].split()[2:]
         if ports != ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]:
             raise StageError(f"{cell}: ports {ports} are not A VGND VNB VPB VPWR Y")
