@@ -52,6 +52,7 @@ class Config:
     spice_include: list[str] = field(default_factory=list)
     raw: dict = field(default_factory=dict)
     noise_pins: dict[str, list[str]] = field(default_factory=dict)
+    receiver_states: dict[str, list[str]] = field(default_factory=dict)
 
     def kit(self) -> kitmod.Kit:
         return kitmod.load_kit(self.kit_name)
@@ -146,7 +147,33 @@ def load(path: str | Path, root: str | Path | None = None) -> Config:
                   kit_name=kit_name, corners=corners, cells=cells, entries=entries,
                   spice_options=options, spice_init=list(spice.get("init", [])),
                   spice_include=list(spice.get("include", [])), raw=data,
-                  noise_pins=noise_pins(data.get("vars", {}).get("noise_pins"), cells, path))
+                  noise_pins=noise_pins(data.get("vars", {}).get("noise_pins"), cells, path),
+                  receiver_states=receiver_states(data.get("vars", {}).get("receiver_states"),
+                                                  cells, path))
+
+
+def receiver_states(text, cells: list[str], path: Path) -> dict[str, list[str]]:
+    """[vars] receiver_states, "CELL:PIN/STATE,PIN/STATE ...": the pins and sensitising
+    states whose receiver models are built. A cell not named gets none."""
+    if text is None:
+        return {}
+    if not isinstance(text, str) or not text.split():
+        raise ConfigError(f"{path}: [vars] receiver_states is {text!r}, not "
+                          f"\"CELL:PIN/STATE,PIN/STATE ...\"")
+    found = {}
+    for entry in text.split():
+        cell, sep, items = entry.partition(":")
+        names = items.split(",")
+        if not sep or not all(name.count("/") == 1 and all(name.split("/")) for name in names):
+            raise ConfigError(f"{path}: [vars] receiver_states entry {entry!r} is not "
+                              f"CELL:PIN/STATE,PIN/STATE")
+        if cell not in cells:
+            raise ConfigError(f"{path}: [vars] receiver_states names {cell}, which is not in "
+                              f"[library] cells")
+        if cell in found:
+            raise ConfigError(f"{path}: [vars] receiver_states names {cell} twice")
+        found[cell] = names
+    return found
 
 
 def noise_pins(text, cells: list[str], path: Path) -> dict[str, list[str]]:

@@ -17,16 +17,16 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import immunity, nldm, probe
+from . import immunity, nldm, probe, receiver
 from . import kit as kitmod
 from .config import Config
 from .context import make_context
 from .liberty import header as headermod
-from .liberty import writer
+from .liberty import receivers, writer
 from .netlist import prepare
 from .spice import Runner
 
-STEPS = ("immunity", "nldm")
+STEPS = ("immunity", "nldm", "receiver")
 
 
 class FlowError(Exception):
@@ -109,13 +109,22 @@ def parse_job(name: str) -> Job:
     if len(parts) not in (3, 4) or parts[2] not in STEPS \
             or (len(parts) == 4) != (parts[2] == "immunity") \
             or (len(parts) == 4 and parts[3] not in immunity.KINDS):
-        raise FlowError(f"job {name!r} is not CELL/PIN/immunity/KIND or CELL/PIN/nldm")
+        raise FlowError(f"job {name!r} is not CELL/PIN/immunity/KIND, CELL/PIN/nldm or "
+                        f"CELL/PIN/receiver")
     return Job(*parts)
 
 
 def runs_step(config: Config, cell: str, pin: str, step: str) -> bool:
-    """A configuration may limit a cell's noise tables to some pins; NLDM runs on every pin."""
+    """A configuration may limit a cell's noise tables to some pins, and names the pins and
+    states of its receiver models; NLDM runs on every pin."""
+    if step == "receiver":
+        return bool(receiver_states(config, cell, pin))
     return step != "immunity" or pin in config.noise_pins.get(cell, [pin])
+
+
+def receiver_states(config: Config, cell: str, pin: str) -> list[str]:
+    return [item.split("/")[1] for item in config.receiver_states.get(cell, [])
+            if item.split("/")[0] == pin]
 
 
 def worker_runner(config: Config) -> Runner:
@@ -165,6 +174,16 @@ def run_job(config: Config, corner: str, job: Job, probe_result: dict) -> dict:
     started = time.time()
     if job.step == "immunity":
         result = immunity.characterise_pin(ctx, probe_result, job.pin, runner, (job.kind,))
+    elif job.step == "receiver":
+        states = receiver_states(config, job.cell, job.pin)
+        known = probe_result["pins"][job.pin]["states"]
+        if set(states) - set(known):
+            raise FlowError(f"{job.cell} pin {job.pin}: receiver states "
+                            f"{sorted(set(states) - set(known))} are not sensitising states "
+                            f"{known}")
+        result = receiver.characterise_pin(ctx, states, job.pin, build_dir(config),
+                                           ctx.netlist.path.read_text())
+        result["transients"] = 0
     else:
         result = nldm.characterise_pin(ctx, probe_result, job.pin, runner)
     result["seconds"] = time.time() - started
@@ -186,6 +205,8 @@ def base_points(job: Job, probe_result: dict) -> int:
     grid = immunity.base_grid(probe_result, job.pin)
     if job.step == "immunity":
         return len(grid.widths) * len(grid.loads) * states
+    if job.step == "receiver":
+        return RECEIVER_POINTS * states
     return nldm.SLEW_POINTS * len(grid.loads) * states * len(nldm.TABLES)
 
 
@@ -194,6 +215,11 @@ def base_points(job: Job, probe_result: dict) -> int:
 # after one run, and an NLDM job's base grid is about half of its runs. Screening is not
 # counted, so a pin with several states is estimated as if every state were kept.
 COST = {"low": 12.0, "high": 12.0, "below_low": 1.5, "above_high": 1.5, "": 2.0}
+
+# A receiver model of one state costs about as much as this many base points of an NLDM
+# job; it is a DC and ac sweep, not transients (20 to 210 s of one core a state in the
+# trials for issue 10)
+RECEIVER_POINTS = 400
 
 
 # A transient's time grows with the cell's transistors: about 12 ms with 4 (nand2_1), 25 ms
@@ -308,7 +334,7 @@ def characterise(config: Config, corner: str, jobs: int, only: list[str] | None 
           f"{summary['written']} written, {len(summary['left_out'])} left out", flush=True)
 
     # A crash is a failure; a measured miss leaves the cell out and is listed in pending
-    return 1 if failures else 0
+    return 1 if failures or summary.get("receivers_unlisted") else 0
 
 
 def assemble(config: Config, corner: str, cell: str, probe_result: dict, done: dict,
@@ -345,6 +371,10 @@ def assemble(config: Config, corner: str, cell: str, probe_result: dict, done: d
                 record["log"] += [dict(entry, kind=kind) for entry in job["log"]]
             record.update({key: sum(job[key] for job in parts.values())
                            for key in ("points", "transients", "seconds")})
+        if "receiver" in steps and runs_step(config, cell, pin, "receiver"):
+            job = done[Job(cell, pin, "receiver")]
+            pin_result["receiver"] = {key: job[key] for key in ("models", "unserved", "seconds",
+                                                                "points")}
         if "nldm" in steps:
             job = done[Job(cell, pin, "nldm")]
             pin_result["nldm"] = job["tables"]
@@ -474,6 +504,7 @@ def write_library_from_results(config: Config, corner: str, command: str,
         writer.write_library(results, header, corner, library_path(config, corner), run)
         summary["library"] = str(library_path(config, corner).relative_to(config.root))
         summary["run"] = run
+        summary.update(write_receivers(config, corner, results, run))
     for cell, reason in failures.items():
         print(f"irna: {cell} LEFT OUT of the library: {reason.splitlines()[0]}", flush=True)
 
@@ -483,6 +514,55 @@ def write_library_from_results(config: Config, corner: str, command: str,
               f"{pending_key(config, miss)}  {miss_text(miss)}", flush=True)
     (results_dir(config, corner) / "summary.json").write_text(json.dumps(summary, indent=1))
     return summary
+
+
+def receiver_rows(config: Config) -> dict[str, str]:
+    """Receiver models that signoff/pending lists as left out, by CELL/PIN/STATE."""
+    path = config.root / "signoff" / "pending"
+    if not path.is_file():
+        return {}
+    prefix = f"left_out:receiver:{config.name}/"
+    found = {}
+    for line in path.read_text().splitlines():
+        key, _, reason = line.strip().partition(" ")
+        if key.startswith(prefix):
+            found[key.removeprefix(prefix)] = reason.strip()
+    return found
+
+
+def write_receivers(config: Config, corner: str, results: list[dict], run: dict) -> dict:
+    """The companion file of receiver models. A model that is unserved, or listed in
+    signoff/pending as missing the stage bound, is left out; one left out but not listed,
+    or listed but served and unlisted, is an error of the build."""
+    listed = receiver_rows(config)
+    models, left_out, unlisted = [], [], []
+    for result in results:
+        for pin, entry in result["pins"].items():
+            if "receiver" not in entry:
+                continue
+            found = entry["receiver"]
+            for state, reason in found["unserved"].items():
+                key = f"{result['cell']}/{pin}/{state}"
+                left_out.append(f"{key}: {reason}")
+                if key not in listed:
+                    unlisted.append(key)
+            for state, data in found["models"].items():
+                key = f"{result['cell']}/{pin}/{state}"
+                if key in listed:
+                    left_out.append(f"{key}: {listed[key]}")
+                else:
+                    models.append(receiver.model_from_dict(data))
+    path = receivers.path_beside(library_path(config, corner))
+    if not models:
+        return {"receivers": None, "receivers_left_out": left_out, "receivers_unlisted": unlisted}
+    vdd = models[0].vdd
+    temperature = kitmod.corner(corner).temp
+    receivers.write_models(models, corner, vdd, temperature, path, run, left_out)
+    for key in unlisted:
+        print(f"irna: receiver model {key} LEFT OUT and not listed; its row: "
+              f"left_out:receiver:{config.name}/{key}", flush=True)
+    return {"receivers": str(path.relative_to(config.root)), "receivers_left_out": left_out,
+            "receivers_unlisted": unlisted}
 
 
 def write_sample(config: Config, corner: str, cells: list[str], output: Path, command: str) -> Path:

@@ -15,7 +15,7 @@ class PendingError(Exception):
 
 # Accuracy gates never stand on the list
 ACCURACY_CHECKS = ("arcs", "reference")
-ACCURACY_ROWS = re.compile(r"^(playback|paths)")
+ACCURACY_ROWS = re.compile(r"^(playback|paths|stage_\w+_predict)")
 
 KEY = re.compile(r"^[A-Za-z0-9_.*-]+(:[A-Za-z0-9_]+(:\S+)?)?$")
 

@@ -18,6 +18,9 @@ import numpy as np
 from irna.kit import KitError, load_kit
 from irna.liberty.header import LibertyError
 from irna.liberty.reader import read_library
+from irna.liberty.receivers import read_models
+from irna.prediction import predict
+from irna.receiver import ReceiverError
 from irna.netlist import NetlistError, subckt
 from irna.prove.playback import (PlaybackError, bench_environment, environment, port_nodes,
                                  read_cell, run_session, sensitising_states, state_name,
@@ -392,6 +395,7 @@ class Outcome:
     threshold: float
     aggressor_slew: float
     replay: float | None = None
+    predicted: float | None = None
 
     @property
     def fails(self) -> bool:
@@ -400,6 +404,12 @@ class Outcome:
     @property
     def flip_ratio(self) -> float:
         return self.rop / self.flip
+
+    @property
+    def prediction_error(self) -> float:
+        if self.predicted is None:
+            raise StageError(f"case {self.case.name} has no prediction")
+        return self.predicted - self.rop
 
     @property
     def replay_gap(self) -> float:
@@ -592,6 +602,60 @@ def replay(bench: Bench, outcome: Outcome, waveform: Waveform, function) -> None
         raise StageError(f"{origin}: case {case.name}: replay peak is {fields['peak_mv']}")
     outcome.replay = max(0.0, peak)
     bench.transients += 1
+
+
+# ------------------------------------------------------------------------------------------
+# Prediction from the receiver model
+# ------------------------------------------------------------------------------------------
+
+# |ROP_predicted - ROP_direct| bound of the specification
+PREDICTION_BOUND = 25e-3
+
+
+def model_key(cell: str, case: Case) -> str:
+    return f"{cell}/{case.pin}/{state_name(case.state)}"
+
+
+def predicted_rop(model, outcome: Outcome, waveform: Waveform, function) -> float:
+    """Peak of the model's output over the saved RIP, from its own rest, in the direction
+    the case's kind drives Y."""
+    case = outcome.case
+    guess = {node: float(waveform.output[0]) if node == model.output else 0.5 * model.vdd
+             for node in model.nodes}
+    try:
+        trajectory = predict(model, waveform.time, waveform.pin, case.load, guess)
+    except ReceiverError as error:
+        raise StageError(f"case {case.name}: prediction failed: {error}") from None
+    return output_peak(trajectory.node(model.output), directions(function, case)[1])
+
+
+def prediction_figures(outcomes: list[Outcome], required: set[str], written: set[str],
+                       listed: set[str]) -> dict:
+    """Worst error over the predicted cases, their count, the count over the bound, and
+    the models the cases need that are neither written nor listed."""
+    predicted = [outcome for outcome in outcomes if outcome.predicted is not None]
+    worst = max((abs(outcome.prediction_error) for outcome in predicted), default=None)
+    return {"predict_cases": len(predicted),
+            "predict_worst_mv": worst * 1e3 if worst is not None else None,
+            "predict_over": sum(abs(outcome.prediction_error) > PREDICTION_BOUND
+                                for outcome in predicted),
+            "models_unlisted": len(required - written - listed),
+            "models_listed_written": len(listed & written)}
+
+
+def listed_models(pending: Path | None, name: str, cell: str) -> set[str]:
+    """Models of the cell that signoff/pending lists as left out."""
+    if pending is None:
+        return set()
+    if not pending.is_file():
+        raise StageError(f"pending list not found: {pending}")
+    prefix = f"left_out:receiver:{name}/{cell}/"
+    found = set()
+    for line in pending.read_text().splitlines():
+        key = line.strip().split(" ", 1)[0]
+        if key.startswith(prefix):
+            found.add(key.removeprefix(f"left_out:receiver:{name}/"))
+    return found
 
 
 # ------------------------------------------------------------------------------------------
@@ -809,7 +873,8 @@ class Result:
 
 
 def measure(lib_path: Path, cell: str, cases_path: Path, kit_name: str, folder: Path,
-            header: Path, netlist: Path, vdd: float) -> Result:
+            header: Path, netlist: Path, vdd: float, models_path: Path | None = None,
+            pending: Path | None = None, name: str = "") -> Result:
     try:
         facts = read_cell(lib_path, cell)
         nodes = port_nodes(subckt_ports(netlist, cell), facts)
@@ -841,6 +906,15 @@ def measure(lib_path: Path, cell: str, cases_path: Path, kit_name: str, folder: 
     bench = Bench(folder, header.resolve(), netlist.resolve(), drivers.resolve(), vdd,
                   case_file.stage, cell, nodes, facts.inputs, facts.output)
 
+    models = {}
+    if models_path is not None:
+        try:
+            models = {key: model for key, model in read_models(models_path).items()
+                      if key.startswith(f"{cell}/")}
+        except LibertyError as error:
+            raise StageError(str(error)) from None
+    listed = listed_models(pending, name, cell)
+
     lumped_case = next(case for case in case_file.cases if case.name == case_file.lumped)
     extra = {kind: [] for kind in KINDS}
     for sweep in case_file.sweeps:
@@ -862,6 +936,9 @@ def measure(lib_path: Path, cell: str, cases_path: Path, kit_name: str, folder: 
                 raise StageError(f"{cell}: {error}") from None
             if case.role == "reference":
                 replay(bench, outcome, waveform, facts.function)
+                model = models.get(model_key(cell, case))
+                if model is not None:
+                    outcome.predicted = predicted_rop(model, outcome, waveform, facts.function)
                 outcomes.append(outcome)
             else:
                 others.append(outcome)
@@ -874,6 +951,9 @@ def measure(lib_path: Path, cell: str, cases_path: Path, kit_name: str, folder: 
     figures.update(replay_worst_mv=worst_replay(outcomes).replay_gap * 1e3,
                    replay_over=replays_over(outcomes),
                    sweep_findings=len(findings), sweep_steps=steps,
+                   **(prediction_figures(outcomes, {model_key(cell, outcome.case)
+                                                    for outcome in outcomes},
+                                         set(models), listed) if models_path else {}),
                    transients=bench.transients, **{key: value for key, value in lumped.items()
                                                    if key.startswith("lumped_ratio")})
     return Result(outcomes, sweeps, lumped, holds, figures, findings)
@@ -909,7 +989,7 @@ def lumped_figures(case: Case, outcomes: list[Outcome], others: list[Outcome], h
 CASE_COLUMNS = ["name", "kind", "pin", "state", "drive", "cc_ff", "slew_ps", "ground_ff",
                 "load_ff", "pair", "rip_mv", "width_ps", "rise_share", "threshold_mv",
                 "band", "rop_mv", "flip_mv", "flip_ratio", "verdict", "replay_mv", "gap_mv",
-                "aggressor_slew_ps"]
+                "aggressor_slew_ps", "predicted_mv", "error_mv"]
 
 
 def case_row(outcome: Outcome) -> list:
@@ -923,7 +1003,9 @@ def case_row(outcome: Outcome) -> list:
             "fail" if outcome.fails else "pass",
             "" if outcome.replay is None else f"{outcome.replay * 1e3:.3f}",
             "" if outcome.replay is None else f"{outcome.replay_gap * 1e3:.4f}",
-            f"{outcome.aggressor_slew * 1e12:.2f}"]
+            f"{outcome.aggressor_slew * 1e12:.2f}",
+            "" if outcome.predicted is None else f"{outcome.predicted * 1e3:.3f}",
+            "" if outcome.predicted is None else f"{outcome.prediction_error * 1e3:+.3f}"]
 
 
 def write_tables(folder: Path, result: Result) -> None:
@@ -967,6 +1049,10 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--cell", required=True)
     parser.add_argument("--cases", required=True, type=Path)
     parser.add_argument("--kit", required=True, help="kit whose inverters drive the stage")
+    parser.add_argument("--models", type=Path, help="companion file of receiver models; "
+                        "ROP is predicted for each case whose model it holds")
+    parser.add_argument("--pending", type=Path, help="signoff/pending, for the models it lists")
+    parser.add_argument("--name", default="", help="configuration name of the pending rows")
     arguments = parser.parse_args(argv)
 
     try:
@@ -975,7 +1061,8 @@ def main(argv: list[str] | None = None) -> int:
         except PlaybackError as error:
             raise StageError(str(error)) from None
         result = measure(arguments.lib, arguments.cell, arguments.cases, arguments.kit,
-                         folder, header, netlist, vdd)
+                         folder, header, netlist, vdd, arguments.models, arguments.pending,
+                         arguments.name)
         write_tables(folder, result)
     except StageError as error:
         print(f"stage: {error}", file=sys.stderr)
@@ -988,10 +1075,22 @@ def main(argv: list[str] | None = None) -> int:
           f"against {result.lumped['rip_direct'] * 1e3:.1f} mV direct", file=sys.stderr)
     for finding in result.findings:
         print(f"# finding: {finding.line()}", file=sys.stderr)
-    for key in ("cases", "near_flip", "bands_missing", "loads_short", "pairs",
-                "replay_worst_mv", "replay_over", "lumped_ratio", "lumped_ratio_cc_doubled",
-                "lumped_ratio_cc_halved", "sweep_findings", "sweep_steps", "transients"):
+    for outcome in result.outcomes:
+        if outcome.predicted is not None and abs(outcome.prediction_error) > PREDICTION_BOUND:
+            print(f"# prediction miss: case {outcome.case.name} pin {outcome.case.pin} "
+                  f"{state_name(outcome.case.state)}, {outcome.prediction_error * 1e3:+.2f} mV",
+                  file=sys.stderr)
+    keys = ["cases", "near_flip", "bands_missing", "loads_short", "pairs", "replay_worst_mv",
+            "replay_over", "lumped_ratio", "lumped_ratio_cc_doubled", "lumped_ratio_cc_halved",
+            "sweep_findings", "sweep_steps", "transients"]
+    if arguments.models:
+        keys += ["predict_cases", "predict_worst_mv", "predict_over", "models_unlisted",
+                 "models_listed_written"]
+    for key in keys:
         value = result.figures[key]
+        if value is None:
+            print(f"stage: no case was predicted, so {key} has no value", file=sys.stderr)
+            return 1
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     return 0
 

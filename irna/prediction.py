@@ -1,0 +1,137 @@
+# ------------------------------------------------------------------------------------------
+# prediction.py - receiver output from a model and an input waveform
+# ------------------------------------------------------------------------------------------
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.interpolate import PchipInterpolator
+
+from .receiver import Model, OutsideAxes, ReceiverError
+
+# Integration tolerances (V) and Newton limits of the rest point
+RELATIVE = 1e-6
+ABSOLUTE = 1e-7
+REST_TOLERANCE = 1e-12
+REST_ITERATIONS = 200
+
+
+class PredictionError(ReceiverError):
+    pass
+
+
+@dataclass
+class Trajectory:
+    time: np.ndarray
+    nodes: list[str]
+    voltages: np.ndarray
+
+    def node(self, name: str) -> np.ndarray:
+        return self.voltages[self.nodes.index(name)]
+
+
+class Equations:
+    """M(x, vin) dx/dt = J(x, vin) - B(x, vin) dvin/dt over the model's free nodes."""
+
+    def __init__(self, model: Model, load: float):
+        self.model = model
+        self.nodes = list(model.nodes)
+        self.index = {node: position for position, node in enumerate(self.nodes)}
+        self.load = load
+        self.evaluations = 0
+
+    def point(self, x: np.ndarray, vin: float) -> dict[str, float]:
+        point = {node: float(value) for node, value in zip(self.nodes, x)}
+        point["vin"] = float(vin)
+        return point
+
+    def currents(self, point: dict[str, float]) -> np.ndarray:
+        total = np.zeros(len(self.nodes))
+        for segment in self.model.segments:
+            for node, table in segment.currents.items():
+                total[self.index[node]] += table(point)
+        return total
+
+    def capacitances(self, point: dict[str, float]) -> tuple[np.ndarray, np.ndarray]:
+        size = len(self.nodes)
+        matrix, coupling = np.zeros((size, size)), np.zeros(size)
+        for segment in self.model.segments:
+            for (node, variable), table in segment.capacitances.items():
+                value = table(point)
+                if variable == "vin":
+                    coupling[self.index[node]] += value
+                else:
+                    matrix[self.index[node], self.index[variable]] += value
+        for first, second, value in self.model.capacitors:
+            for near, far in ((first, second), (second, first)):
+                if near not in self.index:
+                    continue
+                matrix[self.index[near], self.index[near]] += value
+                if far == "vin":
+                    coupling[self.index[near]] -= value
+                elif far in self.index:
+                    matrix[self.index[near], self.index[far]] -= value
+        matrix[self.index[self.model.output], self.index[self.model.output]] += self.load
+        return matrix, coupling
+
+    def slope(self, x: np.ndarray, vin: float, vin_slope: float) -> np.ndarray:
+        self.evaluations += 1
+        point = self.point(x, vin)
+        matrix, coupling = self.capacitances(point)
+        return np.linalg.solve(matrix, self.currents(point) - coupling * vin_slope)
+
+
+def rest_point(equations: Equations, vin: float, guess: np.ndarray) -> np.ndarray:
+    """Node voltages where every node current sums to zero, by damped Newton."""
+    x = np.array(guess, dtype=float)
+    for _ in range(REST_ITERATIONS):
+        residual = equations.currents(equations.point(x, vin))
+        jacobian = np.zeros((len(x), len(x)))
+        for column in range(len(x)):
+            step = np.zeros(len(x))
+            step[column] = 1e-4
+            jacobian[:, column] = (equations.currents(equations.point(x + step, vin))
+                                   - residual) / 1e-4
+        try:
+            move = -np.linalg.solve(jacobian, residual)
+        except np.linalg.LinAlgError:
+            raise PredictionError("singular node conductance at the rest point") from None
+        move = np.clip(move, -0.05, 0.05)
+        x = x + move
+        if np.max(np.abs(move)) < REST_TOLERANCE * 1e3 and np.max(np.abs(residual)) < 1e-13:
+            return x
+        if np.max(np.abs(move)) < 1e-9:
+            return x
+    raise PredictionError(f"rest point did not settle in {REST_ITERATIONS} Newton steps")
+
+
+def predict(model: Model, time: np.ndarray, vin: np.ndarray, load: float,
+            guess: dict[str, float]) -> Trajectory:
+    """Integrates the model over the input waveform with a stiff solver (Radau IIA)."""
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise PredictionError("input waveform times do not rise strictly")
+    if not load >= 0:
+        raise PredictionError(f"load {load} F is negative or not a number")
+    wave = PchipInterpolator(time, vin)
+    rate = wave.derivative()
+    equations = Equations(model, load)
+    start = rest_point(equations, float(vin[0]),
+                       np.array([guess[node] for node in model.nodes]))
+
+    def right(t, x):
+        return equations.slope(x, float(wave(t)), float(rate(t)))
+
+    try:
+        solution = solve_ivp(right, (float(time[0]), float(time[-1])), start, method="Radau",
+                             t_eval=time, rtol=RELATIVE, atol=ABSOLUTE,
+                             max_step=float(np.max(np.diff(time))) * 50)
+    except OutsideAxes as error:
+        raise PredictionError(f"trajectory leaves the model's axes: {error}") from None
+    except np.linalg.LinAlgError:
+        raise PredictionError("singular capacitance matrix on the trajectory") from None
+    if solution.status != 0:
+        raise PredictionError(f"integration failed: {solution.message}")
+    return Trajectory(solution.t, model.nodes, solution.y)
