@@ -84,9 +84,29 @@ class Equations:
         return np.linalg.solve(matrix, self.currents(point) - coupling * vin_slope)
 
 
+def node_bounds(model: Model) -> dict[str, tuple[float, float]]:
+    """The span of each node that every table over it covers."""
+    bounds = {}
+    for segment in model.segments:
+        for table in list(segment.currents.values()) + list(segment.capacitances.values()):
+            for name, axis in zip(table.variables, table.axes):
+                low, high = bounds.get(name, (-np.inf, np.inf))
+                bounds[name] = (max(low, float(axis[0])), min(high, float(axis[-1])))
+    for node in model.nodes:
+        low, high = bounds.get(node, (np.inf, -np.inf))
+        if not low < high:
+            raise PredictionError(f"the tables over node {node} share no span")
+    return bounds
+
+
 def rest_point(equations: Equations, vin: float, guess: np.ndarray) -> np.ndarray:
-    """Node voltages where every node current sums to zero, by damped Newton."""
+    """Node voltages where every node current sums to zero, by damped Newton kept inside
+    the tables' spans; a node guessed outside its span starts from the span's middle."""
+    bounds = node_bounds(equations.model)
+    low = np.array([bounds[node][0] for node in equations.nodes])
+    high = np.array([bounds[node][1] for node in equations.nodes])
     x = np.array(guess, dtype=float)
+    x = np.where((x < low) | (x > high), (low + high) / 2, x)
     for _ in range(REST_ITERATIONS):
         residual = equations.currents(equations.point(x, vin))
         jacobian = np.zeros((len(x), len(x)))
@@ -100,7 +120,7 @@ def rest_point(equations: Equations, vin: float, guess: np.ndarray) -> np.ndarra
         except np.linalg.LinAlgError:
             raise PredictionError("singular node conductance at the rest point") from None
         move = np.clip(move, -0.05, 0.05)
-        x = x + move
+        x = np.clip(x + move, low, high)
         if np.max(np.abs(move)) < REST_TOLERANCE * 1e3 and np.max(np.abs(residual)) < 1e-13:
             return x
         if np.max(np.abs(move)) < 1e-9:

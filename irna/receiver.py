@@ -382,9 +382,11 @@ def grid_of(segment: Segment, vdd: float, steps: dict[int, float], factors: dict
 
 
 # DC values of an internal node over the pin and output voltages, widened by this much,
-# bound its axes; a trajectory that leaves them stops the prediction with an error
+# bound its axes; a trajectory that leaves them stops the prediction with an error. The
+# coupling from the pin carried nand2_1's stack node 0.2 V past its DC values in a stage
+# case, so the margin is 0.4 V.
 REACH_STEP = 0.05
-REACH_MARGIN = 0.2
+REACH_MARGIN = 0.4
 
 
 def node_ranges(topology: Topology, context, build: Path) -> dict[str, tuple[float, float]]:

@@ -20,7 +20,7 @@ from irna.liberty.header import LibertyError
 from irna.liberty.reader import read_library
 from irna.liberty.receivers import read_models
 from irna.prediction import predict
-from irna.receiver import ReceiverError
+from irna.receiver import ReceiverError, state_text
 from irna.netlist import NetlistError, subckt
 from irna.prove.playback import (PlaybackError, bench_environment, environment, port_nodes,
                                  read_cell, run_session, sensitising_states, state_name,
@@ -613,7 +613,7 @@ PREDICTION_BOUND = 25e-3
 
 
 def model_key(cell: str, case: Case) -> str:
-    return f"{cell}/{case.pin}/{state_name(case.state)}"
+    return f"{cell}/{case.pin}/{state_text(case.state)}"
 
 
 def predicted_rop(model, outcome: Outcome, waveform: Waveform, function) -> float:
