@@ -12,11 +12,13 @@ R8.1 to R8.4 came from the review of the first landing, R3.1 to R3.4 from the ru
 added inv_1, nand2_1 and buf_1 and the second checks, and R4.1 to R4.8 from the runs that
 added a221oi_1, mux2i_1, xnor2_1 and clkinv_8. S1 to S14 are the findings of the
 Release 2 review and of its prototype runs (irna design review, sections 3 to 5); of their
-parts, the stage, its reference cases, the replay, the lumped check and the sweeps are built.
+parts, the stage, its reference cases, the replay, the lumped check, the sweeps and the
+prediction of the single-stage cells are built.
 T1 to T5 are the findings of the review of table granularity,
 per-edge capacitance, SDF and specify (irna design review, section 6), and R15.1 to R15.3
 came from the runs that wrote buf_1, mux2i_1 and xnor2_1 with tables left out alone.
-R9.1 to R9.3 came from the runs that built the coupled stage and its reference cases.
+R9.1 to R9.3 came from the runs that built the coupled stage and its reference cases,
+and R10.1 to R10.5 from the runs that chose and built the receiver model.
 The table gives each failing case, its severity, the fix (or the reason for none) and the
 test or run that covers it. A row whose part is not built yet says so.
 
@@ -348,21 +350,27 @@ test or run that covers it. A row whose part is not built yet says so.
      - A Miller capacitance taken as the whole gate charge comes out near the pin
        capacitance, and one value serves both edges.
      - high
-     - The coupling seen from the output is tabulated over both voltages (S7).
-     - Not built yet: ``release2:stage`` in ``signoff/pending``.
+     - The coupling seen from the output is tabulated over both voltages (S7), as a
+       capacitance table dq/dv of each segment over its own variables.
+     - Spec rows ``stage_CELL_predict`` (worst error over every reference case);
+       ``tests/test_prediction.py`` (a Miller ramp against Cm / (Css + C)).
    * - S2
      - The kit's 29-point dc_current axis puts 148 mV between linear and cubic
        interpolation near VIL.
      - high
-     - Rows and points are added where a mid-interval ``dc`` probe differs from the
-       bilinear value by more than 2 mV of static output.
-     - Not built yet: ``release2:stage``.
+     - Currents are measured at 5 to 20 mV and a point is kept where interpolation
+       between the kept neighbours misses a measured point by more than 2 mV times the
+       segment's conductance to its nodes plus 1 nA.
+     - ``tests/test_receiver.py`` (keep_points just over and under its allowance); spec
+       rows ``stage_CELL_predict``.
    * - S3
      - mux2i_1 S and xnor2_1 A and B reach Y directly in one state and through an internal
        net in another.
      - high
-     - Stages are found per sensitising state from the devices with a conducting path to Y.
-     - Not built yet: stage cases in both states, ``release2:stage``.
+     - Each pin and state is classified from the netlist: an arc whose channel-connected
+       group holds a device gated by an internal node is two-stage.
+     - ``tests/test_receiver.py`` (classification); the two-stage arcs stand in
+       ``release2:stage`` and ``release2:receiver_models`` until the chained form (issue 16).
    * - S4
      - Three Release 2 faults cannot fail the stage bound, and propagated noise has no proof.
      - high
@@ -384,15 +392,16 @@ test or run that covers it. A row whose part is not built yet says so.
      - The one-node CCS-noise model misses ROP by up to 431 mV above VIL.
      - high
      - The one-node form with constant capacitances is not the predictor.
-     - Not built yet: ``release2:stage``.
+     - The segment form with voltage-dependent tables met every CI case within 6.2 mV
+       (R10.1).
    * - S8
      - A table indexed by RIP height and 50% width misses by up to 1278 mV, a two-parameter
        shape family by up to 56 mV.
      - high
      - The prediction integrates a receiver model over the simulated RIP waveform.
-     - The replay half is built: spec rows ``stage_CELL_replay`` and
-       ``stage_CELL_replay_over`` hold the receiver alone, driven by each saved RIP, to 1 mV
-       of ROP_direct (R9.1). The prediction is not built yet: ``release2:stage``.
+     - Spec rows ``stage_CELL_replay`` and ``stage_CELL_replay_over`` hold the receiver
+       alone, driven by each saved RIP, to 1 mV of ROP_direct (R9.1), and
+       ``stage_CELL_predict`` holds the model over the same waveform to 25 mV.
    * - S9
      - The kit's ccsnoise data differ from the combined models by 14% to 23% in median.
      - high
@@ -402,22 +411,24 @@ test or run that covers it. A row whose part is not built yet says so.
      - The high kind of a pin at the top of a pfet stack starts with the stack nodes cut
        off, which a one-node model cannot follow.
      - high
-     - The model is chosen by runs on both kinds; such arcs get internal-node states.
-     - Not built yet: ``release2:stage``.
+     - The model is chosen by runs on both kinds; every internal node of the group is a
+       state.
+     - Spec rows ``stage_CELL_predict`` on both kinds (nor3_2 A high kind within 3.5 mV,
+       R10.1).
    * - S11
      - The one-node margin was measured at 63% of the failure level.
      - high
      - At least two reference cases per kind within 0.8 to 1.2 of the failure ROP, loads
        down to 0.5 fF.
      - Spec rows ``stage_CELL_near_flip`` and ``stage_CELL_loads`` on the cases of
-       ``tests/cases/stages.toml``; the margin of the prediction is not built yet
-       (``release2:stage``).
+       ``tests/cases/stages.toml``; ``stage_CELL_predict`` over those cases.
    * - S12
      - A missed stage case written as a pending row fails CI, and the fallback form had no
        budget.
      - high
      - An arc whose model misses is left out of the model file and listed with its error.
-     - Not built yet: ``release2:stage``.
+     - Spec rows ``stage_CELL_models_unlisted`` and ``_models_listed_written``;
+       ``tests/test_receivers_file.py`` (a listed model is left out of the file).
    * - S13
      - Plain charge sharing overestimates RIP by 1.45 to 3 times.
      - medium
@@ -430,8 +441,9 @@ test or run that covers it. A row whose part is not built yet says so.
    * - S14
      - Model tables over the full axes add about 1 MB of Liberty per pin and state.
      - medium
-     - Axes narrowed to the stage trajectories plus a margin, written to a companion file.
-     - Not built yet: ``release2:stage``.
+     - Internal-node axes narrowed to the node's DC reach plus 0.4 V, written to a
+       companion file beside the main library.
+     - The companion file of CI measured 43 MB (R10.2).
    * - T1
      - With tables left out alone, the 90% width patch leaves inv_1's high table out and the
        patched copy's pending list has no row for it, so playback replays the other tables
@@ -556,4 +568,55 @@ test or run that covers it. A row whose part is not built yet says so.
        was 1.031 to 1.061 over the five cells, 0.724 to 0.754 with Cc doubled and 1.590 to
        1.613 with Cc halved; ``reports/stage-reference.md`` section on the second
        calculation.
+   * - R10.1
+     - Found by run. The segment form (every internal node of the output's channel-connected
+       group a state, each segment's currents and capacitances tabulated over its own
+       variables) was tried on the saved RIP waveforms of CI run 20261220T230318Z-ff3a5ce
+       against each case's ROP_direct, with all tables at the finest steps below: worst
+       3.3 mV on nor3_2 A, 1.5 mV on B, 2.6 mV on C, 3.0 mV on inv_1 A and on nand2_1 A and
+       1.8 mV on nand2_1 B, both kinds. The one-node form of the plan was not rerun.
+     - high
+     - The segment form is the model of every single-stage arc; the two-stage arcs wait for
+       the chained form.
+     - Spec rows ``stage_CELL_predict``; ``reports/budget.md`` section 9.
+   * - R10.2
+     - Found by run. A segment that the pin gates between two internal nodes has
+       three-variable tables, and a table's grid is a product of its axes, so a point kept
+       for one region is kept across the table. With every axis from -0.2 to 2.0 V the CI
+       file reached 98 MB. Node axes of three-variable currents at 40 mV moved nand2_1 A's
+       worst case from 3.0 to 15.4 mV; the same step on their capacitances moved it to 6.2 mV
+       (high_above_a), over all 31 of its cases.
+     - medium
+     - Internal-node axes cover the node's DC values over the pin and output axes plus a
+       margin, and only the capacitances of three-variable segments take 100 mV node steps.
+       The CI file is 43 MB, read by liberty-parser in about 15 s.
+     - Not closed: a file of this size is left as measured; storing one current of a
+       two-node segment, or axes fitted to each table's own region, would shrink it.
+   * - R10.3
+     - Found by run. With a 0.2 V margin on the DC reach, nand2_1 B's stack node left its
+       axis by 1.6 mV in case low_across_c, carried past its DC values by the coupling from
+       the pin.
+     - medium
+     - The margin is 0.4 V; a trajectory that leaves an axis is an error of the case.
+     - Spec rows ``stage_nand2_1_predict`` and ``_predict_cases``.
+   * - R10.4
+     - Found by test. Radau stepping up to 50 sample intervals skipped a 5 ps input edge and
+       tried points far past the tables on steps it then rejected, which stopped the
+       prediction with an axis error; at rtol 1e-6 a ramp of 0.5 V through a Miller
+       capacitance gave 0.15% less than the closed form at 2-sample steps.
+     - medium
+     - Steps of at most two sample intervals, rtol 1e-8 and atol 1 nV.
+     - ``tests/test_prediction.py`` (short edge, glitch near the axis end, Miller ramp).
+   * - R10.5
+     - Found by run. The current tables met a one-line ``op`` within 3e-6 at stored grid
+       points, but interpolated between them they missed 0.1% or 1 nA by 3.5 (inv_1), 5.9
+       (nand2_1) and 17.6 (nor3_2) times near threshold, where the refinement rule allows
+       2 mV times the segment's conductance plus 1 nA (19.6 nA against 48 nA on nor3_2 A).
+       On ramps, capacitance steps where a node meets the other terminal or a bulk rail made
+       a first run read 36% off, so ramp points keep 40 mV from both.
+     - medium
+     - The gate is the grid point; the off-grid figure is printed as a stretch row and stands
+       as a listed miss.
+     - Spec rows ``receiver_CELL_current_grid``, ``_current`` (stretch), ``_capacitance``
+       and ``_capacitance_points``; ``tests/test_receiver_check.py``.
 

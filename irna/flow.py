@@ -552,15 +552,15 @@ def write_receivers(config: Config, corner: str, results: list[dict], run: dict)
                     left_out.append(f"{key}: {listed[key]}")
                 else:
                     models.append(receiver.model_from_dict(data))
+    for key in unlisted:
+        print(f"irna: receiver model {key} LEFT OUT and not listed; its row: "
+              f"left_out:receiver:{config.name}/{key}", flush=True)
     path = receivers.path_beside(library_path(config, corner))
     if not models:
         return {"receivers": None, "receivers_left_out": left_out, "receivers_unlisted": unlisted}
     vdd = models[0].vdd
     temperature = kitmod.corner(corner).temp
     receivers.write_models(models, corner, vdd, temperature, path, run, left_out)
-    for key in unlisted:
-        print(f"irna: receiver model {key} LEFT OUT and not listed; its row: "
-              f"left_out:receiver:{config.name}/{key}", flush=True)
     return {"receivers": str(path.relative_to(config.root)), "receivers_left_out": left_out,
             "receivers_unlisted": unlisted}
 

@@ -12,9 +12,13 @@ from scipy.interpolate import PchipInterpolator
 
 from .receiver import Model, OutsideAxes, ReceiverError
 
+# The solver steps at most this many sample intervals, so that it can neither skip a short
+# edge of the input nor try a point far past the tables on a step that it would reject
+MAX_STEP_SAMPLES = 2
+
 # Integration tolerances (V) and Newton limits of the rest point
-RELATIVE = 1e-6
-ABSOLUTE = 1e-7
+RELATIVE = 1e-8
+ABSOLUTE = 1e-9
 REST_TOLERANCE = 1e-12
 REST_ITERATIONS = 200
 
@@ -147,7 +151,7 @@ def predict(model: Model, time: np.ndarray, vin: np.ndarray, load: float,
     try:
         solution = solve_ivp(right, (float(time[0]), float(time[-1])), start, method="Radau",
                              t_eval=time, rtol=RELATIVE, atol=ABSOLUTE,
-                             max_step=float(np.max(np.diff(time))) * 50)
+                             max_step=float(np.max(np.diff(time))) * MAX_STEP_SAMPLES)
     except OutsideAxes as error:
         raise PredictionError(f"trajectory leaves the model's axes: {error}") from None
     except np.linalg.LinAlgError:

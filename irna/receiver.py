@@ -37,7 +37,7 @@ MARGIN = 0.2
 # Measured steps (V) by the segment's variable count: currents on a fine grid,
 # capacitances on a coarser one. The node axes of a three-variable segment's capacitances
 # are coarser again; the same factor on its currents moved nand2_1 A's worst prediction
-# from 3.0 to 15.4 mV in the trials for issue 10, and on its capacitances by less than 1 mV.
+# from 3.0 to 15.4 mV in the trials for issue 10, and on its capacitances to 6.2 mV.
 CURRENT_STEP = {1: 0.005, 2: 0.01, 3: 0.02}
 CAPACITANCE_STEP = {1: 0.025, 2: 0.025, 3: 0.05}
 CURRENT_NODE_FACTOR = {1: 1, 2: 1, 3: 1}
@@ -414,6 +414,8 @@ def node_ranges(topology: Topology, context, build: Path) -> dict[str, tuple[flo
             rows.append([float(word) for word in line.split()])
         except ValueError:
             raise ReceiverError(f"{origin}: unparsed line {number}: {line.strip()!r}") from None
+    if len({len(row) for row in rows}) > 1:
+        raise ReceiverError(f"{origin}: rows of different lengths")
     data = np.array(rows)
     points = len(uniform_axis(low, high, REACH_STEP)) ** 2
     if data.ndim != 2 or data.shape != (points, 2 * len(internal)):
@@ -516,6 +518,8 @@ def parse_currents(text: str, grid: Grid, probes: int, origin: str) -> np.ndarra
             raise ReceiverError(f"{origin}: unparsed line {number}: {line.strip()!r}") from None
     shape = tuple(len(axis) for axis in grid.axes)
     expected = int(np.prod(shape))
+    if len({len(row) for row in rows}) > 1:
+        raise ReceiverError(f"{origin}: rows of different lengths")
     data = np.array(rows)
     if data.ndim != 2 or len(data) != expected or data.shape[1] != 2 * probes:
         raise ReceiverError(f"{origin}: {len(rows)} rows of {data.shape[1:] or '?'} columns, "
@@ -545,6 +549,11 @@ def parse_capacitances(text: str, grid: Grid, columns: int, probes: int,
             numbers = [float(word) for word in words[1 + dimensions:]]
         except ValueError:
             raise ReceiverError(f"{origin}: unparsed line {number}: {line.strip()!r}") from None
+        if any(not 0 <= item < size for item, size in zip(index, shape)):
+            raise ReceiverError(f"{origin}: line {number} gives point {index} outside the "
+                                f"grid {shape}")
+        if not np.isnan(values[(0, 0) + index]):
+            raise ReceiverError(f"{origin}: line {number} gives point {index} twice")
         for column in range(columns):
             for probe in range(probes):
                 values[(probe, column) + index] = -numbers[column * probes + probe] / omega

@@ -125,7 +125,9 @@ def read_capacitors(text_value: str, nodes: list[str], scale: float, where: str)
             first, second, value = words[0], words[1], float(words[2]) * scale
         except (IndexError, ValueError):
             raise LibertyError(f"{where}: capacitor '{item}' is not 'END END VALUE'") from None
-        if len(words) != 3 or not {first, second} <= set(nodes) | {"vin", "fixed"}:
+        if len(words) != 3:
+            raise LibertyError(f"{where}: capacitor '{item}' is not 'END END VALUE'")
+        if not {first, second} <= set(nodes) | {"vin", "fixed"}:
             raise LibertyError(f"{where}: capacitor '{item}' names an unknown end")
         found.append((first, second, value))
     return found

@@ -41,25 +41,32 @@ RAMP_TIME = 10e-9
 HOLD = 1e-9
 RAMP_STEPS = 200
 SLOPE = 2 * RAMP_SPAN / RAMP_TIME
+RISING = HOLD + RAMP_TIME
+FALLING = HOLD + 2 * RAMP_TIME
+STOP = HOLD + 3 * RAMP_TIME
 
 # Ramp points are taken from a 0.1 V lattice, which lies on the measured capacitance grid,
 # where the capacitance is at least a quarter of the table's greatest, so that 2% is judged
 # on a value well clear of a zero crossing.
 LATTICE = 0.1
 VALUE_SHARE = 0.25
-
-# The conduction current at the point may be up to 100 times the capacitive current. With
-# every terminal held it is the same on both ramps and cancels: on nand2_1's series nfet a
-# 10 ns ramp stayed within 0.01% of a 100 ps one up to 200 times and within 0.05% up to
-# 7000 times. A channel couples its two ends only while it conducts, so a rule of a tenth
-# would leave no point of node-to-node coupling.
-CONDUCTION_RATIO = 100
-
-# The segment's terminals must also stay two spans apart. Source and drain swap where they
-# meet and the charge partition changes with them, so dq/dv differs on the two sides: on
-# inv_1's pull-up at vin = 0.8 V the rising ramp read 1.03 fF and the falling one 0.48 fF.
-TERMINAL_GAP = 2 * RAMP_SPAN
 PICKS = (1 / 6, 1 / 2, 5 / 6)
+
+# The conduction current at the point may be up to 1000 times the capacitive current. With
+# every terminal held it is the same on both ramps and cancels: on the receiver models of
+# run 20261221T002528Z-ff3a5ce-dirty a 10 ns sweep stayed within 0.02% of a 100 ps one below
+# 10 times and within 0.27% below 1000 times, and missed by up to 4% beyond 10^4 times. A
+# channel couples its two ends only while it conducts, so a rule of a tenth would leave no
+# point of node-to-node coupling.
+CONDUCTION_RATIO = 1000
+
+# Each terminal of the segment must stay two spans from the other and from the bulk rails,
+# where dq/dv steps and a ramp across reads the mean of the two sides. Source and drain
+# swap where the terminals meet, and the charge partition with them: on inv_1's pull-up at
+# vin = 0.8 V the rising ramp read 1.03 fF and the falling one 0.48 fF. The kit's junction
+# capacitance steps at zero bias: on nor3_2's pfet pair at B = 1.5 V it is 0.70 fF at 1.8 V
+# and 0.51 fF at 1.801 V.
+TERMINAL_GAP = 2 * RAMP_SPAN
 
 # The ramped terminal must sit on the point at both readings; echo gives six digits
 LEVEL_TOLERANCE = 1e-5
@@ -215,17 +222,29 @@ def terminal_level(node: str, point: dict[str, float], vdd: float) -> float:
     return vdd if RAILS[node] == "vpwr" else 0.0
 
 
+def clear_of_steps(point: dict[str, float], terminals: tuple[str, str], bulks: list[float],
+                   vdd: float) -> bool:
+    """Whether every terminal that the point sets lies two spans from the other terminal
+    and from each bulk level."""
+    levels = [terminal_level(node, point, vdd) for node in terminals]
+    for index, node in enumerate(terminals):
+        if node not in point:
+            continue
+        steps = [levels[1 - index]] + list(bulks)
+        if any(abs(levels[index] - step) < TERMINAL_GAP for step in steps):
+            return False
+    return True
+
+
 def ramp_points(capacitance: Table, current: Table, terminals: tuple[str, str],
-                vdd: float) -> list[dict[str, float]]:
+                bulks: list[float], vdd: float) -> list[dict[str, float]]:
     """Up to three lattice points, spread over the accepted ones in lattice order, where the
-    value, terminal and conduction rules hold."""
+    value, step and conduction rules hold."""
     greatest = float(np.abs(capacitance.values).max())
     accepted = []
     for values in itertools.product(*(lattice(axis) for axis in capacitance.axes)):
         point = dict(zip(capacitance.variables, values))
-        gap = abs(terminal_level(terminals[0], point, vdd)
-                  - terminal_level(terminals[1], point, vdd))
-        if gap < TERMINAL_GAP:
+        if not clear_of_steps(point, terminals, bulks, vdd):
             continue
         value = capacitance(point)
         if abs(value) < VALUE_SHARE * greatest:
@@ -276,17 +295,29 @@ def segments_of(model: Model, subckt_text: str) -> tuple[Topology, dict[str, Seg
     return shape, found
 
 
-def plan(model: Model) -> tuple[list[CurrentCheck], list[RampCheck], list[str]]:
+def bulk_levels(segment: Segment, vdd: float) -> list[float]:
+    levels = set()
+    for device in segment.devices:
+        if device.bulk not in RAILS:
+            raise CheckError(f"{device.name}: bulk {device.bulk} is not a rail")
+        levels.add(vdd if RAILS[device.bulk] == "vpwr" else 0.0)
+    return sorted(levels)
+
+
+def plan(model: Model, segments: dict[str, Segment]) -> tuple[list[CurrentCheck],
+                                                                list[RampCheck], list[str]]:
     """Current checks, ramp checks and the capacitance tables that got no point."""
     currents, ramps, unchecked = [], [], []
     for segment in model.segments:
+        bulks = bulk_levels(segments[segment.name], model.vdd)
         for node, table in segment.currents.items():
             for place, point in (("off_grid", off_grid_point(table)),
                                  ("grid", grid_point(table))):
                 currents.append(CurrentCheck(model.key, segment.name, node, place, point,
                                              table(point)))
         for (node, variable), table in segment.capacitances.items():
-            points = ramp_points(table, segment.currents[node], segment.terminals, model.vdd)
+            points = ramp_points(table, segment.currents[node], segment.terminals, bulks,
+                                 model.vdd)
             if not points:
                 unchecked.append(f"{model.key} {segment.name} C({node}, {variable})")
             for point in points:
@@ -306,11 +337,6 @@ def triangle() -> list[str]:
                (HOLD + 1.5 * RAMP_TIME, 1.0), (HOLD + 2 * RAMP_TIME, 0.0),
                (HOLD + 2.5 * RAMP_TIME, -1.0), (HOLD + 3 * RAMP_TIME, 0.0)]
     return [f"{time:.9g} {value:g}" for time, value in corners]
-
-
-RISING = HOLD + RAMP_TIME
-FALLING = HOLD + 2 * RAMP_TIME
-STOP = HOLD + 3 * RAMP_TIME
 
 
 def levels(segment: Segment, point: dict[str, float]) -> list[tuple[str, float]]:
@@ -340,11 +366,16 @@ def deck(model: Model, shape: Topology, segments: dict[str, Segment],
         names = source_names(segment, f"_{segment.name}")
         ramp_tasks.append({"index": index, "levels": levels(segment, check.point),
                            "probe": names[check.node], "ramped": names[check.variable]})
+    return render_deck(model.key, header, model.vdd, copies, current_tasks, ramp_tasks,
+                       results)
+
+
+def render_deck(key: str, header: Path, vdd: float, copies: list[dict],
+                currents: list[dict], ramps: list[dict], results: str) -> str:
     return environment().get_template("receiver_check.sp.j2").render(
-        key=model.key, header=header, reltol=RELTOL, vdd=model.vdd, triangle=triangle(),
-        segments=copies, currents=current_tasks, ramps=ramp_tasks, span=RAMP_SPAN,
-        step=RAMP_TIME / RAMP_STEPS, stop=STOP, rising=RISING, falling=FALLING,
-        results=results)
+        key=key, header=header, reltol=RELTOL, vdd=vdd, triangle=triangle(), segments=copies,
+        currents=currents, ramps=ramps, span=RAMP_SPAN, step=RAMP_TIME / RAMP_STEPS,
+        stop=STOP, rising=RISING, falling=FALLING, results=results)
 
 
 def number(fields: dict, key: str, origin: str) -> float:
@@ -419,6 +450,8 @@ class Result:
         return {"models": len(self.counts),
                 "current_points": len(self.currents),
                 "current_ratio": worst_current(self.currents).ratio,
+                "current_grid_ratio": worst_current([check for check in self.currents
+                                                     if check.place == "grid"]).ratio,
                 "capacitance_points": least_points(self.counts),
                 "capacitance_checked": len(self.ramps),
                 "capacitance_worst_pct": worst_ramp(self.ramps).error_pct,
@@ -453,7 +486,7 @@ def check_cell(models_path: Path, cell: str, folder: Path, header: Path, netlist
             raise CheckError(f"{model.key}: tables measured at {model.vdd:g} V, the bench "
                              f"runs at {vdd:g} V")
         shape, segments = segments_of(model, subckt_text)
-        currents, ramps, unchecked = plan(model)
+        currents, ramps, unchecked = plan(model, segments)
         stem = stem_of(model)
         text = deck(model, shape, segments, currents, ramps, header.resolve(), f"{stem}.txt")
         try:
@@ -528,7 +561,9 @@ def main(argv: list[str] | None = None) -> int:
           f"{worst.direct:.6g} F", file=sys.stderr)
     for key, kinds in result.counts.items():
         counts = ", ".join(f"{kind} {count}" for kind, count in kinds.items())
-        print(f"# {key}: ramp points {counts}", file=sys.stderr)
+        short = [kind for kind, count in kinds.items() if count < LEAST_POINTS]
+        note = f", fewer than {LEAST_POINTS} for {', '.join(short)}" if short else ""
+        print(f"# {key}: ramp points {counts}{note}", file=sys.stderr)
     for name in result.unchecked:
         print(f"# no ramp point: {name}", file=sys.stderr)
     for key, value in figures.items():

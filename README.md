@@ -147,6 +147,49 @@ at a time:
 | `irna job CONFIG CELL/PIN/immunity/KIND` or `CELL/PIN/nldm` | one job |
 | `irna write CONFIG` | the Liberty again from stored results |
 
+### 3.1 Receiver model
+
+For each pin and side state that has stage cases (`[vars] receiver_states` of the
+configuration), the `receiver` job builds a model of the receiver from its transistor netlist
+(`irna/receiver.py`). The devices channel-connected to Y are partitioned at the internal
+nodes into segments: the devices between the same two nodes that the pin gates, or that fixed
+inputs gate. Y and every internal node of the group are states of the model, so a stack node
+that rests cut off at one level and must be charged before Y moves is followed (design review
+S10). Each segment has a current table over its variables (the pin voltage where the pin
+gates it, and its free terminals) for each free terminal, from nested `dc` sweeps with every
+terminal held by a source, and a capacitance table dq/dv for each free terminal and variable,
+from `ac` at 1 MHz about each bias point (decks `receiver_current.sp.j2` and
+`receiver_capacitance.sp.j2`). A segment that the pin gates between two internal nodes has
+three-dimensional tables. Extracted capacitors on the group's nodes are kept as constants.
+An arc whose group holds a device gated by an internal node is two-stage, and is not modelled
+by this form (issue 16).
+
+| table kind | measured step | node axes | stored points |
+|---|---|---|---|
+| current, one variable | 5 mV | | kept where linear interpolation between kept neighbours misses a measured point by more than 2 mV times the segment's conductance to its nodes, plus 1 nA |
+| current, two variables | 10 mV | | the same |
+| current, three variables | 20 mV | 20 mV | the same |
+| capacitance, one or two variables | 25 mV | | kept where interpolation misses by more than 1% of the table's greatest value |
+| capacitance, three variables | 50 mV | 100 mV | the same |
+
+The pin and Y axes run from -0.2 V to vdd + 0.2 V. An internal node's axis covers its DC
+values with the pin and Y held anywhere on their axes (deck `receiver_reach.sp.j2`), widened by
+0.4 V. The prediction (`irna/prediction.py`) solves M dx/dt = J - B dvin/dt, where x holds the
+node voltages, J the currents the segments deliver, M the capacitances among the nodes plus the
+load on Y, and B the capacitances to the pin. It starts from the DC rest of the model at the
+waveform's first value, integrates over the saved RIP waveform (monotone cubic between the
+samples) with SciPy's Radau solver at rtol 1e-6 and atol 0.1 uV, and reads an input outside a
+table's axes as an error, never a clipped value.
+
+The models are written to a companion file in Liberty syntax,
+`build/lib/tt/receivers/irna_sky130_fd_sc_hd__tt_receivers.lib`, as groups declared with
+`define_group` and `define` at library level. They sit outside any cell group because OpenSTA
+compares the cells of libraries read together. The folder is separate because signoff reads
+every `.lib` file of the library's own folder as the library. A model that a stage case misses
+is left out of the file and listed in `signoff/pending` as
+`left_out:receiver:NAME/CELL/PIN/STATE`. A model that is two-stage or missing and not listed
+fails the build.
+
 ## 4. Proof
 
 The proofs below run on every CI build.
