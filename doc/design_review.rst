@@ -375,7 +375,10 @@ test or run that covers it. A row whose part is not built yet says so.
      - Three Release 2 faults cannot fail the stage bound, and propagated noise has no proof.
      - high
      - A propagated-noise playback, and the five faults mapped to Release 2 parts.
-     - Not built yet: ``release2:propagated_noise``.
+     - Faults ``inv_1_stage_rip_criterion``, ``inv_1_prediction_load_pf_as_ff`` and
+       ``nor3_2_pull_down_long_receiver`` fail ``stage_CELL_predict``; the swapped tables and
+       the 90% width reach no Release 2 part and stay with their Release 1 entries. The
+       propagated-noise playback is not built yet: ``release2:propagated_noise``.
    * - S5
      - SDF and specify checks that compare the SDF with itself pass a capacitance fault.
      - high
@@ -574,7 +577,13 @@ test or run that covers it. A row whose part is not built yet says so.
        variables) was tried on the saved RIP waveforms of CI run 20261220T230318Z-ff3a5ce
        against each case's ROP_direct, with all tables at the finest steps below: worst
        3.3 mV on nor3_2 A, 1.5 mV on B, 2.6 mV on C, 3.0 mV on inv_1 A and on nand2_1 A and
-       1.8 mV on nand2_1 B, both kinds. The one-node form of the plan was not rerun.
+       1.8 mV on nand2_1 B, both kinds. The one-node form of the plan (the whole group as one
+       segment between Y and the rails, its internal nodes left free in the ``dc`` and ``ac``
+       sweeps) was built by a trial script outside the project on the same tables' steps and
+       run on nor3_2's stage cases of the same build: pin A met 25 mV on 8 of 10 low cases
+       (worst +94.4 mV) and 5 of 9 high cases (worst +498.6 mV, one case driven below the
+       axes), pin B on 8 of 8 low (18.8 mV) and 6 of 8 high (+142.3 mV), pin C on all 12
+       (7.4 mV).
      - high
      - The segment form is the model of every single-stage arc; the two-stage arcs wait for
        the chained form.
@@ -584,14 +593,18 @@ test or run that covers it. A row whose part is not built yet says so.
        three-variable tables, and a table's grid is a product of its axes, so a point kept
        for one region is kept across the table. With every axis from -0.2 to 2.0 V the CI
        file reached 98 MB. Node axes of three-variable currents at 40 mV moved nand2_1 A's
-       worst case from 3.0 to 15.4 mV; the same step on their capacitances moved it to 6.2 mV
-       (high_above_a), over all 31 of its cases.
+       worst case from 3.0 to 15.4 mV; the same step on their capacitances moved it to
+       6.2 mV (high_above_a), over all 31 of its cases.
      - medium
      - Internal-node axes cover the node's DC values over the pin and output axes plus a
        margin, and only the capacitances of three-variable segments take 100 mV node steps.
-       The CI file is 43 MB, read by liberty-parser in about 15 s.
-     - Not closed: a file of this size is left as measured; storing one current of a
-       two-node segment, or axes fitted to each table's own region, would shrink it.
+       The CI file is 43 MB, read by liberty-parser in about 14 s. Storing only the current
+       into one end of a segment between two internal nodes would bring it to 25 MB, and
+       moved no settled prediction by more than 0.02 mV, but without the current that leaves
+       by the bulk the rest point of nor3_2 A and B in the high kind, where the stack nodes
+       rest cut off at 0.52 and 0.50 V on their leakage, did not settle; it is not in use.
+     - Not closed: 43 MB is left as measured; axes fitted to each table's own region would
+       shrink it.
    * - R10.3
      - Found by run. With a 0.2 V margin on the DC reach, nand2_1 B's stack node left its
        axis by 1.6 mV in case low_across_c, carried past its DC values by the coupling from
@@ -602,10 +615,13 @@ test or run that covers it. A row whose part is not built yet says so.
    * - R10.4
      - Found by test. Radau stepping up to 50 sample intervals skipped a 5 ps input edge and
        tried points far past the tables on steps it then rejected, which stopped the
-       prediction with an axis error; at rtol 1e-6 a ramp of 0.5 V through a Miller
-       capacitance gave 0.15% less than the closed form at 2-sample steps.
+       prediction with an axis error; at rtol 1e-6 and two-sample steps a ramp of 0.5 V
+       through a Miller capacitance gave 0.15% less than the closed form. Two-sample steps
+       over the whole 4.3 ns at rtol 1e-8 took about 9 s of one core a case.
      - medium
-     - Steps of at most two sample intervals, rtol 1e-8 and atol 1 nV.
+     - Steps of at most two samples where the input bends (a 50-sample window strays from
+       its chord by 1 mV or more) and 50 elsewhere, at rtol 1e-7 and atol 10 nV; about 1 to
+       2 s a case.
      - ``tests/test_prediction.py`` (short edge, glitch near the axis end, Miller ramp).
    * - R10.5
      - Found by run. The current tables met a one-line ``op`` within 3e-6 at stored grid

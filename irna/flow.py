@@ -580,7 +580,19 @@ def write_sample(config: Config, corner: str, cells: list[str], output: Path, co
         results.append(for_library(result, noise_pins)[0])
     header = shipped_header(config, corner)
     run = {"id": runs_of(results), "command": command}
-    return writer.write_library(results, header, corner, output, run)
+    path = writer.write_library(results, header, corner, output, run)
+
+    # The sample's receiver models, beside it, less those that signoff/pending leaves out
+    listed = receiver_rows(config)
+    models = [model for model in (receiver.model_from_dict(data) for result in results
+                                  for entry in result["pins"].values()
+                                  for data in entry.get("receiver", {}).get("models", {}).values())
+              if model.key not in listed]
+    if models:
+        receivers.write_models(models, corner, models[0].vdd, kitmod.corner(corner).temp,
+                               output.with_name(f"{output.stem}_receivers{output.suffix}"),
+                               run, [])
+    return path
 
 
 # ------------------------------------------------------------------------------------------

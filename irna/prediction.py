@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import bisect
 from dataclasses import dataclass
 
 import numpy as np
@@ -12,13 +13,17 @@ from scipy.interpolate import PchipInterpolator
 
 from .receiver import Model, OutsideAxes, ReceiverError
 
-# The solver steps at most this many sample intervals, so that it can neither skip a short
-# edge of the input nor try a point far past the tables on a step that it would reject
+# Where the input bends, the solver steps at most two sample intervals, so that it can
+# neither skip a short edge nor try a point far past the tables on a step that it would
+# reject. A window of 50 samples that lies within 1 mV of the straight line between its
+# ends allows steps of 50.
 MAX_STEP_SAMPLES = 2
+QUIET_WINDOW = 50
+QUIET_MOVE = 1e-3
 
 # Integration tolerances (V) and Newton limits of the rest point
-RELATIVE = 1e-8
-ABSOLUTE = 1e-9
+RELATIVE = 1e-7
+ABSOLUTE = 1e-8
 REST_TOLERANCE = 1e-12
 REST_ITERATIONS = 200
 
@@ -46,6 +51,8 @@ class Equations:
         self.index = {node: position for position, node in enumerate(self.nodes)}
         self.load = load
         self.evaluations = 0
+        self.current_tables = [(node, table) for segment in model.segments
+                               for node, table in segment.currents.items()]
 
     def point(self, x: np.ndarray, vin: float) -> dict[str, float]:
         point = {node: float(value) for node, value in zip(self.nodes, x)}
@@ -54,9 +61,8 @@ class Equations:
 
     def currents(self, point: dict[str, float]) -> np.ndarray:
         total = np.zeros(len(self.nodes))
-        for segment in self.model.segments:
-            for node, table in segment.currents.items():
-                total[self.index[node]] += table(point)
+        for node, table in self.current_tables:
+            total[self.index[node]] += table(point)
         return total
 
     def capacitances(self, point: dict[str, float]) -> tuple[np.ndarray, np.ndarray]:
@@ -105,12 +111,13 @@ def node_bounds(model: Model) -> dict[str, tuple[float, float]]:
 
 def rest_point(equations: Equations, vin: float, guess: np.ndarray) -> np.ndarray:
     """Node voltages where every node current sums to zero, by damped Newton kept inside
-    the tables' spans; a node guessed outside its span starts from the span's middle."""
+    the tables' spans; a node guessed outside its span, or not guessed (NaN), starts from
+    the span's middle."""
     bounds = node_bounds(equations.model)
     low = np.array([bounds[node][0] for node in equations.nodes])
     high = np.array([bounds[node][1] for node in equations.nodes])
     x = np.array(guess, dtype=float)
-    x = np.where((x < low) | (x > high), (low + high) / 2, x)
+    x = np.where(~((x >= low) & (x <= high)), (low + high) / 2, x)
     for _ in range(REST_ITERATIONS):
         residual = equations.currents(equations.point(x, vin))
         jacobian = np.zeros((len(x), len(x)))
@@ -132,6 +139,22 @@ def rest_point(equations: Equations, vin: float, guess: np.ndarray) -> np.ndarra
     raise PredictionError(f"rest point did not settle in {REST_ITERATIONS} Newton steps")
 
 
+class Input:
+    """The input waveform, monotone cubic between samples (SciPy's PCHIP coefficients),
+    evaluated one time at a time without SciPy's call overhead."""
+
+    def __init__(self, time: np.ndarray, vin: np.ndarray):
+        curve = PchipInterpolator(time, vin)
+        self.knots = curve.x.tolist()
+        self.coefficients = curve.c.T.tolist()
+
+    def __call__(self, t: float) -> tuple[float, float]:
+        index = min(max(bisect.bisect_right(self.knots, t) - 1, 0), len(self.coefficients) - 1)
+        a, b, c, d = self.coefficients[index]
+        h = t - self.knots[index]
+        return ((a * h + b) * h + c) * h + d, (3 * a * h + 2 * b) * h + c
+
+
 def predict(model: Model, time: np.ndarray, vin: np.ndarray, load: float,
             guess: dict[str, float]) -> Trajectory:
     """Integrates the model over the input waveform with a stiff solver (Radau IIA)."""
@@ -139,23 +162,45 @@ def predict(model: Model, time: np.ndarray, vin: np.ndarray, load: float,
         raise PredictionError("input waveform times do not rise strictly")
     if not load >= 0:
         raise PredictionError(f"load {load} F is negative or not a number")
-    wave = PchipInterpolator(time, vin)
-    rate = wave.derivative()
+    wave = Input(time, vin)
     equations = Equations(model, load)
     start = rest_point(equations, float(vin[0]),
-                       np.array([guess[node] for node in model.nodes]))
+                       np.array([guess.get(node, np.nan) for node in model.nodes]))
 
     def right(t, x):
-        return equations.slope(x, float(wave(t)), float(rate(t)))
+        value, slope = wave(t)
+        return equations.slope(x, value, slope)
 
-    try:
-        solution = solve_ivp(right, (float(time[0]), float(time[-1])), start, method="Radau",
-                             t_eval=time, rtol=RELATIVE, atol=ABSOLUTE,
-                             max_step=float(np.max(np.diff(time))) * MAX_STEP_SAMPLES)
-    except OutsideAxes as error:
-        raise PredictionError(f"trajectory leaves the model's axes: {error}") from None
-    except np.linalg.LinAlgError:
-        raise PredictionError("singular capacitance matrix on the trajectory") from None
-    if solution.status != 0:
-        raise PredictionError(f"integration failed: {solution.message}")
-    return Trajectory(solution.t, model.nodes, solution.y)
+    times, states = [time[:1]], [start.reshape(-1, 1)]
+    for first, last, quiet in windows(time, vin):
+        span = time[first:last + 1]
+        step = float(np.max(np.diff(span))) * (QUIET_WINDOW if quiet else MAX_STEP_SAMPLES)
+        try:
+            solution = solve_ivp(right, (float(span[0]), float(span[-1])), states[-1][:, -1],
+                                 method="Radau", t_eval=span, rtol=RELATIVE, atol=ABSOLUTE,
+                                 max_step=step)
+        except OutsideAxes as error:
+            raise PredictionError(f"trajectory leaves the model's axes: {error}") from None
+        except np.linalg.LinAlgError:
+            raise PredictionError("singular capacitance matrix on the trajectory") from None
+        if solution.status != 0:
+            raise PredictionError(f"integration failed: {solution.message}")
+        times.append(solution.t[1:])
+        states.append(solution.y[:, 1:])
+    return Trajectory(np.concatenate(times), model.nodes, np.hstack(states))
+
+
+def windows(time: np.ndarray, vin: np.ndarray) -> list[tuple[int, int, bool]]:
+    """Runs of sample indices (first, last, quiet), each run of whole windows alike."""
+    runs = []
+    for first in range(0, len(vin) - 1, QUIET_WINDOW):
+        last = min(first + QUIET_WINDOW, len(vin) - 1)
+        part, moments = vin[first:last + 1], time[first:last + 1]
+        line = part[0] + (part[-1] - part[0]) * (moments - moments[0]) / (moments[-1] - moments[0])
+        quiet = float(np.max(np.abs(part - line))) < QUIET_MOVE
+        if runs and runs[-1][2] == quiet:
+            runs[-1] = (runs[-1][0], last, quiet)
+        else:
+            runs.append((first, last, quiet))
+    return runs
+

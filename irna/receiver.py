@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import bisect
 import itertools
 import os
 import shutil
@@ -223,6 +224,7 @@ class Table:
         if not np.all(np.isfinite(self.values)):
             raise ReceiverError(f"table over {self.variables} holds a non-finite value")
         self.lists = [axis.tolist() for axis in self.axes]
+        self.nested = self.values.tolist()
 
     def __call__(self, point: dict[str, float]) -> float:
         """Multilinear interpolation; a value outside an axis is an error."""
@@ -231,15 +233,26 @@ class Table:
             x = point[name]
             if not axis[0] <= x <= axis[-1]:
                 raise OutsideAxes(f"{name} = {x:.4f} V lies outside {axis[0]:g} .. {axis[-1]:g} V")
-            low, high = 0, len(axis) - 1
-            while high - low > 1:
-                middle = (low + high) // 2
-                if axis[middle] <= x:
-                    low = middle
-                else:
-                    high = middle
+            low = min(bisect.bisect_right(axis, x), len(axis) - 1) - 1
             corner.append(low)
             weights.append((x - axis[low]) / (axis[low + 1] - axis[low]))
+        values = self.nested
+        if len(corner) == 1:
+            (i,), (u,) = corner, weights
+            return (1 - u) * values[i] + u * values[i + 1]
+        if len(corner) == 2:
+            (i, k), (u, v) = corner, weights
+            low, high = values[i], values[i + 1]
+            return ((1 - u) * ((1 - v) * low[k] + v * low[k + 1])
+                    + u * ((1 - v) * high[k] + v * high[k + 1]))
+        if len(corner) == 3:
+            (i, k, m), (u, v, w) = corner, weights
+            total = 0.0
+            for plane, share in ((values[i], 1 - u), (values[i + 1], u)):
+                low, high = plane[k], plane[k + 1]
+                total += share * ((1 - v) * ((1 - w) * low[m] + w * low[m + 1])
+                                  + v * ((1 - w) * high[m] + w * high[m + 1]))
+            return total
         total = 0.0
         for bits in itertools.product((0, 1), repeat=len(corner)):
             share = 1.0

@@ -281,3 +281,4 @@ def test_stage_finds_the_model_of_a_pin_with_side_inputs():
     model = one_node(1e-5, 0.9, 3e-15, 2e-15)
     model.state = {"B": 0, "C": 1}
     assert stage.model_key(CELL, case(pin="A", state={"B": 0, "C": 1})) == model.key
+

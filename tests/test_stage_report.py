@@ -25,3 +25,21 @@ def test_findings_section_is_added_when_absent():
 def test_missing_bench_table_fails(tmp_path):
     with pytest.raises(ReportError, match="not found"):
         read_rows(tmp_path / "stage.csv")
+
+
+def test_prediction_line_takes_the_worst_magnitude_in_either_order():
+    from irna.prove.stage_report import prediction_line
+    rows = [{"kind": "low", "name": "a", "error_mv": "+3.000"},
+            {"kind": "low", "name": "b", "error_mv": "-7.500"},
+            {"kind": "high", "name": "c", "error_mv": "-1.000"},
+            {"kind": "high", "name": "d", "error_mv": "+2.000"}]
+    forward = prediction_line(rows, "cell")
+    backward = prediction_line(list(reversed(rows)), "cell")
+    assert forward == backward == "| cell | -7.500 mV (b, 2 cases) | +2.000 mV (d, 2 cases) |"
+
+
+def test_prediction_line_says_when_a_kind_has_no_prediction():
+    from irna.prove.stage_report import prediction_line
+    rows = [{"kind": "low", "name": "a", "error_mv": "+3.000"},
+            {"kind": "high", "name": "c", "error_mv": ""}]
+    assert prediction_line(rows, "cell") == "| cell | +3.000 mV (a, 1 cases) | none predicted |"

@@ -55,15 +55,30 @@ def stage_settings(cases_path: Path) -> dict:
 def case_table(rows: list[dict]) -> list[str]:
     lines = ["| case | pin | state | drive | Cc fF | slew ps | ground fF | load fF | "
              "RIP mV | width ps | rise share | ROP_direct mV | flip ROP mV | verdict | "
-             "replay gap mV |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "replay gap mV | ROP_predicted mV | error mV |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         lines.append(f"| {row['name']} | {row['pin']} | {row['state']} | {row['drive']} | "
                      f"{row['cc_ff']} | {row['slew_ps']} | {row['ground_ff']} | "
                      f"{row['load_ff']} | {row['rip_mv']} | {row['width_ps']} | "
                      f"{row['rise_share']} | {row['rop_mv']} | {row['flip_mv']} | "
-                     f"{row['verdict']} | {row['gap_mv']} |")
+                     f"{row['verdict']} | {row['gap_mv']} | "
+                     f"{row.get('predicted_mv') or 'not predicted'} | "
+                     f"{row.get('error_mv') or '-'} |")
     return lines
+
+
+def prediction_line(rows: list[dict], cell: str) -> str:
+    """Worst |ROP_predicted - ROP_direct| of each kind, or that none was predicted."""
+    cells = []
+    for kind in ("low", "high"):
+        own = [row for row in rows if row["kind"] == kind and row.get("error_mv")]
+        if not own:
+            cells.append("none predicted")
+            continue
+        worst = max(own, key=lambda row: abs(float(row["error_mv"])))
+        cells.append(f"{worst['error_mv']} mV ({worst['name']}, {len(own)} cases)")
+    return f"| {cell} | {cells[0]} | {cells[1]} |"
 
 
 UNITS = {"cc": "Cc fF", "slew": "slew ps", "ground": "ground fF", "drive": "drive"}
@@ -152,6 +167,7 @@ def build(config_path: str, cases_path: Path, corner: str) -> tuple[str, str]:
     ]
 
     sweep_lines = []
+    prediction_lines = []
     lumped = ["| cell | case | R_hold + R_wire / 2 ohm | edge ps | RIP closed form mV | "
               "RIP direct mV | ratio | ratio, Cc doubled | ratio, Cc halved | "
               "charge sharing ratio |",
@@ -165,6 +181,7 @@ def build(config_path: str, cases_path: Path, corner: str) -> tuple[str, str]:
         findings = read_rows(folder / "findings.csv")
         sweeps = read_rows(folder / "sweeps.csv")
         worst = max(rows, key=lambda row: float(row["gap_mv"]))
+        prediction_lines.append(prediction_line(rows, cell))
         lines += [f"## {section}. {cell}", "",
                   f"The {len(rows)} cases of {cell} are listed below. The worst replay gap is "
                   f"{float(worst['gap_mv']):.4f} mV (case {worst['name']}); signoff's figures "
@@ -185,6 +202,13 @@ def build(config_path: str, cases_path: Path, corner: str) -> tuple[str, str]:
                                f"{finding['quantity']} {finding['from']} to {finding['to']} | "
                                f"{finding['step_mv']} mV |")
 
+    lines += [f"## {section}. Prediction", "",
+              "ROP_predicted integrates the cell's receiver model, read from the companion "
+              "file of receiver models, over each case's saved RIP waveform. The worst error "
+              "ROP_predicted - ROP_direct of each kind is listed below; the bound is 25 mV.",
+              "", "| cell | low kind | high kind |", "|---|---|---|"]
+    lines += prediction_lines + [""]
+    section += 1
     lines += [f"## {section}. Second calculation of RIP", "",
               "The lumped case of each cell is compared with a closed form: the victim net "
               "held to rest through R = R_hold + R_wire / 2 (R_hold from a 1 uA `dc` step at "

@@ -144,7 +144,7 @@ at a time:
 |---|---|
 | `irna characterise CONFIG --jobs N` | every job, longest first, on N workers, then the Liberty |
 | `irna jobs CONFIG` | the jobs, longest first, with their base points and the transients estimated for the base grid alone (band and refinement come on top), and the points, transients and seconds that the last run in this build folder spent on each |
-| `irna job CONFIG CELL/PIN/immunity/KIND` or `CELL/PIN/nldm` | one job |
+| `irna job CONFIG CELL/PIN/immunity/KIND`, `CELL/PIN/nldm` or `CELL/PIN/receiver` | one job |
 | `irna write CONFIG` | the Liberty again from stored results |
 
 ### 3.1 Receiver model
@@ -256,6 +256,20 @@ and the verdict against the pin's written VIL or VIH. The checks are listed belo
 | the receiver alone, replaying each saved RIP waveform (13 digits a value) from an ideal source | 1 mV to ROP_direct | `replay_worst_mv`, `replay_over` |
 | one case's RIP against the closed form R Cc (vdd / T) (1 - exp(-T / tau)), R the victim driver's holding resistance plus half the wire's, T the aggressor's own edge | within a factor of 1.2, and outside it with Cc doubled or halved | `lumped_ratio*` |
 
+Each stage bench also predicts ROP from the receiver model of the case's pin and state,
+read from the companion file alone, over the case's saved RIP waveform (section 3.1), and a
+receiver bench of each cell checks the model's tables against second simulations
+(`irna/prove/receiver_check.py`).
+
+| check | bound | figure |
+|---|---|---|
+| ROP_predicted against ROP_direct, every reference case whose model is written | 25 mV | `predict_worst_mv` |
+| reference cases predicted | all 47 of the cell | `predict_cases` |
+| models the cases need that are neither written nor listed, or written though listed | none | `models_unlisted`, `models_listed_written` |
+| each current table at a stored grid point against a one-line `op` of the segment | 0.1% or 1 nA | `current_grid_ratio` |
+| the same at one point off the stored grid (printed only, design review R10.5) | 0.1% or 1 nA | `current_ratio` |
+| each capacitance at up to three points against +-20 mV charge ramps of 10 ns each way, C = -(i_up - i_down) / (2 dv/dt) at the same voltage, away from a terminal's meeting with another or with a bulk rail and where conduction is at most 1000 times the capacitive current | 2% | `capacitance_worst_pct`, `capacitance_points` (at least 3 a kind) |
+
 The cases are chosen by `python -m irna.prove.stage_cases signoff/irna.toml --lib LIB
 --cells ... --output tests/cases/stages.toml`, which searches each case's Cc for a target
 RIP or ROP and matches each pair's fast-aggressor case to its slow-aggressor case by Newton
@@ -266,8 +280,12 @@ which does not fail CI. `python -m irna.prove.stage_report CONFIG --output
 reports/stage-reference.md --findings reports/findings.md` writes the reference set and the
 findings from a signoff run.
 
-The faults that the specification names (Release 1) are planted by patches in `tests/faults/`,
-each a `[[fault]]` entry that `signoff run` applies to a copy of the project. `make test`
+The faults that the specification names are planted by patches in `tests/faults/`, each a
+`[[fault]]` entry that `signoff run` applies to a copy of the project. In Release 2 the stage
+comparison judged on RIP, the prediction's load taken in pF as fF, and the receiver model of
+nor3_2 B characterised with a doubled pull-down length each fail `stage_CELL_predict`. The
+swapped noise tables and the 90% width reach no Release 2 part, because the stage benches
+read no noise table, and are caught by their Release 1 entries. `make test`
 prints the last line of each fault build's log, which gives the build's time.
 
 ## 5. Files
