@@ -13,6 +13,7 @@ from liberty.parser import parse_liberty
 from ..cell import state_name
 from ..receiver import Model, ReceiverError, SegmentModel, Table
 from .header import LibertyError, as_text
+from .reader import numbers
 
 # Units of the file; the reader takes them from the file's own header
 VOLTAGE_UNIT = "1V"
@@ -190,15 +191,7 @@ def text(group, name: str, where: str) -> str:
 
 
 def numbers_of(value, name: str, where: str) -> list[list[float]]:
-    items = value if isinstance(value, list) else [value]
-    rows = []
-    for item in items:
-        line = as_text(item, name, where)
-        try:
-            rows.append([float(word) for word in line.split(",")])
-        except ValueError:
-            raise LibertyError(f"{where}: {name} holds a non-number in '{line[:60]}'") from None
-    return rows
+    return numbers(value if isinstance(value, list) else [value], name, where)
 
 
 def read_table(group, scale: float, where: str) -> Table:

@@ -17,7 +17,8 @@ import numpy as np
 from irna.liberty.header import LibertyError
 from irna.liberty.receivers import read_models
 from irna.netlist import NetlistError, subckt
-from irna.prove.playback import PlaybackError, bench_environment, environment, run_session
+from irna.prove.playback import (PlaybackError, bench_environment, environment, number_field,
+                                 run_session)
 from irna.receiver import (RAILS, Model, OutsideAxes, ReceiverError, Segment, Table, Topology,
                            elements_of, node_names, source_names, topology)
 
@@ -379,15 +380,10 @@ def render_deck(key: str, header: Path, vdd: float, copies: list[dict],
 
 
 def number(fields: dict, key: str, origin: str) -> float:
-    if key not in fields:
-        raise CheckError(f"{origin}: result line lacks {key}")
     try:
-        value = float(fields[key])
-    except ValueError:
-        raise CheckError(f"{origin}: {key} is not a number: {fields[key]!r}") from None
-    if not math.isfinite(value):
-        raise CheckError(f"{origin}: {key} is {fields[key]}")
-    return value
+        return number_field(fields, key, origin)
+    except PlaybackError as error:
+        raise CheckError(str(error)) from None
 
 
 def index_of(fields: dict, count: int, seen: set, tag: str, origin: str) -> int:
