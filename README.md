@@ -185,7 +185,10 @@ The models are written to a companion file in Liberty syntax,
 `build/lib/tt/receivers/irna_sky130_fd_sc_hd__tt_receivers.lib`, as groups declared with
 `define_group` and `define` at library level. They sit outside any cell group because OpenSTA
 compares the cells of libraries read together. The folder is separate because signoff reads
-every `.lib` file of the library's own folder as the library. A model that a stage case misses
+every `.lib` file of the library's own folder as the library. None of the three tools warned
+when the file lacked its `define_group` lines, so the declarations serve Liberty's own rules
+and other readers, and the companion bench reads the files for warnings and errors alone.
+A model that a stage case misses
 is left out of the file and listed in `signoff/pending` as
 `left_out:receiver:NAME/CELL/PIN/STATE`. A model that is two-stage or missing and not listed
 fails the build.
@@ -268,6 +271,7 @@ receiver bench of each cell checks the model's tables against second simulations
 | models the cases need that are neither written nor listed, or written though listed | none | `models_unlisted`, `models_listed_written` |
 | each current table at a stored grid point against a one-line `op` of the segment | 0.1% or 1 nA | `current_grid_ratio` |
 | the same at one point off the stored grid (printed only, design review R10.5) | 0.1% or 1 nA | `current_ratio` |
+| OpenSTA, OpenROAD and Yosys reading the Liberty and the receiver model file together (`irna/prove/companion.py`, `sta/receivers.tcl`) | no warning or error line | `complaints`, `tools_read` |
 | each capacitance at up to three points against +-20 mV charge ramps of 10 ns each way, C = -(i_up - i_down) / (2 dv/dt) at the same voltage, away from a terminal's meeting with another or with a bulk rail and where conduction is at most 1000 times the capacitive current | 2% | `capacitance_worst_pct`, `capacitance_points` (at least 3 a kind) |
 
 The cases are chosen by `python -m irna.prove.stage_cases signoff/irna.toml --lib LIB
