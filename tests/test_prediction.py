@@ -282,3 +282,41 @@ def test_stage_finds_the_model_of_a_pin_with_side_inputs():
     model.state = {"B": 0, "C": 1}
     assert stage.model_key(CELL, case(pin="A", state={"B": 0, "C": 1})) == model.key
 
+
+
+# ------------------------------------------------------------------------------------------
+# Input waveform and step windows
+# ------------------------------------------------------------------------------------------
+
+def test_input_matches_scipy_pchip_between_samples():
+    from scipy.interpolate import PchipInterpolator
+    from irna.prediction import Input
+    time = np.array([0.0, 1e-12, 3e-12, 4e-12, 7e-12])
+    vin = np.array([0.0, 0.2, 0.9, 1.0, 0.4])
+    wave, reference = Input(time, vin), PchipInterpolator(time, vin)
+    for moment in (0.0, 0.4e-12, 2.2e-12, 5.5e-12, 7e-12):
+        value, slope = wave(moment)
+        assert value == pytest.approx(float(reference(moment)), abs=1e-12)
+        assert slope == pytest.approx(float(reference.derivative()(moment)), rel=1e-9, abs=1e-3)
+
+
+def test_window_within_a_millivolt_of_its_chord_is_quiet_and_one_just_past_is_not():
+    from irna.prediction import QUIET_MOVE, QUIET_WINDOW, windows
+    time = np.arange(2 * QUIET_WINDOW + 1) * 1e-12
+    vin = np.linspace(0.0, 0.5, len(time))
+    bent = vin.copy()
+    bent[QUIET_WINDOW // 2] += 0.999 * QUIET_MOVE
+    assert windows(time, bent) == [(0, 2 * QUIET_WINDOW, True)]
+    bent[QUIET_WINDOW // 2] += 0.002 * QUIET_MOVE
+    assert windows(time, bent) == [(0, QUIET_WINDOW, False),
+                                   (QUIET_WINDOW, 2 * QUIET_WINDOW, True)]
+
+
+def test_a_failed_prediction_is_counted_and_left_out_of_the_worst():
+    failed = outcome(None, "b")
+    failed.failure = "case b: prediction failed: trajectory leaves the model's axes"
+    figures = prediction_figures([outcome(0.003, "a"), failed], set(), set(), set())
+    assert figures["predict_failed"] == 1
+    assert figures["predict_cases"] == 1
+    assert figures["predict_worst_mv"] == pytest.approx(3.0)
+    assert stage.case_row(failed)[-2:] == ["failed", ""]

@@ -396,6 +396,7 @@ class Outcome:
     aggressor_slew: float
     replay: float | None = None
     predicted: float | None = None
+    failure: str | None = None
 
     @property
     def fails(self) -> bool:
@@ -631,11 +632,13 @@ def predicted_rop(model, outcome: Outcome, waveform: Waveform, function) -> floa
 
 def prediction_figures(outcomes: list[Outcome], required: set[str], written: set[str],
                        listed: set[str]) -> dict:
-    """Worst error over the predicted cases, their count, the count over the bound, and
-    the models the cases need that are neither written nor listed."""
+    """Worst error over the predicted cases, their count, the count over the bound, the
+    cases whose prediction failed (an input outside the model's axes, or a solver that
+    stopped), and the models the cases need that are neither written nor listed."""
     predicted = [outcome for outcome in outcomes if outcome.predicted is not None]
     worst = max((abs(outcome.prediction_error) for outcome in predicted), default=None)
     return {"predict_cases": len(predicted),
+            "predict_failed": sum(outcome.failure is not None for outcome in outcomes),
             "predict_worst_mv": worst * 1e3 if worst is not None else None,
             "predict_over": sum(abs(outcome.prediction_error) > PREDICTION_BOUND
                                 for outcome in predicted),
@@ -938,7 +941,11 @@ def measure(lib_path: Path, cell: str, cases_path: Path, kit_name: str, folder: 
                 replay(bench, outcome, waveform, facts.function)
                 model = models.get(model_key(cell, case))
                 if model is not None:
-                    outcome.predicted = predicted_rop(model, outcome, waveform, facts.function)
+                    try:
+                        outcome.predicted = predicted_rop(model, outcome, waveform,
+                                                          facts.function)
+                    except StageError as error:
+                        outcome.failure = str(error)
                 outcomes.append(outcome)
             else:
                 others.append(outcome)
@@ -1004,6 +1011,7 @@ def case_row(outcome: Outcome) -> list:
             "" if outcome.replay is None else f"{outcome.replay * 1e3:.3f}",
             "" if outcome.replay is None else f"{outcome.replay_gap * 1e3:.4f}",
             f"{outcome.aggressor_slew * 1e12:.2f}",
+            "failed" if outcome.failure else
             "" if outcome.predicted is None else f"{outcome.predicted * 1e3:.3f}",
             "" if outcome.predicted is None else f"{outcome.prediction_error * 1e3:+.3f}"]
 
@@ -1076,6 +1084,8 @@ def main(argv: list[str] | None = None) -> int:
     for finding in result.findings:
         print(f"# finding: {finding.line()}", file=sys.stderr)
     for outcome in result.outcomes:
+        if outcome.failure is not None:
+            print(f"# {outcome.failure}", file=sys.stderr)
         if outcome.predicted is not None and abs(outcome.prediction_error) > PREDICTION_BOUND:
             print(f"# prediction miss: case {outcome.case.name} pin {outcome.case.pin} "
                   f"{state_name(outcome.case.state)}, {outcome.prediction_error * 1e3:+.2f} mV",
@@ -1084,8 +1094,8 @@ def main(argv: list[str] | None = None) -> int:
             "replay_over", "lumped_ratio", "lumped_ratio_cc_doubled", "lumped_ratio_cc_halved",
             "sweep_findings", "sweep_steps", "transients"]
     if arguments.models:
-        keys += ["predict_cases", "predict_worst_mv", "predict_over", "models_unlisted",
-                 "models_listed_written"]
+        keys += ["predict_cases", "predict_failed", "predict_worst_mv", "predict_over",
+                 "models_unlisted", "models_listed_written"]
     for key in keys:
         value = result.figures[key]
         if value is None:

@@ -267,7 +267,7 @@ receiver bench of each cell checks the model's tables against second simulations
 | check | bound | figure |
 |---|---|---|
 | ROP_predicted against ROP_direct, every reference case whose model is written | 25 mV | `predict_worst_mv` |
-| reference cases predicted | all 47 of the cell | `predict_cases` |
+| reference cases predicted, and cases whose prediction stopped (an input outside the model's axes, or a solver that failed) | all 47 of the cell; none stopped | `predict_cases`, `predict_failed` |
 | models the cases need that are neither written nor listed, or written though listed | none | `models_unlisted`, `models_listed_written` |
 | each current table at a stored grid point against a one-line `op` of the segment | 0.1% or 1 nA | `current_grid_ratio` |
 | the same at one point off the stored grid (printed only, design review R10.5) | 0.1% or 1 nA | `current_ratio` |
@@ -301,6 +301,6 @@ prints the last line of each fault build's log, which gives the build's time.
 | `yosys/` | the Yosys mapping script |
 | `signoff/` | signoff configurations and the list of open items |
 | `tests/` | pytest tests, with `cases/` (inputs written here), `fixtures/` and `faults/` |
-| `libs/` | a generated Liberty sample of the whole library at tt (inv_1, buf_1 with a table left out, and xnor2_1 with a timing group per sense), from the run its header names |
+| `libs/` | a generated Liberty sample of the whole library at tt (inv_1, buf_1 with a table left out, and xnor2_1 with a timing group per sense) and its receiver models (inv_1's; buf_1 and xnor2_1 are two-stage), both from the runs their headers name |
 | `reports/` | short reports, each naming its run |
 | `doc/` | the design review table |

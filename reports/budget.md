@@ -240,3 +240,33 @@ In the whole-library run (`make lib JOBS=6` on cores 2 to 7 of a clean clone of 
 the five stage benches took 186 s (inv_1) to 343 s (clkinv_8) each within a spec check of
 459 s, while cores 0 and 1 ran a CI run.
 
+
+## 9. Receiver models and the prediction
+
+The CI sample gained a receiver job for each of its six single-stage pins and states, a
+prediction of every stage case in the three stage benches, a receiver bench of each of
+those cells, the companion bench, and three Release 2 faults. The `.ci/run` below ran on a
+clean clone of commit 56f6a4e with an empty HOME on 2 cores (`taskset -c 0,1`, library run
+20261221T011711Z-56f6a4e) while the other cores ran the whole library and trials. Before is
+the run of commit ff3a5ce (library run 20261220T230318Z-ff3a5ce). That run ended on the
+failed fault that design review R10.6 describes, whose own stage bench stopped early, so a
+fault run that completes takes a few minutes more.
+
+| work | ff3a5ce | 56f6a4e |
+|---|---|---|
+| unit tests (617 and 837) | 28 s | 36 s |
+| characterisation | 1332 s | 1480 s |
+| of which the six receiver jobs, one core each | | 243 s |
+| signoff's spec check | 458 s | 684 s |
+| signoff's faults (7 and 10 entries) | 204 s | 872 s |
+| whole CI | 2060 s | 3121 s |
+
+Each stage bench now reads the 43 MB companion file (about 14 s) and predicts its 47 cases
+(about 1 to 2 s of one core a case): stage_nor3_2 took 388 s, stage_nand2_1 319 s and
+stage_inv_1 254 s of wall time within the spec check, against 268, 205 and 170 s before.
+The receiver benches took 24 to 32 s and the companion bench 2 s. Each Release 2 fault runs
+one stage bench again in its copy, and the nor3_2 fault also rebuilds B's model (87 s), so
+the faults grew by 668 s. CI takes 52 minutes on 2 cores, within the 60. The receiver
+jobs' times on four cores in the whole-library run are in `reports/receiver-model.md`,
+section 3. The main Liberty of CI is 0.34 MB and its companion file 43.3 MB; those of the
+whole library are 0.78 MB and 82.6 MB.
