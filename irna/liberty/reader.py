@@ -185,14 +185,20 @@ def add_timing(timing: dict, related: str, sense: str, tables: dict, where: str)
     view.tables.update({name: table for name, table in tables.items() if name.startswith("noise")})
 
 
-def read_library(path: Path) -> Library:
+def parsed(path: Path, what: str = "Liberty file"):
+    """The top group of a file in Liberty syntax."""
     path = Path(path)
     if not path.is_file():
-        raise LibertyError(f"Liberty file not found: {path}")
+        raise LibertyError(f"{what} not found: {path}")
     try:
-        group = parse_liberty(path.read_text(encoding="utf-8"))
+        return parse_liberty(path.read_text(encoding="utf-8"))
     except Exception as error:
         raise LibertyError(f"{path}: not readable as Liberty ({error})") from None
+
+
+def read_library(path: Path) -> Library:
+    path = Path(path)
+    group = parsed(path)
 
     origin = str(path)
     header = header_from_group(group, origin)

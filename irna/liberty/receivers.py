@@ -8,12 +8,11 @@ import math
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 from ..cell import state_name
 from ..receiver import Model, ReceiverError, SegmentModel, Table
 from .header import LibertyError, as_text
-from .reader import numbers
+from .reader import numbers, parsed
 
 # Units of the file; the reader takes them from the file's own header
 VOLTAGE_UNIT = "1V"
@@ -220,12 +219,7 @@ def read_table(group, scale: float, where: str) -> Table:
 def read_models(path: Path) -> dict[str, Model]:
     """Every receiver model of a companion file, by CELL/PIN/STATE."""
     path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f"receiver model file not found: {path}")
-    try:
-        library = parse_liberty(path.read_text(encoding="utf-8"))
-    except Exception as error:
-        raise LibertyError(f"{path}: not readable as Liberty ({error})") from None
+    library = parsed(path, "receiver model file")
     origin = str(path)
     current_unit = text(library, "current_unit", origin)
     voltage_unit = text(library, "voltage_unit", origin)
