@@ -370,7 +370,7 @@ test or run that covers it. A row whose part is not built yet says so.
      - Each pin and state is classified from the netlist: an arc whose channel-connected
        group holds a device gated by an internal node is two-stage.
      - ``tests/test_receiver.py`` (classification); the two-stage arcs stand in
-       ``release2:stage`` and ``release2:receiver_models`` until the chained form (issue 16).
+       ``release2:stage`` and ``release2:receiver_models`` until the chained form.
    * - S4
      - Three Release 2 faults cannot fail the stage bound, and propagated noise has no proof.
      - high

@@ -217,8 +217,8 @@ def base_points(job: Job, probe_result: dict) -> int:
 COST = {"low": 12.0, "high": 12.0, "below_low": 1.5, "above_high": 1.5, "": 2.0}
 
 # A receiver model of one state costs about as much as this many base points of an NLDM
-# job; it is a DC and ac sweep, not transients (20 to 210 s of one core a state in the
-# trials for issue 10)
+# job; it is a DC and ac sweep, not transients (17 to 73 s of one core a state in CI run
+# 20261221T011711Z-56f6a4e)
 RECEIVER_POINTS = 400
 
 

@@ -38,7 +38,8 @@ MARGIN = 0.2
 # Measured steps (V) by the segment's variable count: currents on a fine grid,
 # capacitances on a coarser one. The node axes of a three-variable segment's capacitances
 # are coarser again; the same factor on its currents moved nand2_1 A's worst prediction
-# from 3.0 to 15.4 mV in the trials for issue 10, and on its capacitances to 6.2 mV.
+# from 3.0 to 15.4 mV in trial runs (irna design review, R10.2), and on its capacitances
+# to 6.2 mV.
 CURRENT_STEP = {1: 0.005, 2: 0.01, 3: 0.02}
 CAPACITANCE_STEP = {1: 0.025, 2: 0.025, 3: 0.05}
 CURRENT_NODE_FACTOR = {1: 1, 2: 1, 3: 1}
@@ -501,9 +502,8 @@ def run_deck(deck: str, includes: list[Path], build: Path, outputs: list[str],
         if not path.is_file():
             raise ReceiverError(f"{where}: no {name} written")
         texts[name] = path.read_text()
-        if "irna-done" not in texts[name].splitlines()[-1:]:
-            if name.endswith(".txt") and not texts[name].strip():
-                raise ReceiverError(f"{where}: {name} is empty")
+        if not texts[name].strip():
+            raise ReceiverError(f"{where}: {name} is empty")
 
     staging = build / "cache" / f".rx-{key}.{os.getpid()}"
     shutil.rmtree(staging, ignore_errors=True)

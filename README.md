@@ -162,7 +162,7 @@ from `ac` at 1 MHz about each bias point (decks `receiver_current.sp.j2` and
 `receiver_capacitance.sp.j2`). A segment that the pin gates between two internal nodes has
 three-dimensional tables. Extracted capacitors on the group's nodes are kept as constants.
 An arc whose group holds a device gated by an internal node is two-stage, and is not modelled
-by this form (issue 16).
+by this form; they wait for a chained form whose first-stage output is a state.
 
 | table kind | measured step | node axes | stored points |
 |---|---|---|---|
