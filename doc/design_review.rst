@@ -641,7 +641,10 @@ test or run that covers it. A row whose part is not built yet says so.
        a first run read 36% off, so ramp points keep 40 mV from both.
      - medium
      - The gate is the grid point; the off-grid figure is printed as a stretch row and stands
-       as a listed miss.
+       as a listed miss. A capacitance table on which no lattice point passes the ramp rules
+       is printed and counted (``capacitance_unchecked``): 3 tables of a221oi_1, 1 of
+       nand2_1 and 6 of nor3_2 in the whole-library run at commit ff38b00, all on stack nodes
+       whose axes lie near a rail; every kind still has at least four points.
      - Spec rows ``receiver_CELL_current_grid``, ``_current`` (stretch), ``_capacitance``
        and ``_capacitance_points``; ``tests/test_receiver_check.py``.
 
