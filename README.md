@@ -178,8 +178,10 @@ values with the pin and Y held anywhere on their axes (deck `receiver_reach.sp.j
 node voltages, J the currents the segments deliver, M the capacitances among the nodes plus the
 load on Y, and B the capacitances to the pin. It starts from the DC rest of the model at the
 waveform's first value, integrates over the saved RIP waveform (monotone cubic between the
-samples) with SciPy's Radau solver at rtol 1e-6 and atol 0.1 uV, and reads an input outside a
-table's axes as an error, never a clipped value.
+samples) with SciPy's Radau solver at rtol 1e-7 and atol 10 nV, in steps of at most two
+samples where a 50-sample window of the input strays from its chord by 1 mV or more and of
+50 samples elsewhere. An input outside a table's axes is an error of the case, never a
+clipped value.
 
 The models are written to a companion file in Liberty syntax,
 `build/lib/tt/receivers/irna_sky130_fd_sc_hd__tt_receivers.lib`, as groups declared with
