@@ -16,7 +16,7 @@ Two commands do all the work on a fresh machine. Both create the Python environm
 
 | command | what it does |
 |---|---|
-| `make lib` | characterises the library of `signoff/irna.toml` at tt, signs it off whole with `signoff run` and writes `build/report.md`: per cell the kit median error, the worst arc, playback's worst ratio, the worst path through it, and the points and transients spent; the states that the screen kept; each job's time; and `build/stage-reference.md` with the stage cases and sweep findings |
+| `make lib` | characterises the library of `signoff/irna.toml` at tt with the receiver models of its stage pins (`build/lib/tt/receivers/`), signs it off whole with `signoff run` and writes `build/report.md`: per cell the kit median error, the worst arc, playback's worst ratio, the worst path through it, and the points and transients spent; the states that the screen kept; each job's time; and `build/stage-reference.md` with the stage cases, their predictions and the sweep findings |
 | `make test` | runs the unit tests, characterises the CI sample of `signoff/irna-ci.toml` afresh, checks its table properties, signs it off and prints the open items and each fault build's time |
 
 CI runs `.ci/run`, which checks the machine's tools and calls `make test`.
