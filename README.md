@@ -36,8 +36,9 @@ failed stands on the list of open items, `signoff/pending`.
 | tool | used for |
 |---|---|
 | ngspice 45 | every simulation, in batch mode |
-| OpenSTA (`sta`) | reading the Liberty, timing whole paths |
-| Yosys | reading the Liberty, mapping `tests/cases/small.v` with it (`yosys/map.ys`) |
+| OpenSTA (`sta`) | reading the Liberty and the receiver models, timing whole paths |
+| OpenROAD | reading the Liberty with the receiver models |
+| Yosys | reading the Liberty and the receiver models, mapping `tests/cases/small.v` with the Liberty (`yosys/map.ys`) |
 | Magic | the extracted netlists, through `signoff extract` |
 | signoff | sign-off of the library: Liberty reading, arcs, kit reference, benches, faults |
 
