@@ -18,7 +18,7 @@ T1 to T5 are the findings of the review of table granularity,
 per-edge capacitance, SDF and specify (irna design review, section 6), and R15.1 to R15.3
 came from the runs that wrote buf_1, mux2i_1 and xnor2_1 with tables left out alone.
 R9.1 to R9.3 came from the runs that built the coupled stage and its reference cases,
-and R10.1 to R10.6 from the runs that chose and built the receiver model.
+and R10.1 to R10.7 from the runs and tests that chose and built the receiver model.
 The table gives each failing case, its severity, the fix (or the reason for none) and the
 test or run that covers it. A row whose part is not built yet says so.
 
@@ -612,15 +612,6 @@ test or run that covers it. A row whose part is not built yet says so.
      - medium
      - The margin is 0.4 V; a trajectory that leaves an axis is an error of the case.
      - Spec rows ``stage_CELL_predict_failed`` and ``_predict_cases``.
-   * - R10.6
-     - Found by run. With the load taken in pF as fF, one inv_1 case drove Y past its axis
-       and the stage bench stopped, so the fault's run gave signoff no figure and the fault
-       entry failed although the prediction was broken (CI run of commit 56f6a4e).
-     - medium
-     - A case whose prediction stops is counted as failed, listed on stderr and written as
-       ``failed`` in the case table; the bench goes on with the other cases.
-     - Spec rows ``stage_CELL_predict_failed``; ``tests/test_prediction.py``; fault
-       ``inv_1_prediction_load_pf_as_ff``.
    * - R10.4
      - Found by test. Radau stepping up to 50 sample intervals skipped a 5 ps input edge and
        tried points far past the tables on steps it then rejected, which stopped the
@@ -647,4 +638,22 @@ test or run that covers it. A row whose part is not built yet says so.
        whose axes lie near a rail; every kind still has at least four points.
      - Spec rows ``receiver_CELL_current_grid``, ``_current`` (stretch), ``_capacitance``
        and ``_capacitance_points``; ``tests/test_receiver_check.py``.
+   * - R10.6
+     - Found by run. With the load taken in pF as fF, one inv_1 case drove Y past its axis
+       and the stage bench stopped, so the fault's run gave signoff no figure and the fault
+       entry failed although the prediction was broken (CI run of commit 56f6a4e).
+     - medium
+     - A case whose prediction stops is counted as failed, listed on stderr and written as
+       ``failed`` in the case table; the bench goes on with the other cases.
+     - Spec rows ``stage_CELL_predict_failed``; ``tests/test_prediction.py``; fault
+       ``inv_1_prediction_load_pf_as_ff``.
+   * - R10.7
+     - Found by test. The keep rule judged each axis by the worst miss over its slab before
+       the other axes were refined, so a table exactly linear in the pin voltage kept every
+       point of that axis when its node axis was curved.
+     - medium
+     - Each axis is refined alone first, the other axes at every measured point, against its
+       share of the allowance, and then all together until every measured point is met. The
+       CI file fell from 43 MB to 28 MB.
+     - ``tests/test_receiver.py`` (an exactly interpolating axis keeps its starting points).
 

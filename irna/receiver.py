@@ -316,21 +316,39 @@ def keep_points(axes: list[np.ndarray], values: np.ndarray,
     only where the measured step itself is too coarse."""
     kept = [np.unique(np.r_[np.arange(0, len(axis), START_STRIDE), len(axis) - 1])
             for axis in axes]
+
+    # Each axis alone first, with the other axes at every measured point and a share of
+    # the allowance, so that one axis's curvature does not keep points on another
+    every = [np.arange(len(axis)) for axis in axes]
+    for dimension in range(values.ndim):
+        while True:
+            trial = every[:dimension] + [kept[dimension]] + every[dimension + 1:]
+            ratio = (np.abs(interpolated(axes, trial, values) - values)
+                     / (allowance / values.ndim))
+            extra = split_intervals(kept[dimension], ratio, dimension)
+            if not extra:
+                break
+            kept[dimension] = np.unique(np.r_[kept[dimension], extra])
+
+    # Then every axis together, until every measured point is met
     while True:
         ratio = np.abs(interpolated(axes, kept, values) - values) / allowance
         added = False
         for dimension, indices in enumerate(kept):
-            other = tuple(d for d in range(values.ndim) if d != dimension)
-            worst = ratio.max(axis=other) if other else ratio
-            extra = []
-            for left, right in zip(indices, indices[1:]):
-                if right - left > 1 and worst[left:right + 1].max() > 1:
-                    extra.append((left + right) // 2)
+            extra = split_intervals(indices, ratio, dimension)
             if extra:
                 kept[dimension] = np.unique(np.r_[indices, extra])
                 added = True
         if not added:
             return kept, float(ratio.max())
+
+
+def split_intervals(indices: np.ndarray, ratio: np.ndarray, dimension: int) -> list[int]:
+    """Middle indices of the kept intervals of one axis whose slab holds a miss over 1."""
+    other = tuple(d for d in range(ratio.ndim) if d != dimension)
+    worst = ratio.max(axis=other) if other else ratio
+    return [(left + right) // 2 for left, right in zip(indices, indices[1:])
+            if right - left > 1 and worst[left:right + 1].max() > 1]
 
 
 # ------------------------------------------------------------------------------------------

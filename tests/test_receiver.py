@@ -302,9 +302,6 @@ def test_kept_table_meets_every_measured_point_in_two_axes():
     assert np.all(np.abs(again - values) <= allowance)
 
 
-@pytest.mark.xfail(strict=True, reason="keep_points judges each axis by the worst miss over the "
-                   "other axes before those are refined, so a table exactly linear in vin keeps "
-                   "every vin point when its node axis is curved (size, not accuracy)")
 def test_an_axis_that_interpolates_exactly_keeps_only_its_starting_points():
     vin, node = np.linspace(0, 1.6, 17), np.linspace(0, 1.6, 17)
     values = 0.1 * vin[:, None] + (node[None, :] - 0.8) ** 2

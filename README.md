@@ -167,7 +167,7 @@ by this form; they wait for a chained form whose first-stage output is a state.
 
 | table kind | measured step | node axes | stored points |
 |---|---|---|---|
-| current, one variable | 5 mV | | kept where linear interpolation between kept neighbours misses a measured point by more than 2 mV times the segment's conductance to its nodes, plus 1 nA |
+| current, one variable | 5 mV | | kept where linear interpolation between kept neighbours misses a measured point by more than 2 mV times the segment's conductance to its nodes, plus 1 nA; each axis is refined alone first against its share of that allowance |
 | current, two variables | 10 mV | | the same |
 | current, three variables | 20 mV | 20 mV | the same |
 | capacitance, one or two variables | 25 mV | | kept where interpolation misses by more than 1% of the table's greatest value |
