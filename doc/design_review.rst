@@ -446,7 +446,7 @@ test or run that covers it. A row whose part is not built yet says so.
      - medium
      - Internal-node axes narrowed to the node's DC reach plus 0.4 V, written to a
        companion file beside the main library.
-     - The companion file of CI measured 43 MB (R10.2).
+     - The companion file of CI measured 28 MB (R10.2, R10.7).
    * - T1
      - With tables left out alone, the 90% width patch leaves inv_1's high table out and the
        patched copy's pending list has no row for it, so playback replays the other tables
@@ -603,8 +603,8 @@ test or run that covers it. A row whose part is not built yet says so.
        moved no settled prediction by more than 0.02 mV, but without the current that leaves
        by the bulk the rest point of nor3_2 A and B in the high kind, where the stack nodes
        rest cut off at 0.52 and 0.50 V on their leakage, did not settle; it is not in use.
-     - Not closed: 43 MB is left as measured; axes fitted to each table's own region would
-       shrink it.
+     - Not closed: the keep rule of R10.7 brought the CI file to 28 MB, which is left as
+       measured; axes fitted to each table's own region would shrink it further.
    * - R10.3
      - Found by run. With a 0.2 V margin on the DC reach, nand2_1 B's stack node left its
        axis by 1.6 mV in case low_across_c, carried past its DC values by the coupling from
@@ -624,18 +624,20 @@ test or run that covers it. A row whose part is not built yet says so.
        2 s a case.
      - ``tests/test_prediction.py`` (short edge, glitch near the axis end, Miller ramp).
    * - R10.5
-     - Found by run. The current tables met a one-line ``op`` within 3e-6 at stored grid
-       points, but interpolated between them they missed 0.1% or 1 nA by 3.5 (inv_1), 5.9
-       (nand2_1) and 17.6 (nor3_2) times near threshold, where the refinement rule allows
-       2 mV times the segment's conductance plus 1 nA (19.6 nA against 48 nA on nor3_2 A).
-       On ramps, capacitance steps where a node meets the other terminal or a bulk rail made
-       a first run read 36% off, so ramp points keep 40 mV from both.
+     - Found by run. The current tables met a one-line ``op`` within 0.003 of the bound at
+       stored grid points, but interpolated between them they missed 0.1% or 1 nA by 3.5
+       (inv_1), 3.6 (nand2_1), 3.8 (clkinv_8), 16.1 (a221oi_1) and 17.2 (nor3_2) times near
+       threshold (whole-library run at commit 031af1c; worst nor3_2 B's middle pfet at vin
+       0.69 V, 582 nA against 565 nA), where the keep rule allows 2 mV times the segment's
+       conductance plus 1 nA. On ramps, capacitance steps where a node meets the other
+       terminal or a bulk rail made a first run read 36% off, so ramp points keep 40 mV
+       from both.
      - medium
      - The gate is the grid point; the off-grid figure is printed as a stretch row and stands
        as a listed miss. A capacitance table on which no lattice point passes the ramp rules
        is printed and counted (``capacitance_unchecked``): 3 tables of a221oi_1, 1 of
-       nand2_1 and 6 of nor3_2 in the whole-library run at commit ff38b00, all on stack nodes
-       whose axes lie near a rail; every kind still has at least four points.
+       nand2_1 and 6 of nor3_2 in the same run, all on stack nodes whose axes lie near a
+       rail; every kind still has at least four points.
      - Spec rows ``receiver_CELL_current_grid``, ``_current`` (stretch), ``_capacitance``
        and ``_capacitance_points``; ``tests/test_receiver_check.py``.
    * - R10.6

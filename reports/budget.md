@@ -268,5 +268,7 @@ The receiver benches took 24 to 32 s and the companion bench 2 s. Each Release 2
 one stage bench again in its copy, and the nor3_2 fault also rebuilds B's model (87 s), so
 the faults grew by 668 s. CI takes 52 minutes on 2 cores, within the 60. The receiver
 jobs' times on four cores in the whole-library run are in `reports/receiver-model.md`,
-section 3. The main Liberty of CI is 0.34 MB and its companion file 43.3 MB; those of the
-whole library are 0.78 MB and 82.6 MB.
+section 3. In that run the main Liberty of CI was 0.34 MB and its companion file 43.3 MB.
+The keep rule was then changed to refine each axis alone first (irna design review, R10.7),
+which brought the companion file of the same CI models to 28.2 MB in a trial build and the
+three stage benches of that build to 215 to 287 s of one core each, against 238 to 372 s.

@@ -181,7 +181,7 @@ The 146 findings are listed below.
 
 ## Stage sweeps
 
-The stage sweeps of `signoff run signoff/irna.toml` at commit ff38b00 on library run 20261221T003445Z-3a27c19, 20261221T012318Z-ff38b00 were read from the benches' tables by `python -m irna.prove.stage_report signoff/irna.toml`. Each factor (Cc, aggressor slew, victim ground cap, victim drive) is swept over five values about a base case of each kind. A step against the direction that the article states (Glitch noise analysis and crosstalk analysis, What is glitch violation) by more than 1 mV, on RIP or on ROP_direct, is a finding.
+The stage sweeps of `signoff run signoff/irna.toml` at commit 031af1c on library run 20261221T003445Z-3a27c19, 20261221T022945Z-031af1c were read from the benches' tables by `python -m irna.prove.stage_report signoff/irna.toml`. Each factor (Cc, aggressor slew, victim ground cap, victim drive) is swept over five values about a base case of each kind. A step against the direction that the article states (Glitch noise analysis and crosstalk analysis, What is glitch violation) by more than 1 mV, on RIP or on ROP_direct, is a finding.
 
 The sweep runs and findings of each cell are listed below; a finding's row gives the step.
 

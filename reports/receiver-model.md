@@ -36,49 +36,50 @@ two-stage and are not modelled yet.
 
 The whole library was characterised by `make lib` (library run 20261221T003445Z-3a27c19),
 its receiver models were added by `irna characterise signoff/irna.toml --steps receiver`
-(run 20261221T012318Z-ff38b00), and `signoff run signoff/irna.toml` at commit ff38b00 judged
-them (verdict OPEN on nand4_1 alone, spec 165 of 165 rows). Every reference case of the five
-single-stage cells was predicted, 47 a cell. The worst error ROP_predicted - ROP_direct of
-each kind is listed below (`reports/stage-reference.md`, section 7).
+(run 20261221T022945Z-031af1c), and `signoff run signoff/irna.toml` at commit 031af1c judged
+them (verdict OPEN on nand4_1 alone, spec 170 of 170 rows). Every reference case of the five
+single-stage cells was predicted, 47 a cell, and no prediction stopped. The worst error
+ROP_predicted - ROP_direct of each kind is listed below (`reports/stage-reference.md`,
+section 7).
 
 | cell | low kind (25 cases) | high kind (22 cases) |
 |---|---|---|
-| nor3_2 | +3.48 mV (low_flip_a) | +1.81 mV (high_flip_a) |
-| a221oi_1 | +3.18 mV (low_flip_a) | +2.69 mV (high_flip_a) |
-| clkinv_8 | +0.64 mV (low_load_b) | +0.86 mV (high_above_a) |
-| nand2_1 | +2.18 mV (low_flip_a) | +6.21 mV (high_above_a) |
-| inv_1 | +2.30 mV (low_above_a) | +2.97 mV (high_above_a) |
+| nor3_2 | +3.82 mV (low_flip_a) | -3.27 mV (high_flip_a) |
+| a221oi_1 | +3.26 mV (low_flip_a) | -0.89 mV (high_flip_a) |
+| clkinv_8 | +0.71 mV (low_load_a) | +0.83 mV (high_above_a) |
+| nand2_1 | +2.20 mV (low_flip_a) | +6.21 mV (high_above_a) |
+| inv_1 | +2.34 mV (low_above_a) | +2.86 mV (high_above_a) |
 
 The same run checked each model's tables against second simulations. At a stored grid point
 every current table met a one-line `op` within 0.003 of its bound (0.1% or 1 nA), and every
 capacitance met its charge ramps within 0.87% (bound 2%), with at least four ramp points of
-each kind. Between stored points a current misses that bound by up to 26 times (a221oi_1 A2
-and nand2_1 B, the on nfet between Y and a stack node at 60 mV across it), where the keep
-rule allows 2 mV times the segment's conductance; this row is printed and does not gate
-(irna design review, R10.5).
+each kind. Between stored points a current misses that bound by up to 17 times (nor3_2 B's
+middle pfet at vin 0.69 V), where the keep rule allows 2 mV times the segment's
+conductance; this row is printed and does not gate (irna design review, R10.5).
 
 ## 3. Cost and size
 
 The tables of each model were measured by one worker, four at a time on four cores, in run
-20261221T012318Z-ff38b00. Measured points are the `dc` and `ac` bias points of all its
-tables; stored values are those the keep rule leaves in the companion file.
+20261221T012318Z-ff38b00; the measurement has not changed since. Measured points are the
+`dc` and `ac` bias points of all its tables; stored values are those the keep rule leaves in
+the companion file of run 20261221T022945Z-031af1c.
 
 | pin | state | form | nodes | segments | measured points | stored values | seconds |
 |---|---|---|---|---|---|---|---|
-| a221oi_1 A1 | A21B10B20C10 | stack, three-variable tables | 5 | 9 | 1658410 | 1187452 | 59.4 |
-| a221oi_1 A2 | A11B10B20C10 | stack | 5 | 9 | 481301 | 135427 | 38.6 |
-| a221oi_1 B1 | A10A20B21C10 | stack, three-variable tables | 5 | 9 | 2415229 | 1792895 | 64.6 |
-| clkinv_8 A | none | one node | 1 | 2 | 129366 | 56718 | 34.7 |
-| inv_1 A | none | one node | 1 | 2 | 129366 | 48736 | 16.2 |
-| nand2_1 A | B1 | stack, three-variable tables | 2 | 4 | 1421362 | 1130847 | 42.7 |
-| nand2_1 B | A1 | stack | 2 | 4 | 244253 | 81371 | 23.1 |
-| nor3_2 A | B0C0 | stack | 3 | 5 | 331347 | 108340 | 31.6 |
-| nor3_2 B | A0C0 | stack, three-variable tables | 3 | 5 | 1149735 | 815324 | 48.6 |
-| nor3_2 C | A0B0 | stack, three-variable tables | 3 | 5 | 1676568 | 1376165 | 64.7 |
+| a221oi_1 A1 | A21B10B20C10 | stack, three-variable tables | 5 | 9 | 1658410 | 789527 | 59.4 |
+| a221oi_1 A2 | A11B10B20C10 | stack | 5 | 9 | 481301 | 103459 | 38.6 |
+| a221oi_1 B1 | A10A20B21C10 | stack, three-variable tables | 5 | 9 | 2415229 | 1155220 | 64.6 |
+| clkinv_8 A | none | one node | 1 | 2 | 129366 | 22339 | 34.7 |
+| inv_1 A | none | one node | 1 | 2 | 129366 | 21443 | 16.2 |
+| nand2_1 A | B1 | stack, three-variable tables | 2 | 4 | 1421362 | 737958 | 42.7 |
+| nand2_1 B | A1 | stack | 2 | 4 | 244253 | 51702 | 23.1 |
+| nor3_2 A | B0C0 | stack | 3 | 5 | 331347 | 71102 | 31.6 |
+| nor3_2 B | A0C0 | stack, three-variable tables | 3 | 5 | 1149735 | 512641 | 48.6 |
+| nor3_2 C | A0B0 | stack, three-variable tables | 3 | 5 | 1676568 | 921347 | 64.7 |
 
-The whole library's main Liberty is 0.78 MB and its companion file 82.6 MB; liberty-parser
-reads the companion file in 40 s of one core, and each stage and receiver bench reads it once. The
-one-node form was not timed.
+The whole library's main Liberty is 0.78 MB and its companion file 53.7 MB (82.6 MB before
+the keep rule refined each axis alone first, irna design review R10.7); each stage and
+receiver bench reads it once. The one-node form was not timed.
 
 In the CI sample (library run 20261221T011711Z-56f6a4e, 2 workers on 2 cores) the six
 receiver jobs took 17.5 s (inv_1 A) to 72.9 s (nor3_2 C), 243 s of one core in all, and the
