@@ -83,6 +83,19 @@ def state_name(state: dict[str, int]) -> str:
     return "".join(f"{pin}{value}" for pin, value in sorted(state.items())) or "none"
 
 
+def state_levels(text: str, others: list[str]) -> tuple[dict[str, int], str | None, str]:
+    """Levels of a state written as PIN0 or PIN1 for each of others, in that order (pin
+    names may end in digits, so the order decides): the levels read, the first input that
+    the text does not give (None when all are given) and the text left over."""
+    found, rest = {}, text
+    for name in others:
+        if not rest.startswith(name) or rest[len(name):len(name) + 1] not in ("0", "1"):
+            return found, name, rest
+        found[name] = int(rest[len(name)])
+        rest = rest[len(name) + 1:]
+    return found, None, rest
+
+
 # ------------------------------------------------------------------------------------------
 # Minimal sum of products (Quine-McCluskey, exact cover by search)
 # ------------------------------------------------------------------------------------------

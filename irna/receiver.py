@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .cell import state_name
+from .cell import state_levels, state_name
 from .spice import SPICEINIT, SpiceError, cache_key, check_log, render
 
 
@@ -691,13 +691,10 @@ def parse_state(text: str, pin: str, inputs: list[str]) -> dict[str, int]:
     others = sorted(name for name in inputs if name != pin)
     if text == "none" and not others:
         return {}
-    state, rest = {}, text
-    for name in others:
-        if not rest.startswith(name) or rest[len(name):len(name) + 1] not in ("0", "1"):
-            raise ReceiverError(f"state '{text}' does not give {name} of pin {pin}'s side "
-                                f"inputs {others}")
-        state[name] = int(rest[len(name)])
-        rest = rest[len(name) + 1:]
+    state, missing, rest = state_levels(text, others)
+    if missing is not None:
+        raise ReceiverError(f"state '{text}' does not give {missing} of pin {pin}'s side "
+                            f"inputs {others}")
     if rest:
         raise ReceiverError(f"state '{text}' has '{rest}' left after the side inputs {others}")
     return state

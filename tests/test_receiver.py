@@ -652,3 +652,10 @@ def test_receiver_job_names():
     assert flow.parse_job(f"{NAND}/A/receiver") == flow.Job(NAND, "A", "receiver")
     with pytest.raises(flow.FlowError, match="CELL/PIN/receiver"):
         flow.parse_job(f"{NAND}/A/receiver/low")
+
+
+def test_state_levels_read_in_the_given_order_with_digit_ending_pins():
+    from irna.cell import state_levels
+    assert state_levels("A11B10", ["A1", "B1"]) == ({"A1": 1, "B1": 0}, None, "")
+    assert state_levels("B10A11", ["A1", "B1"]) == ({}, "A1", "B10A11")
+    assert state_levels("A11B10C1", ["A1", "B1"]) == ({"A1": 1, "B1": 0}, None, "C1")

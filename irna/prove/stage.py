@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from irna.cell import state_levels
 from irna.kit import KitError, load_kit
 from irna.liberty.header import LibertyError
 from irna.liberty.reader import read_library
@@ -161,22 +162,14 @@ def read_stage(table, origin: str) -> Stage:
 
 
 def parse_state(text, pin: str, inputs: list[str], where: str) -> dict:
-    """'B0C1' -> {'B': 0, 'C': 1}: every other input once, in the cell's pin order, as
-    state_name writes it (pin names may end in digits, so the order decides)."""
+    """'B0C1' -> {'B': 0, 'C': 1}: every other input once, in the cell's pin order."""
     if not isinstance(text, str):
         raise StageError(f"{where}: state {text!r} is not text")
     others = [name for name in inputs if name != pin]
-    found = {}
-    rest = text
-    for name in others:
-        if not rest.startswith(name) or rest[len(name):len(name) + 1] not in ("0", "1"):
-            raise StageError(f"{where}: state '{text}' must set exactly {others}, in that "
-                             f"order, each as PIN0 or PIN1")
-        found[name] = int(rest[len(name)])
-        rest = rest[len(name) + 1:]
-    if rest:
-        raise StageError(f"{where}: state '{text}' must set exactly {others}, in that order, "
-                         f"each as PIN0 or PIN1")
+    found, missing, rest = state_levels(text, others)
+    if missing is not None or rest:
+        raise StageError(f"{where}: state '{text}' must set exactly {others}, in that "
+                         f"order, each as PIN0 or PIN1")
     return found
 
 
