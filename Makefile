@@ -32,7 +32,7 @@ lib: setup
 	$(BIN)/irna characterise $(CONFIG) --jobs $(JOBS)
 	signoff run $(CONFIG); status=$$?; \
 	$(BIN)/python -m irna.report $(CONFIG) --output build/report.md || status=2; \
-	$(BIN)/python -m irna.prove.stage_report $(CONFIG) --output build/stage-reference.md \
+	$(BIN)/python -m irna.stage.report $(CONFIG) --output build/stage-reference.md \
 		--findings build/stage-findings.md || status=2; \
 	exit $$status
 
@@ -53,4 +53,4 @@ unit: setup
 
 # Study of the cells that signoff/pending leaves out, each netlist in build/left-out; not CI
 left-out: setup
-	$(BIN)/python -m irna.left_out --jobs $(JOBS)
+	$(BIN)/python -m irna.studies.left_out --jobs $(JOBS)

@@ -529,7 +529,7 @@ test or run that covers it. A row whose part is not built yet says so.
      - None in this change: no probe, grid, round count or bound was changed. Finer band
        steps along the wall were not tried on a whole table, so no file says that no table
        can hold the wall.
-     - ``python -m irna.wall``, ``reports/wall.md``.
+     - ``python -m irna.studies.wall``, ``reports/wall.md``.
    * - R9.1
      - Found by run. The replay gap stayed far above the 0.05 mV that the plan's study
        found. At irna's own tolerance (reltol 1e-3) it reached 0.85 mV on clkinv_8 with

@@ -79,8 +79,37 @@ class Logic:
         return direct if len(direct) <= len(inverse) else inverse
 
 
+# The empty state of a one-input cell
+NO_STATE = "none"
+
+
+class StateError(ValueError):
+    pass
+
+
 def state_name(state: dict[str, int]) -> str:
-    return "".join(f"{pin}{value}" for pin, value in sorted(state.items())) or "none"
+    """B0C1 for {'C': 1, 'B': 0}: each side input and its level, in sorted order."""
+    return "".join(f"{pin}{value}" for pin, value in sorted(state.items())) or NO_STATE
+
+
+def parse_state(text: str, pin: str, inputs: list[str]) -> dict[str, int]:
+    """A state name back to the levels of the pin's side inputs; it must give each of them
+    once, in sorted order, and nothing else."""
+    others = sorted(name for name in inputs if name != pin)
+    if not isinstance(text, str):
+        raise StateError(f"state {text!r} is not text")
+    if not others:
+        if text != NO_STATE:
+            raise StateError(f"state '{text}' of pin {pin}, which has no side input, must be "
+                             f"'{NO_STATE}'")
+        return {}
+    state, missing, rest = state_levels(text, others)
+    if missing is not None:
+        raise StateError(f"state '{text}' does not give {missing} of pin {pin}'s side "
+                         f"inputs {others}, each as PIN0 or PIN1 in that order")
+    if rest:
+        raise StateError(f"state '{text}' has '{rest}' left after the side inputs {others}")
+    return state
 
 
 def state_levels(text: str, others: list[str]) -> tuple[dict[str, int], str | None, str]:

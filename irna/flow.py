@@ -17,7 +17,9 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import immunity, nldm, probe, receiver
+from . import immunity, nldm, probe
+from . import pending as pendingmod
+from .receiver import tables as receiver_tables
 from . import kit as kitmod
 from .config import Config
 from .context import make_context
@@ -59,18 +61,16 @@ def run_id(config: Config) -> str:
     return f"{stamp}-{commit}{'-dirty' if dirty else ''}"
 
 
+def pending_rows(config: Config) -> list[pendingmod.Row]:
+    try:
+        return pendingmod.read(config.root / "signoff" / "pending")
+    except pendingmod.PendingError as error:
+        raise FlowError(str(error)) from None
+
+
 def not_built(config: Config, corner: str) -> dict[str, str]:
     """Cells that signoff/pending lists as not present in this configuration's library."""
-    path = config.root / "signoff" / "pending"
-    if not path.is_file():
-        return {}
-    found = {}
-    for line in path.read_text().splitlines():
-        match = re.match(rf"^{re.escape(config.name)}:liberty:(\S+)/{re.escape(corner)}/present\s+(.*)$",
-                         line.strip())
-        if match:
-            found[match.group(1)] = match.group(2)
-    return found
+    return pendingmod.not_present(pending_rows(config), config.name, corner)
 
 
 def lef_area(lef: Path, cell: str) -> float:
@@ -181,8 +181,8 @@ def run_job(config: Config, corner: str, job: Job, probe_result: dict) -> dict:
             raise FlowError(f"{job.cell} pin {job.pin}: receiver states "
                             f"{sorted(set(states) - set(known))} are not sensitising states "
                             f"{known}")
-        result = receiver.characterise_pin(ctx, states, job.pin, build_dir(config),
-                                           ctx.netlist.path.read_text())
+        result = receiver_tables.characterise_pin(ctx, states, job.pin, runner,
+                                                  ctx.netlist.path.read_text())
         result["transients"] = 0
     else:
         result = nldm.characterise_pin(ctx, probe_result, job.pin, runner)
@@ -518,16 +518,7 @@ def write_library_from_results(config: Config, corner: str, command: str,
 
 def receiver_rows(config: Config) -> dict[str, str]:
     """Receiver models that signoff/pending lists as left out, by CELL/PIN/STATE."""
-    path = config.root / "signoff" / "pending"
-    if not path.is_file():
-        return {}
-    prefix = f"left_out:receiver:{config.name}/"
-    found = {}
-    for line in path.read_text().splitlines():
-        key, _, reason = line.strip().partition(" ")
-        if key.startswith(prefix):
-            found[key.removeprefix(prefix)] = reason.strip()
-    return found
+    return pendingmod.left_out(pending_rows(config), "receiver", config.name)
 
 
 def write_receivers(config: Config, corner: str, results: list[dict], run: dict) -> dict:
@@ -551,7 +542,7 @@ def write_receivers(config: Config, corner: str, results: list[dict], run: dict)
                 if key in listed:
                     left_out.append(f"{key}: {listed[key]}")
                 else:
-                    models.append(receiver.model_from_dict(data))
+                    models.append(receiver_tables.model_from_dict(data))
     for key in unlisted:
         print(f"irna: receiver model {key} LEFT OUT and not listed; its row: "
               f"left_out:receiver:{config.name}/{key}", flush=True)
@@ -584,7 +575,7 @@ def write_sample(config: Config, corner: str, cells: list[str], output: Path, co
 
     # The sample's receiver models, beside it, less those that signoff/pending leaves out
     listed = receiver_rows(config)
-    models = [model for model in (receiver.model_from_dict(data) for result in results
+    models = [model for model in (receiver_tables.model_from_dict(data) for result in results
                                   for entry in result["pins"].values()
                                   for data in entry.get("receiver", {}).get("models", {}).values())
               if model.key not in listed]

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------
-# spice.py - deck rendering, ngspice runs, cache and result parsing
+# spice.py - the ngspice runner, its cache and result parsing
 # ------------------------------------------------------------------------------------------
 
 from __future__ import annotations
@@ -15,9 +15,8 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-import jinja2
+from . import templates
 
-DECKS = Path(__file__).parent / "decks"
 RESULTS = "results.txt"
 DONE = "irna-done"
 
@@ -45,24 +44,11 @@ class SpiceError(Exception):
 # Rendering
 # ------------------------------------------------------------------------------------------
 
-@lru_cache(maxsize=None)
-def environment() -> jinja2.Environment:
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)),
-                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                              trim_blocks=True, lstrip_blocks=True)
-
-
 def render(template: str, **values) -> str:
-    return environment().get_template(template).render(**values)
-
-
-def number(value: float) -> str:
-    if not math.isfinite(value):
-        raise SpiceError(f"non-finite value {value} in a deck")
-    return f"{value:.9g}"
-
-
-environment().filters["n"] = number
+    try:
+        return templates.render(template, **values)
+    except templates.TemplateValueError as error:
+        raise SpiceError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------------------
@@ -194,10 +180,13 @@ def cache_key(deck: str, includes: list[Path], binary: str = "ngspice") -> str:
 
 @dataclass
 class Runner:
-    build: Path
+    """Runs decks in its own folder, one ngspice session at a time. With a build folder and
+    use_cache, a run that passed its checks is kept in build/cache under its key."""
+    build: Path | None = None
     worker: str = field(default_factory=lambda: f"w{os.getpid()}")
     binary: str = "ngspice"
     use_cache: bool = True
+    folder: Path | None = None
     runs: int = 0
     hits: int = 0
     reporter: Callable[[str], Callable[[int, int], None] | None] | None = None
@@ -208,84 +197,138 @@ class Runner:
 
     @property
     def run_dir(self) -> Path:
+        if self.folder is not None:
+            return self.folder
+        if self.build is None:
+            raise SpiceError("a runner needs a build folder or a run folder")
         return self.build / "runs" / self.worker
 
     @property
-    def cache_dir(self) -> Path:
-        return self.build / "cache"
+    def cache_dir(self) -> Path | None:
+        return self.build / "cache" if self.build is not None and self.use_cache else None
 
     def run(self, deck: str, includes: list[Path], schema: Schema, origin: str,
             counts: dict[str, int] | None = None,
             progress: Callable[[int, int], None] | None = None) -> list[Record]:
-        """Run a deck, or serve it from the cache; counts gives the records each tag must have.
+        """Runs a deck that writes results.txt, or serves it from the cache; counts gives
+        the records each tag must have.
 
         progress, with counts, is called with the records written so far and their total.
         """
-        key = cache_key(deck, includes, self.binary)
-        entry = self.cache_dir / key
         total = sum((counts or {}).values())
-        if self.use_cache and (entry / RESULTS).is_file():
-            self.hits += 1
+        key = self.key(deck, includes)
+        cached = self.cached(key, [RESULTS])
+        if cached is not None:
             where = f"{origin} (cache {key[:12]})"
-            records = check_counts(parse_results((entry / RESULTS).read_text(), schema, where),
-                                   counts, where)
-            if progress and total:
-                progress(total, total)
-            return records
-
-        folder = self.run_dir
-        folder.mkdir(parents=True, exist_ok=True)
-        for stale in (RESULTS, "deck.sp", "ngspice.out", "stdout.txt", "stderr.txt"):
-            (folder / stale).unlink(missing_ok=True)
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "deck.sp").write_text(deck)
-
-        environment_ = dict(os.environ, OMP_NUM_THREADS="1")
-        # Two files, so that a block of buffered stdout never splits a line of stderr
-        with open(folder / "stdout.txt", "w") as output, open(folder / "stderr.txt", "w") as errors:
-            process = subprocess.Popen([self.binary, "-b", "deck.sp"], cwd=folder,
-                                       env=environment_, stdout=output, stderr=errors)
-            watch(process, folder / RESULTS, tuple(counts or ()), total,
-                  progress if total else None)
-        log = ((folder / "stdout.txt").read_text(errors="replace") + "\n"
-               + (folder / "stderr.txt").read_text(errors="replace"))
-        (folder / "ngspice.out").write_text(log)
-        self.runs += 1
-
-        where = f"{origin} (deck {folder / 'deck.sp'})"
-        if process.returncode != 0:
-            raise SpiceError(f"{where}: ngspice exited {process.returncode}\n{log[-2000:]}")
-        check_log(log, where)
-        results_path = folder / RESULTS
-        if not results_path.is_file():
-            raise SpiceError(f"{where}: no {RESULTS} written")
-        text = results_path.read_text()
-        check_log(text, where)
-        records = check_counts(parse_results(text, schema, where), counts, where)
-
-        if self.use_cache:
-            staging = self.cache_dir / f".{key}.{self.worker}"
-            shutil.rmtree(staging, ignore_errors=True)
-            staging.mkdir(parents=True)
-            (staging / "deck.sp").write_text(deck)
-            (staging / "ngspice.out").write_text(log)
-            (staging / RESULTS).write_text(text)
-            try:
-                staging.rename(entry)
-            except OSError:
-                shutil.rmtree(staging, ignore_errors=True)
+            records = check_counts(parse_results(cached[RESULTS], schema, where), counts, where)
+        else:
+            watched = (tuple(counts or ()), total, progress if total else None)
+            texts, log, where = self.execute(deck, [RESULTS], origin, "deck", watched)
+            records = check_counts(parse_results(texts[RESULTS], schema, where), counts, where)
+            self.store(key, deck, log, texts)
         if progress and total:
             progress(total, total)
         return records
 
+    def outputs(self, deck: str, includes: list[Path], names: list[str], origin: str,
+                stem: str = "deck") -> dict[str, str]:
+        """Runs a deck, or serves it from the cache; the text of each file it must write.
+        An output that is missing or empty is an error."""
+        key = self.key(deck, includes)
+        cached = self.cached(key, names)
+        if cached is not None:
+            return cached
+        texts, log, where = self.execute(deck, names, origin, stem)
+        for name, text in texts.items():
+            if not text.strip():
+                raise SpiceError(f"{where}: {name} is empty")
+        self.store(key, deck, log, texts)
+        return texts
+
+    # Cache
+
+    def key(self, deck: str, includes: list[Path]) -> str | None:
+        return cache_key(deck, includes, self.binary) if self.cache_dir is not None else None
+
+    def cached(self, key: str | None, names: list[str]) -> dict[str, str] | None:
+        if key is None:
+            return None
+        entry = self.cache_dir / key
+        if not all((entry / name).is_file() for name in names):
+            return None
+        self.hits += 1
+        return {name: (entry / name).read_text() for name in names}
+
+    def store(self, key: str | None, deck: str, log: str, texts: dict[str, str]) -> None:
+        if key is None:
+            return
+        staging = self.cache_dir / f".{key}.{self.worker}"
+        shutil.rmtree(staging, ignore_errors=True)
+        staging.mkdir(parents=True)
+        (staging / "deck.sp").write_text(deck)
+        (staging / "ngspice.log").write_text(log)
+        for name, text in texts.items():
+            (staging / name).write_text(text)
+        try:
+            staging.rename(self.cache_dir / key)
+        except OSError:
+            shutil.rmtree(staging, ignore_errors=True)
+
+    # Session
+
+    def execute(self, deck: str, names: list[str], origin: str, stem: str,
+                watched: tuple | None = None) -> tuple[dict[str, str], str, str]:
+        """One ngspice session on the deck: the text of each named output, the log and the
+        origin for messages. A non-zero exit, an abort word in the log or an output, and a
+        missing output are errors."""
+        folder = self.run_dir
+        folder.mkdir(parents=True, exist_ok=True)
+        deck_path, log_path = folder / f"{stem}.sp", folder / f"{stem}.log"
+        standard = folder / f"{stem}.stdout", folder / f"{stem}.stderr"
+        for stale in (deck_path, log_path, *standard, *(folder / name for name in names)):
+            stale.unlink(missing_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        deck_path.write_text(deck)
+        if not shutil.which(self.binary):
+            raise SpiceError(f"{self.binary} is not on PATH")
+
+        environment_ = dict(os.environ, OMP_NUM_THREADS="1")
+        # Two files, so that a block of buffered stdout never splits a line of stderr
+        with open(standard[0], "w") as output, open(standard[1], "w") as errors:
+            process = subprocess.Popen([self.binary, "-b", deck_path.name], cwd=folder,
+                                       env=environment_, stdout=output, stderr=errors)
+            if watched and watched[2]:
+                watch(process, folder / RESULTS, *watched)
+            else:
+                process.wait()
+        log = (standard[0].read_text(errors="replace") + "\n"
+               + standard[1].read_text(errors="replace"))
+        log_path.write_text(log)
+        for path in standard:
+            path.unlink()
+        self.runs += 1
+
+        where = f"{origin} (deck {deck_path})"
+        if process.returncode != 0:
+            raise SpiceError(f"{where}: ngspice exited {process.returncode}\n{log[-2000:]}")
+        check_log(log, where)
+        texts = {}
+        for name in names:
+            path = folder / name
+            if not path.is_file():
+                raise SpiceError(f"{where}: no {name} written")
+            texts[name] = path.read_text()
+            check_log(texts[name], where)
+        return texts, log, where
+
 
 def watch(process: subprocess.Popen, results: Path, tags: tuple, total: int,
-          progress: Callable[[int, int], None] | None) -> None:
+          progress: Callable[[int, int], None]) -> None:
     """Wait for ngspice, counting its result lines for progress."""
     reported = 0
     while True:
         try:
-            process.wait(timeout=POLL_SECONDS if progress else None)
+            process.wait(timeout=POLL_SECONDS)
             return
         except subprocess.TimeoutExpired:
             pass

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------------------
 
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -380,7 +381,7 @@ def test_failing_transients_stop_early_and_leave_the_end_check_to_passing_ones(s
     (point,) = run_deck(signoff_config, tmp_path, threshold)
     outcome = model(above(threshold))
     check(point, outcome)
-    log = (tmp_path / "build" / "runs").glob("*/ngspice.out")
+    log = (tmp_path / "build" / "runs").glob("*/deck.log")
     stops = sum(text.count("condition met") for text in (path.read_text() for path in log))
     assert stops > 0
     assert point["tend_ps"] == pytest.approx(point["tstop_ps"], rel=1e-5)
@@ -432,3 +433,11 @@ def test_step_limit_leaves_no_whole_number_of_steps(stop):
     count = stop / immunity.max_step(stop)
     assert count == pytest.approx(immunity.STEPS_PER_RUN + 0.5)
     assert abs(count - round(count)) > 0.4
+
+
+def test_result_codes_of_the_deck_label_table_are_those_decoded():
+    text = (Path(immunity.__file__).parent / "decks" / "immunity.sp.j2").read_text()
+    start = text.index("* Result code of a point")
+    rows = text[start:text.index("set wr_singlescale", start)]
+    labelled = {int(code): name for code, name in re.findall(r"(\d)  (\w+)", rows)}
+    assert labelled == immunity.STATUS

@@ -9,7 +9,7 @@ import pytest
 from irna.liberty.receivers import write_models
 from irna.prove import companion
 from irna.prove.companion import CompanionError, judged, read_all
-from irna.receiver import Model, SegmentModel, Table
+from irna.receiver.tables import Model, SegmentModel, Table
 
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLE = ROOT / "libs" / "irna_sky130_fd_sc_hd__tt.lib"

@@ -10,7 +10,8 @@ import pytest
 
 from irna import config, context, netlist, probe
 from irna.dc import ThresholdError, dc_height, unity_gain
-from irna.spice import Runner, Schema, environment
+from irna.spice import Runner, Schema
+from irna.templates import environment
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from irna.left_out import (INCLUDES, StudyError, arcs_of, configuration, left_out, limits_of,
+from irna.studies.left_out import (INCLUDES, StudyError, arcs_of, configuration, left_out, limits_of,
                            by_load, medians, pairs, reading, reference_rows, variants)
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -38,7 +38,7 @@ def nand_result(out_of_bound=None):
                                       "fall_transition"), 1)}
     pins = {}
     for pin in ("A", "B"):
-        pins[pin] = {"sense": "negative_unate", "states": ["-"], "vil": 0.7, "vih": 0.95,
+        pins[pin] = {"sense": "negative_unate", "states": ["none"], "vil": 0.7, "vih": 0.95,
                      "capacitance": {"rise": 2.4e-15, "fall": 2.2e-15},
                      "noise": {kind: table(0.8 + 0.1 * n) for n, kind in enumerate(KINDS)},
                      "nldm": copy.deepcopy(nldm),
@@ -163,10 +163,10 @@ def test_rows_match_the_configuration_name_and_the_cell(tmp_path):
 
 
 @pytest.mark.parametrize("row, message", [
-    (f"left_out:noise:irna-ci/{NAND}/A  reason", "is not left_out:noise:NAME/CELL/PIN/KIND"),
-    (f"left_out:noise:irna-ci/{NAND}/A/middle  reason", "is not left_out:noise"),
-    (f"left_out:noise:irna-ci/{NAND}//low  reason", "is not left_out:noise"),
-    (f"left_out:nldm:irna-ci/{NAND}/A/low  reason", "is not left_out:noise"),
+    (f"left_out:noise:irna-ci/{NAND}/A  reason", "is not left_out:CHECK:NAME/CELL/PIN/WHAT"),
+    (f"left_out:noise:irna-ci/{NAND}/A/middle  reason", "names kind middle"),
+    (f"left_out:noise:irna-ci/{NAND}//low  reason", "is not left_out:CHECK"),
+    (f"left_out:nldm:irna-ci/{NAND}/A/low  reason", "CHECK one of noise, receiver"),
     (f"left_out:noise:irna-ci/{NAND}/A/low", "has no reason"),
 ])
 def test_garbled_row_fails(tmp_path, row, message):

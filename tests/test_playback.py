@@ -10,7 +10,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from irna.cell import state_name
 from irna.kit import corner, load_kit
+from irna.liberty.function import Function, sensitising_states
+from irna.liberty.header import LibertyError
+from irna.prove import bench
 from irna.prove import playback as pb
 from irna.table import Table2D
 
@@ -184,34 +188,34 @@ def test_function_operators():
              ("A^B&C", {"A": 1, "B": 1, "C": 0}, 0), ("!A&B", {"A": 0, "B": 0}, 0),
              ("(A&!B)|1", {"A": 0, "B": 1}, 1)]
     for text, values, expected in cases:
-        assert pb.Function(text)(values) == expected, text
+        assert Function(text)(values) == expected, text
 
 
 def test_states_of_nand():
-    assert pb.sensitising_states(pb.Function("!(A&B)"), "A", ["A", "B"]) == [{"B": 1}]
+    assert sensitising_states(Function("!(A&B)"), "A", ["A", "B"]) == [{"B": 1}]
 
 
 def test_states_of_nor():
-    assert pb.sensitising_states(pb.Function("!(A|B|C)"), "B", ["A", "B", "C"]) == \
+    assert sensitising_states(Function("!(A|B|C)"), "B", ["A", "B", "C"]) == \
         [{"A": 0, "C": 0}]
 
 
 def test_states_of_xnor():
-    assert pb.sensitising_states(pb.Function("!(A^B)"), "A", ["A", "B"]) == [{"B": 0}, {"B": 1}]
+    assert sensitising_states(Function("!(A^B)"), "A", ["A", "B"]) == [{"B": 0}, {"B": 1}]
 
 
 def test_states_of_mux():
-    function = pb.Function("(A0&!S)|(A1&S)")
+    function = Function("(A0&!S)|(A1&S)")
     inputs = ["A0", "A1", "S"]
-    assert pb.sensitising_states(function, "A0", inputs) == [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
-    assert pb.sensitising_states(function, "S", inputs) == [{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}]
-    assert pb.state_name({"A0": 0, "A1": 1}) == "A00A11"
+    assert sensitising_states(function, "A0", inputs) == [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
+    assert sensitising_states(function, "S", inputs) == [{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}]
+    assert state_name({"A0": 0, "A1": 1}) == "A00A11"
 
 
 def test_garbled_function_fails():
     for text in ("A &", "(A|B", "A % B", ""):
-        with pytest.raises(pb.PlaybackError):
-            pb.Function(text)
+        with pytest.raises(LibertyError):
+            Function(text)
 
 
 # ------------------------------------------------------------------------------------------
@@ -263,18 +267,18 @@ def test_garbled_liberty_fails(tmp_path, monkeypatch, capsys):
 def test_netlist_without_the_cell_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
-    with pytest.raises(pb.PlaybackError, match=f"holds no .subckt {NAND4}"):
-        pb.subckt_ports(netlist, NAND4)
+    with pytest.raises(bench.BenchError, match=f"holds no .subckt {NAND4}"):
+        bench.subckt_ports(netlist, NAND4)
 
 
 def test_unknown_port_fails():
-    facts = pb.CellFacts(INVERTER, pb.Function("!A"), ["A"], "Y", {}, [])
-    with pytest.raises(pb.PlaybackError, match="port KAPWR"):
-        pb.port_nodes(["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y"], facts)
+    facts = bench.CellFacts(INVERTER, Function("!A"), ["A"], "Y", {}, [])
+    with pytest.raises(bench.BenchError, match="port KAPWR"):
+        bench.port_nodes(["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y"], facts)
 
 
 def test_no_table_and_no_row_leaves_every_table_unlisted(tmp_path, monkeypatch):
-    facts = pb.CellFacts(INVERTER, pb.Function("!A"), ["A"], "Y", {}, [])
+    facts = bench.CellFacts(INVERTER, Function("!A"), ["A"], "Y", {}, [])
     monkeypatch.setattr(pb, "read_cell", lambda path, cell: facts)
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
@@ -293,8 +297,8 @@ def test_timestep_too_small_fails(tmp_path, monkeypatch):
                     "echo 'doAnalyses: TRAN:  Timestep too small; time = 2.1e-10'\nexit 0\n")
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{binary}:/usr/bin:/bin")
-    with pytest.raises(pb.PlaybackError, match="Timestep too small"):
-        pb.run_session(tmp_path / "run", "session", "* deck\n.end\n")
+    with pytest.raises(bench.BenchError, match="Timestep too small"):
+        bench.session(bench.bench_runner(tmp_path / "run"), "session", "* deck\n.end\n")
 
 
 def test_short_transient_fails():
@@ -306,8 +310,8 @@ def test_short_transient_fails():
 
 
 def test_result_file_without_closing_line_fails():
-    with pytest.raises(pb.PlaybackError, match="closing line"):
-        pb.parse_records("height point=0 h_mv=810 rail=0 transients=12\n", "case")
+    with pytest.raises(bench.BenchError, match="closing line"):
+        bench.parse_records("height point=0 h_mv=810 rail=0 transients=12\n", "case")
 
 
 # ------------------------------------------------------------------------------------------
@@ -334,7 +338,7 @@ def write_inverter_library(folder: Path) -> Path:
     table = sloped_table().as_dict()
     nldm = {"index_1": [1e-11, 1e-10], "index_2": [1e-15, 1e-14],
             "values": [[2e-11, 3e-11], [4e-11, 5e-11]]}
-    pin = {"sense": "negative_unate", "states": ["-"], "vil": 0.71, "vih": 0.98,
+    pin = {"sense": "negative_unate", "states": ["none"], "vil": 0.71, "vih": 0.98,
            "capacitance": {"rise": 2.3e-15, "fall": 2.2e-15},
            "noise": {kind: table for kind in NOISE_KINDS},
            "nldm": {name: nldm for name in NLDM_TABLES}}
@@ -348,27 +352,27 @@ def write_inverter_library(folder: Path) -> Path:
 def test_nand4_pin_a_single_point(tmp_path):
     header, netlist = write_bench_files(tmp_path, NAND4)
     inputs = ["A", "B", "C", "D"]
-    facts = pb.CellFacts(NAND4, pb.Function("!(A&B&C&D)"), inputs, "Y", {}, [])
-    nodes = pb.port_nodes(pb.subckt_ports(netlist, NAND4), facts)
-    bench = pb.Bench(tmp_path / "run", header, netlist, 1.8, 20e-12, facts, nodes)
+    facts = bench.CellFacts(NAND4, Function("!(A&B&C&D)"), inputs, "Y", {}, [])
+    nodes = bench.port_nodes(bench.subckt_ports(netlist, NAND4), facts)
+    nand4 = pb.Bench(tmp_path / "run", header, netlist, 1.8, 20e-12, facts, nodes)
 
-    states = {"A": pb.sensitising_states(facts.function, "A", inputs)}
+    states = {"A": sensitising_states(facts.function, "A", inputs)}
     assert states["A"] == [{"B": 1, "C": 1, "D": 1}]
-    levels = pb.measure_levels(bench, states)
+    levels = pb.measure_levels(nand4, states)
     vil, vih = pb.pin_thresholds(levels, "A")
 
     point = pb.Point("A", "low", 3e-9, 3e-15, 0.0)
-    pb.measure_heights(bench, "A", states["A"][0], [point], (vil, vih))
+    pb.measure_heights(nand4, "A", states["A"][0], [point], (vil, vih))
     print(f"nand4_1 A: VIL {vil:.4f} V, VIH {vih:.4f} V, H(3 ns, 3 fF, low) "
-          f"{point.h_direct:.4f} V, {bench.transients} transients, "
-          f"width error {bench.width_error * 1e12:.4f} ps")
+          f"{point.h_direct:.4f} V, {nand4.transients} transients, "
+          f"width error {nand4.width_error * 1e12:.4f} ps")
 
     # Measured here: VIL 0.713 V, VIH 0.894 V, H 0.810 V
     assert vil == pytest.approx(0.713, abs=0.01)
     assert vih == pytest.approx(0.894, abs=0.02)
     assert point.h_direct == pytest.approx(0.81, abs=0.01)
-    assert bench.transients == 12
-    assert bench.width_error < 0.5e-12
+    assert nand4.transients == 12
+    assert nand4.width_error < 0.5e-12
 
 
 @needs_ngspice

@@ -7,10 +7,11 @@ import math
 import numpy as np
 import pytest
 
-from irna.prediction import Equations, PredictionError, predict, rest_point
-from irna.prove import stage
-from irna.prove.stage import Case, Outcome, StageError, listed_models, prediction_figures
-from irna.receiver import Model, SegmentModel, Table
+from irna.receiver.prediction import Equations, PredictionError, predict, rest_point
+from irna.receiver.tables import Model, SegmentModel, Table
+from irna.stage.cases import Case, StageError
+from irna.stage.outcome import Outcome
+from irna.stage.bench import case_row, listed_models, model_key, prediction_figures
 
 CELL = "nokit_cell"
 AXIS = [-0.2, 2.0]
@@ -262,9 +263,16 @@ def test_listed_models_of_the_cell_and_configuration(tmp_path):
         f"left_out:receiver:irna/{CELL}/B/A1     other configuration\n"
         f"left_out:receiver:irna-ci/{CELL}x/A/B1 other cell\n"
         f"left_out:noise:irna-ci/{CELL}/A/low    other kind\n"
-        f"  left_out:receiver:irna-ci/{CELL}/B/A0\n")
+        f"  left_out:receiver:irna-ci/{CELL}/B/A0  indented\n")
     assert listed_models(pending, "irna-ci", CELL) == {f"{CELL}/A/B1", f"{CELL}/B/A0"}
     assert listed_models(None, "irna-ci", CELL) == set()
+
+
+def test_listed_model_without_a_reason_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(f"left_out:receiver:irna-ci/{CELL}/B/A0\n")
+    with pytest.raises(StageError, match="has no reason"):
+        listed_models(pending, "irna-ci", CELL)
 
 
 def test_missing_pending_list_fails(tmp_path):
@@ -274,13 +282,13 @@ def test_missing_pending_list_fails(tmp_path):
 
 def test_stage_finds_the_model_of_a_pin_without_side_inputs():
     model = one_node(1e-5, 0.9, 3e-15, 2e-15)
-    assert stage.model_key(CELL, case(pin="A", state={})) == model.key
+    assert model_key(CELL, case(pin="A", state={})) == model.key
 
 
 def test_stage_finds_the_model_of_a_pin_with_side_inputs():
     model = one_node(1e-5, 0.9, 3e-15, 2e-15)
     model.state = {"B": 0, "C": 1}
-    assert stage.model_key(CELL, case(pin="A", state={"B": 0, "C": 1})) == model.key
+    assert model_key(CELL, case(pin="A", state={"B": 0, "C": 1})) == model.key
 
 
 
@@ -290,7 +298,7 @@ def test_stage_finds_the_model_of_a_pin_with_side_inputs():
 
 def test_input_matches_scipy_pchip_between_samples():
     from scipy.interpolate import PchipInterpolator
-    from irna.prediction import Input
+    from irna.receiver.prediction import Input
     time = np.array([0.0, 1e-12, 3e-12, 4e-12, 7e-12])
     vin = np.array([0.0, 0.2, 0.9, 1.0, 0.4])
     wave, reference = Input(time, vin), PchipInterpolator(time, vin)
@@ -301,7 +309,7 @@ def test_input_matches_scipy_pchip_between_samples():
 
 
 def test_window_within_a_millivolt_of_its_chord_is_quiet_and_one_just_past_is_not():
-    from irna.prediction import QUIET_MOVE, QUIET_WINDOW, windows
+    from irna.receiver.prediction import QUIET_MOVE, QUIET_WINDOW, windows
     time = np.arange(2 * QUIET_WINDOW + 1) * 1e-12
     vin = np.linspace(0.0, 0.5, len(time))
     bent = vin.copy()
@@ -319,4 +327,4 @@ def test_a_failed_prediction_is_counted_and_left_out_of_the_worst():
     assert figures["predict_failed"] == 1
     assert figures["predict_cases"] == 1
     assert figures["predict_worst_mv"] == pytest.approx(3.0)
-    assert stage.case_row(failed)[-2:] == ["failed", ""]
+    assert case_row(failed)[-2:] == ["failed", ""]

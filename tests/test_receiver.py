@@ -9,14 +9,15 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from irna import config, flow, receiver
+from irna import config, flow
+from irna.receiver import tables as receiver
 from irna.config import ConfigError
-from irna.receiver import (CURRENT_FLOOR, KEEP_VOLTAGE, Capacitor, Grid, Model, OutsideAxes,
-                           ReceiverError, Segment, SegmentModel, Table, TwoStage,
-                           capacitance_allowance, current_allowance, devices_of, elements_of,
-                           grid_of, interpolated, keep_points, model_dict, model_from_dict,
-                           parse_capacitances, parse_currents, parse_state, topology,
-                           uniform_axis)
+from irna.receiver.tables import (CURRENT_FLOOR, KEEP_VOLTAGE, Grid, Model, SegmentModel, Table,
+                                  capacitance_allowance, current_allowance, grid_of, interpolated,
+                                  keep_points, model_dict, model_from_dict, parse_capacitances,
+                                  parse_currents, uniform_axis)
+from irna.receiver.topology import (Capacitor, Device, OutsideAxes, ReceiverError, Segment,
+                                    TwoStage, devices_of, elements_of, topology)
 
 CASES = Path(__file__).parent / "cases" / "receiver"
 NAND = "sky130_fd_sc_hd__nand2_1"
@@ -62,7 +63,7 @@ def segments_by_ends(shape):
 def test_kit_lines_give_devices_with_their_four_nodes():
     devices = devices_of(NAND_KIT, NAND)
     assert [device.name for device in devices] == ["X0", "X1", "X2", "X3"]
-    assert devices[2] == receiver.Device("X2", "VGND", "B", "a_113_47#", "VNB",
+    assert devices[2] == Device("X2", "VGND", "B", "a_113_47#", "VNB",
                                          "sky130_fd_pr__nfet_01v8 w=650000u l=150000u")
     assert devices[3].line({"a_113_47#": "n0", "A": "g", "Y": "out", "VNB": "vgnd"}, "_1") \
         == "X3_1 n0 g out vgnd sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
@@ -398,9 +399,8 @@ def nand_a():
 def reach(monkeypatch):
     served = {}
     monkeypatch.setattr(receiver, "render", lambda *args, **keys: "* reach deck")
-    monkeypatch.setattr(receiver, "run_deck",
-                        lambda deck, includes, build, outputs, origin:
-                        {"reach.txt": served["text"]})
+    monkeypatch.setattr(receiver, "run_tables",
+                        lambda runner, deck, includes, output, origin: served["text"])
     return served
 
 
@@ -410,7 +410,7 @@ REACH_POINTS = len(uniform_axis(-0.2, 2.0, receiver.REACH_STEP)) ** 2
 @pytest.mark.parametrize("first, last", [(0.35, 1.1), (1.1, 0.35)])
 def test_node_range_is_its_least_and_greatest_value_widened(reach, nand_a, first, last):
     reach["text"] = reach_text([first] + [0.7] * (REACH_POINTS - 2) + [last])
-    ranges = receiver.node_ranges(nand_a, reach_context(), Path("unused"))
+    ranges = receiver.node_ranges(nand_a, reach_context(), None)
     assert list(ranges) == ["a_113_47#"]
     margin = receiver.REACH_MARGIN
     assert ranges["a_113_47#"] == pytest.approx((0.35 - margin, 1.1 + margin))
@@ -418,13 +418,13 @@ def test_node_range_is_its_least_and_greatest_value_widened(reach, nand_a, first
 
 def test_node_range_stays_within_the_rail_margin(reach, nand_a):
     reach["text"] = reach_text([-0.05] + [0.7] * (REACH_POINTS - 2) + [1.85])
-    ranges = receiver.node_ranges(nand_a, reach_context(), Path("unused"))
+    ranges = receiver.node_ranges(nand_a, reach_context(), None)
     assert ranges["a_113_47#"] == pytest.approx((-0.2, 2.0))
 
 
 def test_one_node_topology_needs_no_reach_deck(reach):
     shape = topology(devices_of(INV_KIT, INV), INV, "A", {}, "Y")
-    assert receiver.node_ranges(shape, reach_context(), Path("unused")) == {}
+    assert receiver.node_ranges(shape, reach_context(), None) == {}
 
 
 @pytest.mark.parametrize("change, message", [
@@ -436,7 +436,7 @@ def test_short_or_garbled_reach_output_fails(reach, nand_a, change, message):
     lines = reach_text([0.7] * REACH_POINTS).splitlines()
     reach["text"] = "\n".join(change(lines)) + "\n"
     with pytest.raises(ReceiverError, match=message):
-        receiver.node_ranges(nand_a, reach_context(), Path("unused"))
+        receiver.node_ranges(nand_a, reach_context(), None)
 
 
 def test_reach_row_one_value_short_fails_with_the_deck_named(reach, nand_a):
@@ -444,7 +444,7 @@ def test_reach_row_one_value_short_fails_with_the_deck_named(reach, nand_a):
     lines[4] = lines[4].split()[0]
     reach["text"] = "\n".join(lines) + "\n"
     with pytest.raises(ReceiverError, match="node reach"):
-        receiver.node_ranges(nand_a, reach_context(), Path("unused"))
+        receiver.node_ranges(nand_a, reach_context(), None)
 
 
 # ------------------------------------------------------------------------------------------
@@ -542,23 +542,6 @@ def test_capacitance_point_index_off_the_grid_or_repeated_fails(index):
 # ------------------------------------------------------------------------------------------
 # States and stored models
 # ------------------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("text, pin, inputs, state", [
-    ("B0C0", "A", ["A", "B", "C"], {"B": 0, "C": 0}),
-    ("A1C0", "B", ["C", "B", "A"], {"A": 1, "C": 0}),
-    ("none", "A", ["A"], {}),
-    ("A11A20", "B1", ["A1", "A2", "B1"], {"A1": 1, "A2": 0})])
-def test_state_names_read_back(text, pin, inputs, state):
-    assert parse_state(text, pin, inputs) == state
-
-
-@pytest.mark.parametrize("text, message", [
-    ("C0B0", "does not give B"), ("B0", "does not give C"), ("B0C2", "does not give C"),
-    ("B0C0D1", "'D1' left after"), ("none", "does not give B")])
-def test_garbled_state_names_fail(text, message):
-    with pytest.raises(ReceiverError, match=message):
-        parse_state(text, "A", ["A", "B", "C"])
-
 
 def stored_model():
     axis = [-0.2, 0.7, 2.0]

@@ -9,13 +9,13 @@ import pytest
 
 from irna.liberty.receivers import write_models
 from irna.prove import receiver_check
-from irna.prove.playback import parse_records, run_session
+from irna.prove.bench import bench_runner, parse_records, session
 from irna.prove.receiver_check import (SLOPE, CheckError, CurrentCheck, RampCheck,
                                        apply_records, capacitance_error_pct, check_cell,
                                        clear_of_steps, current_ratio, grid_point, least_points,
                                        off_grid_point, ramp_capacitance, ramp_points,
                                        render_deck, worst_current, worst_ramp)
-from irna.receiver import Model, SegmentModel, Table
+from irna.receiver.tables import Model, SegmentModel, Table
 
 VDD = 1.8
 INV = "sky130_fd_sc_hd__inv_1"
@@ -81,7 +81,7 @@ def test_deck_reads_a_linear_capacitor_and_its_leak(tmp_path):
                        [{"index": 0, "levels": [("n0_s0", 0.9)], "probe": "n0_s0"}],
                        [{"index": 0, "levels": [("n0_s0", 0.9)], "probe": "n0_s0",
                          "ramped": "n0_s0"}], "linear.txt")
-    apply_records(run_session(tmp_path, "linear", deck), currents, ramps, "linear")
+    apply_records(session(bench_runner(tmp_path), "linear", deck), currents, ramps, "linear")
 
     assert currents[0].direct == pytest.approx(-0.9e-9, rel=1e-5)
     assert ramps[0].direct == pytest.approx(0.5e-15, rel=1e-4)
@@ -278,8 +278,8 @@ def test_other_supply_or_missing_header_fails(bench):
 
 def test_garbled_result_line_fails(bench, monkeypatch):
     models, netlist, header, folder = bench
-    monkeypatch.setattr(receiver_check, "run_session",
-                        lambda folder, stem, deck: parse_records("current 0 1e-6\nend\n", stem))
+    monkeypatch.setattr(receiver_check, "session",
+                        lambda runner, stem, deck: parse_records("current 0 1e-6\nend\n", stem))
     with pytest.raises(CheckError, match="unparsed result line"):
         check_cell(models, INV, folder, header, netlist, VDD)
 

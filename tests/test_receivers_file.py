@@ -13,7 +13,8 @@ from irna import flow
 from irna.liberty.header import LibertyError
 from irna.liberty.receivers import (capacitor_text, path_beside, read_capacitors, read_models,
                                     write_models)
-from irna.receiver import Model, ReceiverError, SegmentModel, Table, model_dict
+from irna.receiver.tables import Model, SegmentModel, Table, model_dict
+from irna.receiver.topology import ReceiverError
 
 NAND = "sky130_fd_sc_hd__nand2_1"
 INV = "sky130_fd_sc_hd__inv_1"

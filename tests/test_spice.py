@@ -47,7 +47,7 @@ def test_aborted_second_transient_fails_and_is_not_cached(tmp_path):
     # The deck really reached its closing marker, as in the design review
     written = (runner.run_dir / "results.txt").read_text()
     assert written.splitlines()[-1] == DONE
-    log = (runner.run_dir / "ngspice.out").read_text()
+    log = (runner.run_dir / "deck.log").read_text()
     assert "Timestep too small" in log and "tran simulation(s) aborted" in log
 
     cache = tmp_path / "cache"

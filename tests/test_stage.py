@@ -10,11 +10,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from irna.prove import stage
-from irna.prove.stage import (Case, Outcome, StageError, band, crossing, flip_rop, glitch_of,
-                              lumped_rip, near_flip, output_peak, pairs_of, read_case_file,
-                              read_waveform, replays_over, set_figures, slew_2080,
-                              sweep_findings, worst_replay)
+from irna.stage.cases import Case, StageError, read_case_file, sweep_cases
+from irna.stage.waveform import Waveform, crossing, glitch_of, output_peak, read_waveform, slew_2080
+from irna.stage.outcome import Outcome, band, flip_rop, near_flip, outcome_of, pairs_of, set_figures
+from irna.stage.replay import REPLAY_BOUND, replay_nodes, replays_over, worst_replay
+from irna.stage.sweeps import sweep_findings
+from irna.stage.bench import LUMPED_FACTOR, driver_text, greatest_load, lumped_rip, measure
+from irna.stage.generate import file_text
+from irna.liberty.function import Function
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -253,7 +256,7 @@ def test_case_file_reads_cases_sweeps_and_the_lumped_case():
     assert found.cases[0].cc == pytest.approx(50e-15)
     assert found.lumped == "low_one"
     assert found.sweeps[0].values["slew"][0] == pytest.approx(20e-12)
-    assert len(stage.sweep_cases(found.sweeps[0])) == 20
+    assert len(sweep_cases(found.sweeps[0])) == 20
 
 
 def test_garbled_case_file_fails():
@@ -268,7 +271,7 @@ def test_missing_case_file_fails(tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (("drive = 1", "drive = 3"), "drive 3"),
-    (('state = "B0C0"', 'state = "B0"'), "exactly"),
+    (('state = "B0C0"', 'state = "B0"'), "does not give C"),
     (('pin = "A"', 'pin = "D"'), "not an input"),
     (('lumped = "low_one"', 'lumped = "none"'), "lumped case"),
     (("cc_ff = 50", "cc_ff = -50"), "positive"),
@@ -312,7 +315,7 @@ def bench_files(folder: Path) -> tuple[Path, Path]:
              ".param vdd=1.8"]
     header.write_text("\n".join(lines) + "\n")
     netlist = folder / "cells.spice"
-    netlist.write_text(stage.driver_text(kit.cell_spice, kit.library).replace(
+    netlist.write_text(driver_text(kit.cell_spice, kit.library).replace(
         "irna_stage_inv_1", INV))
     return header, netlist
 
@@ -323,15 +326,15 @@ SAMPLE = Path(__file__).parent.parent / "libs" / "irna_sky130_fd_sc_hd__tt.lib"
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_inverter_stage_replays_and_meets_the_lumped_form(tmp_path):
     header, netlist = bench_files(tmp_path)
-    result = stage.measure(SAMPLE, INV, CASES / "stages_small.toml", "sky130hd",
+    result = measure(SAMPLE, INV, CASES / "stages_small.toml", "sky130hd",
                            tmp_path / "run", header, netlist, VDD)
     assert [item.case.name for item in result.outcomes] == ["low_lumped", "high_one"]
     for item in result.outcomes:
         assert 0.1 < item.rip < VDD
-        assert item.replay_gap < stage.REPLAY_BOUND
-    assert 1 / stage.LUMPED_FACTOR < result.figures["lumped_ratio"] < stage.LUMPED_FACTOR
-    assert result.figures["lumped_ratio_cc_doubled"] < 1 / stage.LUMPED_FACTOR
-    assert result.figures["lumped_ratio_cc_halved"] > stage.LUMPED_FACTOR
+        assert item.replay_gap < REPLAY_BOUND
+    assert 1 / LUMPED_FACTOR < result.figures["lumped_ratio"] < LUMPED_FACTOR
+    assert result.figures["lumped_ratio_cc_doubled"] < 1 / LUMPED_FACTOR
+    assert result.figures["lumped_ratio_cc_halved"] > LUMPED_FACTOR
     assert result.holds[1] > result.holds[2] > result.holds[8] > 0
 
 
@@ -340,30 +343,18 @@ def test_unknown_kit_fails(tmp_path):
     header.write_text("* none\n")
     netlist.write_text(f".subckt {INV} A VGND VNB VPB VPWR Y\nr1 A Y 1k\n.ends\n")
     with pytest.raises(StageError, match="nokit"):
-        stage.measure(SAMPLE, INV, CASES / "stages_small.toml", "nokit", tmp_path / "run",
+        measure(SAMPLE, INV, CASES / "stages_small.toml", "nokit", tmp_path / "run",
                       header, netlist, VDD)
 
 
-def test_state_of_pins_whose_names_end_in_digits():
-    inputs = ["A1", "A2", "B1", "B2", "C1"]
-    assert stage.parse_state("A21B10B20C10", "A1", inputs, "case") == \
-        {"A2": 1, "B1": 0, "B2": 0, "C1": 0}
-    with pytest.raises(StageError, match="in that order"):
-        stage.parse_state("B10A21B20C10", "A1", inputs, "case")
-    with pytest.raises(StageError, match="in that order"):
-        stage.parse_state("A21B10B20C10X", "A1", inputs, "case")
-
-
 def test_written_case_file_reads_back(tmp_path):
-    from irna.prove import stage_cases
-
     cases = [Case("low_lumped", "low", "A1", {"A2": 1, "B1": 0}, 1, 55.5e-15, 50e-12, 40e-15,
                   142.4340741e-15),
              Case("low_pair_a_fast", "low", "A1", {"A2": 1, "B1": 0}, 1, 9.4757e-15, 20e-12,
                   16.935e-15, 0.5e-15, pair="low_pair_a")]
     base = Case("sweep_low", "low", "A1", {"A2": 1, "B1": 0}, 1, 100e-15, 50e-12, 20e-15, 3e-15)
     path = tmp_path / "stages.toml"
-    path.write_text(stage_cases.file_text({"cell_x": (cases, [base])}, "python -m test"))
+    path.write_text(file_text({"cell_x": (cases, [base])}, "python -m test"))
     found = read_case_file(path, "cell_x", ["A1", "A2", "B1"])
     assert [item.name for item in found.cases] == ["low_lumped", "low_pair_a_fast"]
     assert found.cases[0].load == pytest.approx(142.4340741e-15, rel=1e-6)
@@ -380,21 +371,19 @@ def run_of(pin_end, output_end, output_peak_value=1.8 - 0.3):
     output = np.interp(time, [0, 0.3e-9, 0.5e-9, 4e-9],
                        [1.8, 1.8, output_peak_value, output_end])
     aggressor = np.interp(time, [0, 0.2e-9, 0.4e-9, 4e-9], [0, 0, 1.8, 1.8])
-    return stage.Waveform(time, pin, output, aggressor)
+    return Waveform(time, pin, output, aggressor)
 
 
 def test_runs_that_end_too_early_fail():
-    from irna.prove.playback import Function
-
     function = Function("!A")
-    ok = stage.outcome_of(case(), run_of(0.059, 1.8 - 0.149), function, 0.7, 0.9, VDD)
+    ok = outcome_of(case(), run_of(0.059, 1.8 - 0.149), function, 0.7, 0.9, VDD)
     assert ok.rip == pytest.approx(0.6)
     assert ok.rop == pytest.approx(0.3)
     assert ok.flip == pytest.approx(0.9)
     with pytest.raises(StageError, match="input is still"):
-        stage.outcome_of(case(), run_of(0.061, 1.8 - 0.149), function, 0.7, 0.9, VDD)
+        outcome_of(case(), run_of(0.061, 1.8 - 0.149), function, 0.7, 0.9, VDD)
     with pytest.raises(StageError, match="output is still"):
-        stage.outcome_of(case(), run_of(0.059, 1.8 - 0.151), function, 0.7, 0.9, VDD)
+        outcome_of(case(), run_of(0.059, 1.8 - 0.151), function, 0.7, 0.9, VDD)
 
 
 def test_case_count_is_the_least_over_the_kinds_in_either_order():
@@ -408,11 +397,11 @@ def test_case_count_is_the_least_over_the_kinds_in_either_order():
 
 def test_greatest_load_is_the_last_load_of_the_delay_tables():
     # The sample's inv_1 delay tables end at 0.1424340741 pF
-    assert stage.greatest_load(SAMPLE, INV) == pytest.approx(0.1424340741e-12, rel=1e-9)
+    assert greatest_load(SAMPLE, INV) == pytest.approx(0.1424340741e-12, rel=1e-9)
 
 
 def test_replay_nodes_tie_the_other_pins_to_their_state():
     nor = Case("c", "low", "B", {"A": 1, "C": 0}, 1, 50e-15, 50e-12, 20e-15, 3e-15)
     nodes = ["a", "b", "c", "vgnd", "vgnd", "vpwr", "vpwr", "y"]
-    assert stage.replay_nodes(nor, nodes, ["A", "B", "C"], "Y") == \
+    assert replay_nodes(nor, nodes, ["A", "B", "C"], "Y") == \
         ["vpwr", "replay", "vgnd", "vgnd", "vgnd", "vpwr", "vpwr", "out"]

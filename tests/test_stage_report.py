@@ -4,7 +4,7 @@
 
 import pytest
 
-from irna.prove.stage_report import FINDINGS_TITLE, ReportError, read_rows, replace_section
+from irna.stage.report import FINDINGS_TITLE, ReportError, read_rows, replace_section
 
 
 def test_findings_section_is_replaced_in_place():
@@ -28,7 +28,7 @@ def test_missing_bench_table_fails(tmp_path):
 
 
 def test_prediction_line_takes_the_worst_magnitude_in_either_order():
-    from irna.prove.stage_report import prediction_line
+    from irna.stage.report import prediction_line
     rows = [{"kind": "low", "name": "a", "error_mv": "+3.000"},
             {"kind": "low", "name": "b", "error_mv": "-7.500"},
             {"kind": "high", "name": "c", "error_mv": "-1.000"},
@@ -39,7 +39,7 @@ def test_prediction_line_takes_the_worst_magnitude_in_either_order():
 
 
 def test_prediction_line_says_when_a_kind_has_no_prediction():
-    from irna.prove.stage_report import prediction_line
+    from irna.stage.report import prediction_line
     rows = [{"kind": "low", "name": "a", "error_mv": "+3.000"},
             {"kind": "high", "name": "c", "error_mv": ""}]
     assert prediction_line(rows, "cell") == "| cell | +3.000 mV (a, 1 cases) | none predicted |"

@@ -6,8 +6,9 @@ import math
 
 import pytest
 
-from irna import immunity, wall
-from irna.wall import (FOOT_STEP, WallError, bisect_edge, centre_error, first_bracket, foot,
+from irna import immunity
+from irna.studies import wall
+from irna.studies.wall import (FOOT_STEP, WallError, bisect_edge, centre_error, first_bracket, foot,
                        interpolate, main, match, past_wall, report, span, steps_of,
                        sweep_widths)
 
@@ -242,8 +243,8 @@ def test_report_names_its_generator_and_run():
               "heights": heights, "rail": rail, "foot": 5, "span": span(edge, widths, 5),
               "cells": {"straddling": [row], "past": [row], "foot": [row]},
               "log": [{"label": "sweep", "points": 8, "transients": 40}], "seconds": 3.0}
-    text = report(result, "20261220T000000Z-0000000", "python -m irna.wall")
-    assert "Generated file" in text and "`python -m irna.wall`" in text
+    text = report(result, "20261220T000000Z-0000000", "python -m irna.studies.wall")
+    assert "Generated file" in text and "`python -m irna.studies.wall`" in text
     assert "20261220T000000Z-0000000" in text
     assert "| 102.00 | 1.000 | 1.800 (rail) |" in text
     assert "| 10% |" in text

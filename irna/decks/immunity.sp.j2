@@ -5,6 +5,16 @@
 {% include "_cell.sp.j2" %}
 
 .control
+* Search phase at a point
+*   0  first run at vdd
+*   1  run at the warm bracket's upper end, widening upward while it passes
+*   2  run at the lower end, widening downward while it fails
+*   3  bisection
+*   5  run at vdd once upward widening reaches it
+*   6  check point, one transient
+* Result code of a point, decoded by STATUS in immunity.py
+*   1  converged     2  rail     3  error     4  nonconverged
+*   5  passes        6  fails    (check points only)
 set wr_singlescale
 let vdd = {{ vdd|n }}
 let te = {{ edge|n }}

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ..cell import state_name
-from ..receiver import Model, ReceiverError, SegmentModel, Table
+from ..receiver.tables import Model, SegmentModel, Table
+from ..receiver.topology import ReceiverError
 from .header import LibertyError, as_text
 from .reader import numbers, parsed
 
@@ -131,10 +131,6 @@ def read_capacitors(text_value: str, nodes: list[str], scale: float, where: str)
             raise LibertyError(f"{where}: capacitor '{item}' names an unknown end")
         found.append((first, second, value))
     return found
-
-
-def state_key(state: dict[str, int]) -> str:
-    return state_name(state)
 
 
 def write_models(models: list[Model], corner: str, vdd: float, temperature: float,

@@ -5,18 +5,14 @@
 from __future__ import annotations
 
 import math
-from functools import lru_cache
 from pathlib import Path
 
-import jinja2
-
 from ..files import write_atomic
+from ..templates import TemplateValueError, liberty_number, render
 from ..table import Table2D, TableError
 from .header import Header, LibertyError, to_liberty
 
-TEMPLATES = Path(__file__).parent
 LIBRARY_TEMPLATE = "library.lib.j2"
-DIGITS = 10
 
 DELAY_TEMPLATE = "irna_delay_{rows}x{columns}"
 RAMP_TEMPLATE = "irna_ramp_template"
@@ -41,41 +37,6 @@ TABLES = {
 }
 NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 NOISE_KINDS = ("high", "low", "above_high", "below_low")
-
-
-# ------------------------------------------------------------------------------------------
-# Rendering
-# ------------------------------------------------------------------------------------------
-
-def number(value: float) -> str:
-    if not math.isfinite(value):
-        raise LibertyError(f"non-finite value {value} in a library")
-    return f"{value:.{DIGITS}g}"
-
-
-def row(values) -> str:
-    return ", ".join(number(value) for value in values)
-
-
-def rows(lines, indent: int) -> str:
-    """Quoted rows of a values attribute, one per line, continued with a backslash."""
-    return (", \\\n" + " " * indent).join(f'"{row(line)}"' for line in lines)
-
-
-def comment_text(value) -> str:
-    return str(value).replace("*/", "* /")
-
-
-@lru_cache(maxsize=None)
-def environment() -> jinja2.Environment:
-    environment_ = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                                      trim_blocks=True, lstrip_blocks=True)
-    environment_.filters["n"] = number
-    environment_.filters["row"] = row
-    environment_.filters["rows"] = rows
-    environment_.filters["comment"] = comment_text
-    return environment_
 
 
 # ------------------------------------------------------------------------------------------
@@ -265,7 +226,7 @@ def ramp_waveform(slews: list[float], header: Header) -> dict:
     levels = [0.0, lower, upper, 1.0]
 
     # Slews that print alike would give a repeated index entry, so merge them as printed
-    index_1 = sorted({float(number(to_liberty(slew, "time", header))) for slew in slews})
+    index_1 = sorted({float(liberty_number(to_liberty(slew, "time", header))) for slew in slews})
     return {
         "index_1": index_1,
         "index_2": levels,
@@ -299,11 +260,16 @@ def write_library(results: list[dict], header: Header, corner: str, path: Path,
         voltages.extend(cell_voltages)
         slews.extend(cell_slews)
 
-    text = environment().get_template(LIBRARY_TEMPLATE).render(
-        generator=__name__, command=command, run_id=run_id, name=library_name(corner),
-        header=header, supplies={name: header.voltage_map[name] for name in SUPPLY_NAMES},
-        capacitive_load_unit=header.capacitive_load_unit, delay_templates=delay_templates(cells),
-        ramp_template=RAMP_TEMPLATE, ramp_name=RAMP_NAME, ramp=ramp_waveform(slews, header),
-        input_voltages=voltages, cells=cells)
+    try:
+        text = render(
+            LIBRARY_TEMPLATE, generator=__name__, command=command, run_id=run_id,
+            name=library_name(corner), header=header,
+            supplies={name: header.voltage_map[name] for name in SUPPLY_NAMES},
+            capacitive_load_unit=header.capacitive_load_unit,
+            delay_templates=delay_templates(cells), ramp_template=RAMP_TEMPLATE,
+            ramp_name=RAMP_NAME, ramp=ramp_waveform(slews, header), input_voltages=voltages,
+            cells=cells)
+    except TemplateValueError as error:
+        raise LibertyError(str(error)) from None
 
     return write_atomic(path, text)

@@ -12,9 +12,10 @@ from pathlib import Path
 
 from irna.liberty.header import LibertyError
 from irna.liberty.reader import read_library
-from irna.prove.playback import (PlaybackError, bench_environment, environment, number_field,
-                                 port_nodes, read_cell, run_session, sensitising_states,
-                                 state_name, subckt_ports)
+from irna.cell import state_name
+from irna.liberty.function import sensitising_states
+from irna.prove.bench import (BenchError, bench_environment, bench_runner, number_field,
+                              port_nodes, read_cell, render, session, subckt_ports)
 
 # Input ramp
 RAMP_SLEW = 100e-12
@@ -175,7 +176,7 @@ def pin_results(records: list[tuple[str, dict]], written: dict, vdd: float,
             charge = number_field(fields, "charge_fc", origin) * 1e-15
             stop = number_field(fields, "tstop_ps", origin)
             end = number_field(fields, "tend_ps", origin)
-        except PlaybackError as error:
+        except BenchError as error:
             raise CapacitanceError(str(error)) from None
         # Both are echoed with six digits, so one part in 1e5 is allowed
         if end < stop * (1 - 1e-5):
@@ -245,7 +246,7 @@ def measure(lib_path: Path, cell: str, folder: Path, header: Path,
     try:
         facts = read_cell(lib_path, cell)
         nodes = port_nodes(subckt_ports(netlist, cell), facts)
-    except PlaybackError as error:
+    except BenchError as error:
         raise CapacitanceError(str(error)) from None
     if not header.is_file():
         raise CapacitanceError(f"SPICE header not found: {header}")
@@ -269,14 +270,14 @@ def run_tasks(folder: Path, header: Path, netlist: Path, cell: str, nodes: list[
               output: str, inputs: list[str], load: float, tasks: list[dict],
               vdd: float) -> list[tuple[str, dict]]:
     stop = START + RAMP_SLEW / RAMP_SPAN + TAIL
-    deck = environment().get_template("capacitance.sp.j2").render(
-        header=header.resolve(), netlist=netlist.resolve(), cell=cell, nodes=nodes, vdd=vdd,
-        output=output.lower(), inputs=[pin.lower() for pin in inputs], load=load, tasks=tasks,
-        integrator=INTEGRATOR, leak=LEAK, step=STEP, stop=stop, far=FAR,
-        results="capacitance.txt")
     try:
-        records = run_session(folder, "capacitance", deck)
-    except PlaybackError as error:
+        deck = render(
+            "capacitance.sp.j2", header=header.resolve(), netlist=netlist.resolve(), cell=cell,
+            nodes=nodes, vdd=vdd, output=output.lower(), inputs=[pin.lower() for pin in inputs],
+            load=load, tasks=tasks, integrator=INTEGRATOR, leak=LEAK, step=STEP, stop=stop,
+            far=FAR, results="capacitance.txt")
+        records = session(bench_runner(folder), "capacitance", deck)
+    except BenchError as error:
         raise CapacitanceError(str(error)) from None
     if len(records) != len(tasks):
         raise CapacitanceError(f"{folder / 'capacitance.txt'}: {len(records)} results for "
@@ -313,7 +314,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         try:
             folder, header, netlist, vdd = bench_environment()
-        except PlaybackError as error:
+        except BenchError as error:
             raise CapacitanceError(str(error)) from None
         results = measure(arguments.lib, arguments.cell, folder, header, netlist, vdd)
         found = figures(results)

@@ -8,7 +8,6 @@ import argparse
 import csv
 import itertools
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -25,6 +24,7 @@ from .. import config as configmod
 from .. import kit as kitmod
 from .. import netlist as netlistmod
 from .. import spice
+from ..templates import deck_number
 
 # Bound, stimuli and path shape
 BOUND_PCT    = 10.0
@@ -658,7 +658,7 @@ def instance_line(name: str, ports: tuple[str, ...], cell: LibertyCell, stage: S
 def spice_deck(library: Library, chains: list[Chain], netlists: dict[str, tuple[Path, tuple]],
                corner: kitmod.Corner, models: list[str], options: str, slews, loads,
                stages: int = 0) -> str:
-    n = spice.number
+    n = deck_number
     vdd = corner.vdd
     times = timeline(library, chains, slews, stages)
     lines = [f"* irna whole-path check, {len(chains)} chains at {corner.name}"]
@@ -717,28 +717,8 @@ def spice_deck(library: Library, chains: list[Chain], netlists: dict[str, tuple[
 
 
 def run_spice(deck: str, folder: Path, binary: str = "ngspice") -> list[spice.Record]:
-    if not shutil.which(binary):
-        raise PathsError(f"{binary} is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in (spice.RESULTS, "deck.sp", "ngspice.out"):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    (folder / "deck.sp").write_text(deck)
-
-    result = subprocess.run([binary, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + "\n" + result.stderr
-    (folder / "ngspice.out").write_text(log)
-    where = f"ngspice (deck {folder / 'deck.sp'})"
-    if result.returncode != 0:
-        raise PathsError(f"{where}: exited {result.returncode}\n{log[-2000:]}")
-    spice.check_log(log, where)
-    results = folder / spice.RESULTS
-    if not results.is_file():
-        raise PathsError(f"{where}: no {spice.RESULTS} written")
-    content = results.read_text()
-    spice.check_log(content, where)
-    return spice.parse_results(content, SCHEMA, where)
+    runner = spice.Runner(folder=folder, binary=binary, use_cache=False)
+    return runner.run(deck, [], SCHEMA, "whole-path check")
 
 
 def spice_delays(records: list[spice.Record], chains: list[Chain], slews, loads,

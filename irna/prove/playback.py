@@ -6,26 +6,23 @@ from __future__ import annotations
 
 import argparse
 import csv
-import fnmatch
-import itertools
 import math
-import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
-from irna.liberty.header import LibertyError
-from irna.liberty.reader import read_library
-from irna.pending import PendingError
-from irna.pending import read as read_pending
+from irna import pending as pendingmod
+from irna.cell import state_name
+from irna.liberty.function import sensitising_states
+from irna.prove.bench import (NOISE_KINDS, BenchError, CellFacts, bench_environment,
+                              bench_runner, number_field, port_nodes, read_cell, render,
+                              session, subckt_ports)
+from irna.spice import Runner
 from irna.table import Table2D
 
-KINDS = ("low", "high", "below_low", "above_high")
+KINDS = NOISE_KINDS
 FRACTIONS = (0.3, 0.7)
 POINTS_PER_TABLE = 6
 POINTS_PER_STEEP_TABLE = 12
@@ -43,159 +40,9 @@ LEVEL_RESOLUTION = 0.1e-3
 BOUND_SHARE = 0.05
 BOUND_FLOOR = 15e-3
 
-ABORT_WORDS = ("Error", "error:", "failed", "singular", "aborted", "Timestep too small",
-               "trouble with node")
-GROUND_PORTS = ("VGND", "VNB")
-SUPPLY_PORTS = ("VPWR", "VPB")
-CLOSING = "end"
 
-SPICEINIT = """\
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-"""
-
-TEMPLATES = Path(__file__).parent
-
-
-class PlaybackError(Exception):
+class PlaybackError(BenchError):
     pass
-
-
-# ------------------------------------------------------------------------------------------
-# Liberty function
-# ------------------------------------------------------------------------------------------
-
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|(.))")
-
-
-class Function:
-    """A Liberty function: ! and ' invert, then ^, then & * or a space, then | +."""
-
-    def __init__(self, text: str):
-        self.text = text
-        self.tokens = []
-        for match in TOKEN.finditer(text):
-            name, constant, symbol = match.groups()
-            if name:
-                self.tokens.append(("name", name))
-            elif constant:
-                self.tokens.append(("const", int(constant)))
-            elif symbol and not symbol.isspace():
-                if symbol not in "!'^&*|+()":
-                    raise PlaybackError(f"function '{text}': unknown symbol '{symbol}'")
-                self.tokens.append(("op", symbol))
-        if not self.tokens:
-            raise PlaybackError("function is empty")
-        self.position = 0
-        self.tree = self.either()
-        if self.position != len(self.tokens):
-            raise PlaybackError(f"function '{text}': unexpected '{self.tokens[self.position][1]}'")
-        self.names = sorted(self.collect(self.tree))
-
-    def peek(self):
-        return self.tokens[self.position] if self.position < len(self.tokens) else (None, None)
-
-    def take(self, symbol: str) -> bool:
-        if self.peek() == ("op", symbol):
-            self.position += 1
-            return True
-        return False
-
-    def either(self):
-        terms = [self.both()]
-        while self.take("|") or self.take("+"):
-            terms.append(self.both())
-        return ("or", terms) if len(terms) > 1 else terms[0]
-
-    def both(self):
-        terms = [self.exclusive()]
-        while True:
-            if self.take("&") or self.take("*"):
-                terms.append(self.exclusive())
-                continue
-            kind, value = self.peek()
-            if kind in ("name", "const") or (kind == "op" and value in "!("):
-                terms.append(self.exclusive())
-                continue
-            break
-        return ("and", terms) if len(terms) > 1 else terms[0]
-
-    def exclusive(self):
-        terms = [self.inverted()]
-        while self.take("^"):
-            terms.append(self.inverted())
-        return ("xor", terms) if len(terms) > 1 else terms[0]
-
-    def inverted(self):
-        if self.take("!"):
-            return ("not", self.inverted())
-        node = self.primary()
-        while self.take("'"):
-            node = ("not", node)
-        return node
-
-    def primary(self):
-        kind, value = self.peek()
-        if kind is None:
-            raise PlaybackError(f"function '{self.text}' ends early")
-        self.position += 1
-        if kind == "name":
-            return ("name", value)
-        if kind == "const":
-            return ("const", value)
-        if value == "(":
-            node = self.either()
-            if not self.take(")"):
-                raise PlaybackError(f"function '{self.text}': ')' missing")
-            return node
-        raise PlaybackError(f"function '{self.text}': unexpected '{value}'")
-
-    def collect(self, node) -> set:
-        kind, body = node
-        if kind == "name":
-            return {body}
-        if kind == "const":
-            return set()
-        if kind == "not":
-            return self.collect(body)
-        return set().union(*(self.collect(term) for term in body))
-
-    def __call__(self, values: dict) -> int:
-        return self.evaluate(self.tree, values)
-
-    def evaluate(self, node, values: dict) -> int:
-        kind, body = node
-        if kind == "name":
-            if body not in values:
-                raise PlaybackError(f"function '{self.text}': no value for {body}")
-            return int(bool(values[body]))
-        if kind == "const":
-            return body
-        if kind == "not":
-            return 1 - self.evaluate(body, values)
-        results = [self.evaluate(term, values) for term in body]
-        if kind == "and":
-            return int(all(results))
-        if kind == "or":
-            return int(any(results))
-        return sum(results) % 2
-
-
-def sensitising_states(function: Function, pin: str, inputs: list[str]) -> list[dict]:
-    """States of the other inputs in which flipping the pin flips the function."""
-    others = [name for name in inputs if name != pin]
-    states = []
-    for bits in itertools.product((0, 1), repeat=len(others)):
-        state = dict(zip(others, bits))
-        if function({**state, pin: 0}) != function({**state, pin: 1}):
-            states.append(state)
-    return states
-
-
-def state_name(state: dict) -> str:
-    return "".join(f"{name}{bit}" for name, bit in state.items()) or "-"
 
 
 # ------------------------------------------------------------------------------------------
@@ -320,169 +167,6 @@ def least_state(heights: dict[str, float]) -> str:
     return min(heights, key=lambda name: heights[name])
 
 
-# ------------------------------------------------------------------------------------------
-# Liberty and netlist
-# ------------------------------------------------------------------------------------------
-
-@dataclass
-class CellFacts:
-    name: str
-    function: Function
-    inputs: list[str]
-    output: str
-    pins: dict
-    tables: list[tuple[str, str, Table2D]]
-
-
-def read_cell(lib_path: Path, cell_name: str) -> CellFacts:
-    if not lib_path.is_file():
-        raise PlaybackError(f"Liberty not found: {lib_path}")
-    try:
-        library = read_library(lib_path)
-    except LibertyError as error:
-        raise PlaybackError(f"cannot read Liberty {lib_path}: {error}") from None
-    if cell_name not in library.cells:
-        raise PlaybackError(f"cell {cell_name} not in {lib_path}")
-    cell = library.cells[cell_name]
-
-    inputs = [name for name, pin in cell.pins.items() if pin.direction == "input"]
-    outputs = [name for name, pin in cell.pins.items() if pin.direction == "output"]
-    if len(outputs) != 1:
-        raise PlaybackError(f"{cell_name}: playback needs one output pin, found "
-                            f"{', '.join(outputs) or 'none'}")
-    if not cell.function:
-        raise PlaybackError(f"{cell_name}: no function in {lib_path}")
-    function = Function(cell.function)
-    unknown = [name for name in function.names if name not in inputs]
-    if unknown:
-        raise PlaybackError(f"{cell_name}: function '{cell.function}' names "
-                            f"{', '.join(unknown)}, which are not input pins")
-
-    tables = []
-    for related, timing in cell.timing.items():
-        for kind in KINDS:
-            table = timing.tables.get(f"noise_immunity_{kind}")
-            if table is None:
-                continue
-            if related not in inputs:
-                raise PlaybackError(f"{cell_name}: noise table related to {related}, "
-                                    f"which is not an input")
-            tables.append((related, kind, table))
-    return CellFacts(cell_name, function, inputs, outputs[0], dict(cell.pins), tables)
-
-
-def subckt_ports(netlist: Path, cell: str) -> list[str]:
-    if not netlist.is_file():
-        raise PlaybackError(f"netlist not found: {netlist}")
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [word for word in words[2:] if "=" not in word]
-    raise PlaybackError(f"{netlist} holds no .subckt {cell}")
-
-
-def port_nodes(ports: list[str], facts: CellFacts) -> list[str]:
-    nodes = []
-    for port in ports:
-        if port in GROUND_PORTS:
-            nodes.append("vgnd")
-        elif port in SUPPLY_PORTS:
-            nodes.append("vpwr")
-        elif port in facts.inputs or port == facts.output:
-            nodes.append(port.lower())
-        else:
-            raise PlaybackError(f"{facts.name}: subckt port {port} is neither a Liberty pin "
-                                f"nor a supply")
-    for pin in facts.inputs + [facts.output]:
-        if pin not in ports:
-            raise PlaybackError(f"{facts.name}: Liberty pin {pin} is not a subckt port")
-    return nodes
-
-
-# ------------------------------------------------------------------------------------------
-# ngspice sessions
-# ------------------------------------------------------------------------------------------
-
-def environment() -> jinja2.Environment:
-    loader = jinja2.FileSystemLoader(str(TEMPLATES))
-    env = jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined,
-                             keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    env.filters["n"] = deck_number
-    return env
-
-
-def deck_number(value: float) -> str:
-    if not math.isfinite(value):
-        raise PlaybackError(f"non-finite value {value} in a deck")
-    return f"{value:.9g}"
-
-
-def check_output(text: str, origin: str) -> None:
-    for line_number, line in enumerate(text.splitlines(), 1):
-        for word in ABORT_WORDS:
-            if word in line:
-                raise PlaybackError(f"{origin}: line {line_number} reports '{word}': "
-                                    f"{line.strip()}")
-
-
-def parse_records(text: str, origin: str) -> list[tuple[str, dict]]:
-    lines = [line for line in text.splitlines() if line.strip()]
-    if not lines or lines[-1].strip() != CLOSING:
-        raise PlaybackError(f"{origin}: closing line '{CLOSING}' missing")
-    records = []
-    for line in lines[:-1]:
-        words = line.split()
-        fields = {}
-        for word in words[1:]:
-            key, sep, value = word.partition("=")
-            if not sep:
-                raise PlaybackError(f"{origin}: unparsed result line: {line.strip()!r}")
-            fields[key] = value
-        records.append((words[0], fields))
-    return records
-
-
-def number_field(fields: dict, key: str, origin: str) -> float:
-    if key not in fields:
-        raise PlaybackError(f"{origin}: result line lacks {key}")
-    try:
-        value = float(fields[key])
-    except ValueError:
-        raise PlaybackError(f"{origin}: {key} is not a number: {fields[key]!r}") from None
-    if not math.isfinite(value):
-        raise PlaybackError(f"{origin}: {key} is {fields[key]}")
-    return value
-
-
-def run_session(folder: Path, stem: str, deck: str) -> list[tuple[str, dict]]:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    deck_path = folder / f"{stem}.sp"
-    results = folder / f"{stem}.txt"
-    results.unlink(missing_ok=True)
-    deck_path.write_text(deck)
-
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"),
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise PlaybackError("ngspice is not on PATH") from None
-    log = result.stdout + "\n" + result.stderr
-    (folder / f"{stem}.log").write_text(log)
-
-    origin = f"ngspice on {deck_path}"
-    if result.returncode != 0:
-        raise PlaybackError(f"{origin}: exit status {result.returncode}\n{log[-2000:]}")
-    check_output(log, origin)
-    if not results.is_file():
-        raise PlaybackError(f"{origin}: no {results.name} written")
-    text = results.read_text()
-    check_output(text, origin)
-    return parse_records(text, origin)
-
-
 @dataclass
 class Bench:
     folder: Path
@@ -494,11 +178,14 @@ class Bench:
     nodes: list[str]
     transients: int = 0
     width_error: float = 0.0
+    runner: Runner = field(init=False)
+
+    def __post_init__(self):
+        self.runner = bench_runner(self.folder)
 
     def render(self, template: str, **values) -> str:
-        return environment().get_template(template).render(
-            header=self.header, netlist=self.netlist, cell=self.facts.name, nodes=self.nodes,
-            vdd=self.vdd, output=self.facts.output.lower(), **values)
+        return render(template, header=self.header, netlist=self.netlist, cell=self.facts.name,
+                      nodes=self.nodes, vdd=self.vdd, output=self.facts.output.lower(), **values)
 
     def side_levels(self, pin: str, state: dict) -> dict:
         levels = {name: self.vdd * bit for name, bit in state.items()}
@@ -527,7 +214,7 @@ def measure_levels(bench: Bench, states: dict[str, list[dict]]) -> list[Levels]:
     pairs = int(math.floor(bench.vdd / LEVEL_DELTA + 1e-9))
     deck = bench.render("playback_levels.sp.j2", tasks=tasks, delta=LEVEL_DELTA,
                         resolution=LEVEL_RESOLUTION, pairs=pairs, results="levels.txt")
-    records = run_session(bench.folder, "levels", deck)
+    records = session(bench.runner, "levels", deck)
 
     origin = f"{bench.folder / 'levels.txt'}"
     found = []
@@ -610,13 +297,13 @@ def measure_heights(bench: Bench, pin: str, state: dict, points: list[Point],
             "triangles": [int(len(corner) == 3) for corner in corners],
             "max_steps": [min(bench.edge, point.width) / 2 for point in chosen],
         })
-    stem = f"glitch_{pin}_{name}".replace("-", "none")
+    stem = f"glitch_{pin}_{name}"
     deck = bench.render("playback_glitch.sp.j2", pin=pin, node=pin.lower(), state=name,
                         levels=bench.side_levels(pin, state), blocks=blocks, start=START,
                         far=FAR, resolution=RESOLUTION, settle_floor=SETTLE_FLOOR,
                         settle_constants=SETTLE_TIME_CONSTANTS, probe=PROBE_CURRENT,
                         vil=thresholds[0], vih=thresholds[1], results=f"{stem}.txt")
-    records = run_session(bench.folder, stem, deck)
+    records = session(bench.runner, stem, deck)
     origin = str(bench.folder / f"{stem}.txt")
 
     by_number = {point.number: point for point in points}
@@ -641,33 +328,21 @@ def measure_heights(bench: Bench, pin: str, state: dict, points: list[Point],
 # Tables written and listed
 # ------------------------------------------------------------------------------------------
 
-# A table left out of the library stands in the pending list as left_out:noise:NAME/CELL/PIN/KIND,
-# NAME being the configuration's name or a pattern of them; signoff leaves rows whose key
-# does not start with a configuration's name to the project
-ROW_NAME = "left_out"
-ROW_CHECK = "noise"
-
-
 def listed_tables(pending: Path, name: str, cell: str) -> set[tuple[str, str]]:
     """(pin, kind) of the cell's noise tables that the pending list leaves out for the
     configuration `name`."""
     try:
-        rows = read_pending(pending)
-    except PendingError as error:
+        items = pendingmod.left_out(pendingmod.read(pending), "noise", name)
+    except pendingmod.PendingError as error:
         raise PlaybackError(str(error)) from None
     found: set[tuple[str, str]] = set()
-    for row in rows:
-        if row.key.split(":")[0] != ROW_NAME:
-            continue
-        parts = row.item.split("/")
-        if row.check != ROW_CHECK or len(parts) != 4 or not all(parts) or parts[3] not in KINDS:
-            raise PlaybackError(f"{pending}: row {row.key} is not {ROW_NAME}:{ROW_CHECK}:"
-                                f"NAME/CELL/PIN/KIND with KIND one of {', '.join(KINDS)}")
-        if not fnmatch.fnmatchcase(name, parts[0]) or parts[1] != cell:
-            continue
-        if (parts[2], parts[3]) in found:
-            raise PlaybackError(f"{pending}: row {row.key} is listed twice")
-        found.add((parts[2], parts[3]))
+    for item in items:
+        owner, pin, kind = item.split("/")
+        if kind not in KINDS:
+            raise PlaybackError(f"{pending}: row for {item} names kind {kind}, not one of "
+                                f"{', '.join(KINDS)}")
+        if owner == cell:
+            found.add((pin, kind))
     return found
 
 
@@ -788,21 +463,6 @@ def playback(lib_path: Path, cell: str, seed: int, edge: float, folder: Path, he
                 width_error_ps=bench.width_error * 1e12, transients=bench.transients)
 
 
-def bench_environment() -> tuple[Path, Path, Path, float]:
-    """Run folder, SPICE header, netlist and supply that signoff gives a bench command."""
-    settings = {}
-    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-        if not os.environ.get(key):
-            raise PlaybackError(f"environment variable {key} is not set")
-        settings[key] = os.environ[key]
-    try:
-        vdd = float(settings["SIGNOFF_VDD"])
-    except ValueError:
-        raise PlaybackError(f"SIGNOFF_VDD is not a number: {settings['SIGNOFF_VDD']!r}") from None
-    return (Path(settings["SIGNOFF_DIR"]), Path(settings["SIGNOFF_HEADER"]),
-            Path(settings["SIGNOFF_NETLIST"]), vdd)
-
-
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m irna.prove.playback",
                                      description="Play a cell's Liberty noise tables back "
@@ -825,7 +485,7 @@ def main(argv: list[str] | None = None) -> int:
         folder, header, netlist, vdd = bench_environment()
         figures = playback(arguments.lib, arguments.cell, arguments.seed, arguments.edge,
                            folder, header, netlist, vdd, listed, pins)
-    except PlaybackError as error:
+    except BenchError as error:
         print(f"playback: {error}", file=sys.stderr)
         return 1
 

@@ -17,10 +17,11 @@ import numpy as np
 from irna.liberty.header import LibertyError
 from irna.liberty.receivers import read_models
 from irna.netlist import NetlistError, subckt
-from irna.prove.playback import (PlaybackError, bench_environment, environment, number_field,
-                                 run_session)
-from irna.receiver import (RAILS, Model, OutsideAxes, ReceiverError, Segment, Table, Topology,
-                           elements_of, node_names, source_names, topology)
+from irna.prove.bench import (BenchError, bench_environment, bench_runner, number_field,
+                              render, session)
+from irna.receiver.tables import Model, Table, node_names, source_names
+from irna.receiver.topology import (RAILS, OutsideAxes, ReceiverError, Segment, Topology,
+                                    elements_of, topology)
 
 # The checks run at this relative tolerance, tighter than irna's 1e-3, as the stage decks do
 RELTOL = 1e-4
@@ -373,16 +374,19 @@ def deck(model: Model, shape: Topology, segments: dict[str, Segment],
 
 def render_deck(key: str, header: Path, vdd: float, copies: list[dict],
                 currents: list[dict], ramps: list[dict], results: str) -> str:
-    return environment().get_template("receiver_check.sp.j2").render(
-        key=key, header=header, reltol=RELTOL, vdd=vdd, triangle=triangle(), segments=copies,
-        currents=currents, ramps=ramps, span=RAMP_SPAN, step=RAMP_TIME / RAMP_STEPS,
-        stop=STOP, rising=RISING, falling=FALLING, results=results)
+    try:
+        return render("receiver_check.sp.j2", key=key, header=header, reltol=RELTOL, vdd=vdd,
+                      triangle=triangle(), segments=copies, currents=currents, ramps=ramps,
+                      span=RAMP_SPAN, step=RAMP_TIME / RAMP_STEPS, stop=STOP, rising=RISING,
+                      falling=FALLING, results=results)
+    except BenchError as error:
+        raise CheckError(str(error)) from None
 
 
 def number(fields: dict, key: str, origin: str) -> float:
     try:
         return number_field(fields, key, origin)
-    except PlaybackError as error:
+    except BenchError as error:
         raise CheckError(str(error)) from None
 
 
@@ -477,6 +481,7 @@ def check_cell(models_path: Path, cell: str, folder: Path, header: Path, netlist
         raise CheckError(str(error)) from None
 
     result = Result()
+    runner = bench_runner(folder)
     for model in cell_models(models_path, cell):
         if abs(model.vdd - vdd) > 1e-9:
             raise CheckError(f"{model.key}: tables measured at {model.vdd:g} V, the bench "
@@ -486,8 +491,8 @@ def check_cell(models_path: Path, cell: str, folder: Path, header: Path, netlist
         stem = stem_of(model)
         text = deck(model, shape, segments, currents, ramps, header.resolve(), f"{stem}.txt")
         try:
-            records = run_session(folder, stem, text)
-        except PlaybackError as error:
+            records = session(runner, stem, text)
+        except BenchError as error:
             raise CheckError(str(error)) from None
         apply_records(records, currents, ramps, str(folder / f"{stem}.txt"))
 
@@ -538,7 +543,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         try:
             folder, header, netlist, vdd = bench_environment()
-        except PlaybackError as error:
+        except BenchError as error:
             raise CheckError(str(error)) from None
         result = check_cell(arguments.models, arguments.cell, folder, header, netlist, vdd)
         figures = result.figures

@@ -33,6 +33,6 @@ values    = { cc = [50, 75, 100, 125, 150], slew = [20, 50, 100, 200, 400], grou
 name   = "sky130_fd_sc_hd__inv_1"
 lumped = "low_lumped"
 cases  = [
-    { name = "low_lumped", kind = "low", pin = "A", drive = 1, cc_ff = 55, slew_ps = 50, ground_ff = 40, load_ff = 0.5 },
-    { name = "high_one", kind = "high", pin = "A", drive = 1, cc_ff = 46, slew_ps = 50, ground_ff = 20, load_ff = 0.5 },
+    { name = "low_lumped", kind = "low", pin = "A", state = "none", drive = 1, cc_ff = 55, slew_ps = 50, ground_ff = 40, load_ff = 0.5 },
+    { name = "high_one", kind = "high", pin = "A", state = "none", drive = 1, cc_ff = 46, slew_ps = 50, ground_ff = 20, load_ff = 0.5 },
 ]

@@ -11,12 +11,12 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import immunity
-from .config import ConfigError, load
-from .context import Context
-from .flow import build_dir, context_of, run_id, run_probe
-from .spice import Runner, SpiceError
-from .table import Table2D
+from .. import immunity
+from ..config import ConfigError, load
+from ..context import Context
+from ..flow import build_dir, context_of, run_id, run_probe
+from ..spice import Runner, SpiceError
+from ..table import Table2D
 
 CONFIG     = "signoff/irna.toml"
 CELL       = "sky130_fd_sc_hd__buf_1"
@@ -340,7 +340,7 @@ def report(result: dict, run: str, command: str) -> str:
             else f"as the least H over the states {', '.join(states)}")
     lines = [
         f"# Rail wall of {result['cell']} pin {result['pin']}", "",
-        f"Generated file, written by `irna.wall` as `{command}` in run {run}. "
+        f"Generated file, written by `irna.studies.wall` as `{command}` in run {run}. "
         f"Edit the generator, not this page.", "",
         f"Below the rail edge W* no glitch up to the supply ({vdd:g} V) makes the output cross "
         f"its threshold, and past it the least failing height H falls steeply with W. This page "
@@ -413,7 +413,7 @@ def steps_of(text: str) -> tuple[float, ...]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m irna.wall")
+    parser = argparse.ArgumentParser(prog="python -m irna.studies.wall")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cell", default=CELL)
@@ -426,7 +426,7 @@ def main(argv: list[str] | None = None) -> int:
                         help="widest sweep point in units of W*")
     parser.add_argument("--report", default=str(REPORT))
     arguments = parser.parse_args(argv)
-    command = "python -m irna.wall " + " ".join(argv if argv is not None else sys.argv[1:])
+    command = "python -m irna.studies.wall " + " ".join(argv if argv is not None else sys.argv[1:])
     try:
         steps = steps_of(arguments.steps)
         config = load(arguments.config)

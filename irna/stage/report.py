@@ -121,7 +121,7 @@ def build(config_path: str, cases_path: Path, corner: str) -> tuple[str, str]:
     commit = checkout(root)
     settings = stage_settings(cases_path)
     spec = root / "build" / "signoff" / config.name / "spec"
-    command = f"python -m irna.prove.stage_report {config_path}"
+    command = f"python -m irna.stage.report {config_path}"
 
     lines = [
         "# Stage reference cases",
@@ -262,7 +262,7 @@ def replace_section(text: str, section: str) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m irna.prove.stage_report")
+    parser = argparse.ArgumentParser(prog="python -m irna.stage.report")
     parser.add_argument("config")
     parser.add_argument("--cases", type=Path, default=Path("tests/cases/stages.toml"))
     parser.add_argument("--corner", default="tt")

@@ -15,8 +15,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import pending
-from .config import ConfigError, load
+from .. import pending
+from ..config import ConfigError, load
 
 STUDY = "irna-left-out"
 FOLDER = Path("build/left-out")
@@ -419,14 +419,14 @@ def reading(cell: str, corner: str, netlist: str, worst: float, medians_: dict,
 def main(argv: list[str] | None = None) -> int:
     import argparse
 
-    parser = argparse.ArgumentParser(prog="python -m irna.left_out")
+    parser = argparse.ArgumentParser(prog="python -m irna.studies.left_out")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--report", default=str(REPORT))
     parser.add_argument("--report-only", action="store_true",
                         help="write the report again from the folders of the last study")
     arguments = parser.parse_args(argv)
     root = Path.cwd()
-    command = "python -m irna.left_out " + " ".join(argv if argv is not None else sys.argv[1:])
+    command = "python -m irna.studies.left_out " + " ".join(argv if argv is not None else sys.argv[1:])
     try:
         cells = left_out(root)
         if not cells:

@@ -11,7 +11,8 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.interpolate import PchipInterpolator
 
-from .receiver import Model, OutsideAxes, ReceiverError
+from .tables import Model
+from .topology import OutsideAxes, ReceiverError
 
 # Where the input bends, the solver steps at most two sample intervals, so that it can
 # neither skip a short edge nor try a point far past the tables on a step that it would

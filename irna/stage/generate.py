@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------
-# stage_cases.py - chooses the stage reference cases and sweeps
+# generate.py - chooses the stage reference cases and sweeps
 # ------------------------------------------------------------------------------------------
 
 from __future__ import annotations
@@ -16,9 +16,14 @@ import numpy as np
 from irna import config as configmod
 from irna import kit as kitmod
 from irna import netlist as netlistmod
-from irna.prove import stage
-from irna.prove.playback import (PlaybackError, port_nodes, read_cell, sensitising_states,
-                                 state_name, subckt_ports)
+from irna.cell import state_name
+from irna.liberty.function import sensitising_states
+from irna.prove.bench import BenchError, port_nodes, read_cell, subckt_ports
+
+from .bench import Bench, driver_text, greatest_load
+from .cases import DRIVES, KINDS, Case, StageError, read_stage
+from .outcome import LEAST_LOAD, Outcome, outcome_of
+from .waveform import read_waveform
 
 STAGE = {"segments": 10, "victim_r_ohm": 1000.0, "aggressor_r_ohm": 200.0,
          "aggressor_ground_ff": 20.0, "aggressor_drive": 4, "start_ps": 200.0,
@@ -100,13 +105,13 @@ class ChoiceError(Exception):
 
 @dataclass
 class Trial:
-    bench: stage.Bench
+    bench: Bench
     facts: object
     inputs: list[str]
     greatest: float
     runs: int = 0
 
-    def outcomes(self, kind: str, cases: list[stage.Case]) -> list[stage.Outcome | None]:
+    def outcomes(self, kind: str, cases: list[Case]) -> list[Outcome | None]:
         """Each case's outcome, or None where its run did not settle."""
         files = self.bench.run(kind, cases)
         self.runs += len(cases)
@@ -114,27 +119,27 @@ class Trial:
         for case in cases:
             view = self.facts.pins[case.pin]
             try:
-                found.append(stage.outcome_of(case, stage.read_waveform(files[case.name]),
+                found.append(outcome_of(case, read_waveform(files[case.name]),
                                               self.facts.function, view.vil, view.vih,
                                               self.bench.vdd))
-            except stage.StageError:
+            except StageError:
                 found.append(None)
         return found
 
-    def case(self, recipe: Recipe, kind: str, drive: int, cc: float, name: str) -> stage.Case:
+    def case(self, recipe: Recipe, kind: str, drive: int, cc: float, name: str) -> Case:
         pin = self.inputs[recipe.pin % len(self.inputs)]
         state = sensitising_states(self.facts.function, pin, self.inputs)[0]
         if recipe.load == "least":
-            load = stage.LEAST_LOAD
+            load = LEAST_LOAD
         elif recipe.load == "greatest":
             load = self.greatest
         else:
             load = float(recipe.load) * 1e-15
-        return stage.Case(name, kind, pin, state, drive, cc * 1e-15, recipe.slew * 1e-12,
+        return Case(name, kind, pin, state, drive, cc * 1e-15, recipe.slew * 1e-12,
                           recipe.ground * 1e-15, load)
 
 
-def quantity(outcome: stage.Outcome, target: str) -> float:
+def quantity(outcome: Outcome, target: str) -> float:
     return outcome.rip / outcome.threshold if target == "rip" else outcome.flip_ratio
 
 
@@ -168,7 +173,7 @@ def search_cc(trial: Trial, recipe: Recipe, kind: str, drive: int) -> float | No
     return float(f"{ladder[index] + share * (ladder[index + 1] - ladder[index]):.4g}")
 
 
-def chosen(trial: Trial, recipe: Recipe, kind: str, name: str) -> stage.Case:
+def chosen(trial: Trial, recipe: Recipe, kind: str, name: str) -> Case:
     if recipe.target == "cc":
         return trial.case(recipe, kind, recipe.drives[0], recipe.cc, name)
     for drive in recipe.drives:
@@ -179,7 +184,7 @@ def chosen(trial: Trial, recipe: Recipe, kind: str, name: str) -> stage.Case:
                       f"{recipe.ratio} is out of reach with drives {recipe.drives}")
 
 
-def matched_partner(trial: Trial, reverse: stage.Case, kind: str, name: str) -> stage.Case:
+def matched_partner(trial: Trial, reverse: Case, kind: str, name: str) -> Case:
     """Fast aggressor (20 ps) and weak victim (drive 1) whose RIP has the height and 50%
     width of `reverse`, found by Newton steps on log Cc and log ground cap."""
     target = trial.outcomes(kind, [reverse])[0]
@@ -189,7 +194,7 @@ def matched_partner(trial: Trial, reverse: stage.Case, kind: str, name: str) -> 
     point = np.log([max(reverse.cc * 1e15, 5.0), 20.0])
     for _ in range(PAIR_ITERATIONS):
         trials = [point, point + [0.05, 0], point + [0, 0.05]]
-        cases = [stage.Case(f"trial_{index}", kind, reverse.pin, dict(reverse.state), 1,
+        cases = [Case(f"trial_{index}", kind, reverse.pin, dict(reverse.state), 1,
                             math.exp(cc) * 1e-15, 20e-12, math.exp(ground) * 1e-15,
                             reverse.load) for index, (cc, ground) in enumerate(trials)]
         found = trial.outcomes(kind, cases)
@@ -199,7 +204,7 @@ def matched_partner(trial: Trial, reverse: stage.Case, kind: str, name: str) -> 
         if abs(found[0].rip - target.rip) <= PAIR_HEIGHT and \
                 abs(found[0].width / target.width - 1) <= PAIR_WIDTH:
             cc, ground = (float(f"{math.exp(value):.5g}") for value in point)
-            return stage.Case(name, kind, reverse.pin, dict(reverse.state), 1, cc * 1e-15,
+            return Case(name, kind, reverse.pin, dict(reverse.state), 1, cc * 1e-15,
                               20e-12, ground * 1e-15, reverse.load)
         jacobian = np.column_stack([(values[1] - values[0]) / 0.05,
                                     (values[2] - values[0]) / 0.05])
@@ -217,17 +222,17 @@ def trial_for(lib: Path, cell: str, netlist: Path, header: Path, folder: Path,
     facts = read_cell(lib, cell)
     folder.mkdir(parents=True, exist_ok=True)
     drivers = folder / "drivers.spice"
-    drivers.write_text(stage.driver_text(kit.cell_spice, kit.library))
+    drivers.write_text(driver_text(kit.cell_spice, kit.library))
     settings = dict(STAGE)
-    read = stage.read_stage(settings, "stage_cases")
-    bench = stage.Bench(folder, header, netlist, drivers, vdd, read, cell,
+    read = read_stage(settings, "stage_cases")
+    bench = Bench(folder, header, netlist, drivers, vdd, read, cell,
                         port_nodes(subckt_ports(netlist, cell), facts), facts.inputs,
                         facts.output)
-    return Trial(bench, facts, facts.inputs, stage.greatest_load(lib, cell))
+    return Trial(bench, facts, facts.inputs, greatest_load(lib, cell))
 
 
 def choose(lib: Path, cell: str, kind: str, netlist: Path, header: Path, folder: Path,
-           kit_name: str, vdd: float) -> tuple[list[stage.Case], stage.Case, int]:
+           kit_name: str, vdd: float) -> tuple[list[Case], Case, int]:
     trial = trial_for(lib, cell, netlist, header, folder, kitmod.load_kit(kit_name), vdd)
     cases = []
     for recipe in RECIPES:
@@ -252,9 +257,9 @@ def number(value: float) -> str:
     return f"{value:.5g}"
 
 
-def case_line(case: stage.Case) -> str:
+def case_line(case: Case) -> str:
     fields = [f'name = "{case.name}"', f'kind = "{case.kind}"', f'pin = "{case.pin}"',
-              f'state = "{state_name(case.state) if case.state else ""}"',
+              f'state = "{state_name(case.state)}"',
               f"drive = {case.drive}", f"cc_ff = {number(case.cc * 1e15)}",
               f"slew_ps = {number(case.slew * 1e12)}",
               f"ground_ff = {number(case.ground * 1e15)}", f"load_ff = {case.load * 1e15:.7g}"]
@@ -263,13 +268,13 @@ def case_line(case: stage.Case) -> str:
     return "    { " + ", ".join(fields) + " },"
 
 
-def sweep_lines(base: stage.Case) -> list[str]:
+def sweep_lines(base: Case) -> list[str]:
     cc = base.cc * 1e15
     return [
         "[[cell.sweeps]]",
         f'kind      = "{base.kind}"',
         f'pin       = "{base.pin}"',
-        f'state     = "{state_name(base.state) if base.state else ""}"',
+        f'state     = "{state_name(base.state)}"',
         f"drive     = {base.drive}",
         f"cc_ff     = {number(cc)}",
         f"slew_ps   = {number(base.slew * 1e12)}",
@@ -278,7 +283,7 @@ def sweep_lines(base: stage.Case) -> list[str]:
         "values    = { cc = [" + ", ".join(number(cc * share) for share in SWEEP_CC) + "], "
         "slew = [" + ", ".join(number(value) for value in SWEEP_SLEW) + "], "
         "ground = [" + ", ".join(number(value) for value in SWEEP_GROUND) + "], "
-        "drive = [" + ", ".join(str(drive) for drive in stage.DRIVES) + "] }",
+        "drive = [" + ", ".join(str(drive) for drive in DRIVES) + "] }",
         "",
     ]
 
@@ -289,7 +294,7 @@ def file_text(chosen_cells: dict, command: str) -> str:
         "# stages.toml - stage reference cases and sweeps of each single-stage cell",
         "# " + "-" * 90,
         "",
-        "# Generated by irna/prove/stage_cases.py, which searches each case's Cc for its target",
+        "# Generated by irna/stage/generate.py, which searches each case's Cc for its target",
         "# on the stage below and matches each pair's fast-aggressor case to its slow-aggressor",
         "# case; rerun it rather than editing a case. Command:",
         f"#   {command}",
@@ -318,14 +323,14 @@ def header_file(config: configmod.Config, corner: kitmod.Corner, path: Path) -> 
     return path
 
 
-def job(arguments: tuple) -> tuple[str, str, list, stage.Case, int]:
+def job(arguments: tuple) -> tuple[str, str, list, Case, int]:
     lib, cell, kind, netlist, header, folder, kit_name, vdd = arguments
     cases, base, runs = choose(lib, cell, kind, netlist, header, folder, kit_name, vdd)
     return cell, kind, cases, base, runs
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m irna.prove.stage_cases",
+    parser = argparse.ArgumentParser(prog="python -m irna.stage.generate",
                                      description="Choose the stage reference cases and "
                                                  "sweeps, and write the case file.")
     parser.add_argument("config", help="configuration whose netlists and kit are used")
@@ -345,13 +350,13 @@ def main(argv: list[str] | None = None) -> int:
         tasks = []
         for cell in cells:
             netlist = netlistmod.prepare(config, cell, config.root / "build").path
-            for kind in stage.KINDS:
+            for kind in KINDS:
                 tasks.append((arguments.lib, cell, kind, netlist, header,
                               (arguments.work / f"{cell}_{kind}").resolve(),
                               config.kit().name, corner.vdd))
         with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
             done = list(pool.map(job, tasks))
-    except (ChoiceError, stage.StageError, PlaybackError, configmod.ConfigError,
+    except (ChoiceError, StageError, BenchError, configmod.ConfigError,
             kitmod.KitError, netlistmod.NetlistError) as error:
         print(f"stage_cases: {error}", file=sys.stderr)
         return 1
@@ -361,7 +366,7 @@ def main(argv: list[str] | None = None) -> int:
         chosen_cells[cell][0].extend(cases)
         chosen_cells[cell][1].append(base)
         print(f"# {cell} {kind}: {len(cases)} cases, {runs} trial runs", file=sys.stderr)
-    command = "python -m irna.prove.stage_cases " + " ".join(argv or sys.argv[1:])
+    command = "python -m irna.stage.generate " + " ".join(argv or sys.argv[1:])
     arguments.output.write_text(file_text(chosen_cells, command))
     return 0
 

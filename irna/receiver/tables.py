@@ -1,36 +1,20 @@
 # ------------------------------------------------------------------------------------------
-# receiver.py - receiver model tables of one pin and state
+# tables.py - receiver model tables of one pin and state
 # ------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
 import bisect
 import itertools
-import os
-import shutil
-import subprocess
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
-from .cell import state_levels, state_name
-from .spice import SPICEINIT, SpiceError, cache_key, check_log, render
+from ..cell import StateError, parse_state, state_name
+from ..spice import Runner, SpiceError, render
+from .topology import (RAILS, OutsideAxes, ReceiverError, Segment, Topology, TwoStage,
+                       elements_of, topology)
 
-
-class ReceiverError(Exception):
-    pass
-
-
-class OutsideAxes(ReceiverError):
-    pass
-
-
-class TwoStage(ReceiverError):
-    pass
-
-
-RAILS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 
 # Table axes run this far past the rails
 MARGIN = 0.2
@@ -55,150 +39,6 @@ CAPACITANCE_SHARE = 1e-2
 START_STRIDE = 8
 
 FREQUENCY = 1e6
-
-
-# ------------------------------------------------------------------------------------------
-# Topology
-# ------------------------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    rest: str
-
-    def line(self, names: dict[str, str], suffix: str) -> str:
-        nodes = [names[node] for node in (self.drain, self.gate, self.source, self.bulk)]
-        return f"{self.name}{suffix} {' '.join(nodes)} {self.rest}"
-
-
-@dataclass(frozen=True)
-class Capacitor:
-    name: str
-    first: str
-    second: str
-    value: float
-
-
-def devices_of(subckt_text: str, cell: str) -> list[Device]:
-    return elements_of(subckt_text, cell)[0]
-
-
-def elements_of(subckt_text: str, cell: str) -> tuple[list[Device], list[Capacitor]]:
-    """MOSFET instances and extracted capacitors of a cell's subckt; any other element is
-    an error."""
-    lines, found, capacitors = [], [], []
-    for raw in subckt_text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*") or words[0].lower() in (".subckt", ".ends"):
-            continue
-        if words[0][0].upper() == "C" and len(words) == 4:
-            try:
-                capacitors.append(Capacitor(words[0], words[1], words[2], float(words[3])))
-            except ValueError:
-                raise ReceiverError(f"{cell}: capacitor '{line.strip()}' has no plain value in "
-                                    f"farads") from None
-            continue
-        if words[0][0].upper() != "X" or len(words) < 6 or "fet" not in words[5]:
-            raise ReceiverError(f"{cell}: element '{line.strip()}' is not a MOSFET; the "
-                                f"receiver model reads MOSFETs only")
-        found.append(Device(words[0], words[1], words[2], words[3], words[4],
-                            " ".join(words[5:])))
-    if not found:
-        raise ReceiverError(f"{cell}: no MOSFET in its subckt")
-    return found, capacitors
-
-
-@dataclass
-class Segment:
-    """Devices between the same two nodes whose gates are the pin, or all fixed."""
-    name: str
-    terminals: tuple[str, str]
-    gated: bool
-    devices: list[Device]
-    free: list[str]
-
-    @property
-    def variables(self) -> list[str]:
-        return (["vin"] if self.gated else []) + list(self.free)
-
-
-@dataclass
-class Topology:
-    cell: str
-    pin: str
-    state: dict[str, int]
-    output: str
-    nodes: list[str]
-    segments: list[Segment]
-    capacitors: list[tuple[str, str, float]] = field(default_factory=list)
-
-    @property
-    def form(self) -> str:
-        if len(self.nodes) == 1:
-            return "one_node"
-        if any(segment.gated and len(segment.free) == 2 for segment in self.segments):
-            return "stack_3d"
-        return "stack"
-
-
-def topology(devices: list[Device], cell: str, pin: str, state: dict[str, int],
-             output: str, capacitors: list[Capacitor] = ()) -> Topology:
-    """Nodes channel-connected to the output, and the devices among them in segments.
-
-    A device inside that group whose gate is neither the pin nor a fixed input makes the
-    arc two-stage, which this form does not model."""
-    inputs = set(state) | {pin}
-    rails = set(RAILS)
-    nodes, queue = [output], [output]
-    while queue:
-        node = queue.pop(0)
-        for device in devices:
-            ends = (device.drain, device.source)
-            if node not in ends:
-                continue
-            other = ends[1] if ends[0] == node else ends[0]
-            if other in inputs:
-                raise ReceiverError(f"{cell}: input {other} is a source or drain; pass "
-                                    f"devices are not modelled")
-            if other not in rails and other not in nodes:
-                nodes.append(other)
-                queue.append(other)
-
-    members = [device for device in devices if device.drain in nodes or device.source in nodes]
-    groups: dict[tuple, list[Device]] = {}
-    for device in members:
-        if device.gate not in inputs and device.gate not in rails:
-            raise TwoStage(f"{cell} pin {pin}: {device.name} is gated by internal node "
-                           f"{device.gate}; the arc is two-stage")
-        ends = tuple(sorted((device.drain, device.source),
-                            key=lambda node: (node not in nodes, node)))
-        groups.setdefault((ends, device.gate == pin), []).append(device)
-    if not any(gated for _, gated in groups):
-        raise ReceiverError(f"{cell}: pin {pin} gates no device channel-connected to {output}")
-
-    segments = []
-    for index, ((ends, gated), group) in enumerate(sorted(groups.items(), key=lambda item: (
-            [nodes.index(node) if node in nodes else len(nodes) for node in item[0][0]],
-            not item[0][1]))):
-        free = [node for node in ends if node in nodes]
-        segments.append(Segment(f"s{index}", ends, gated, group, free))
-    ordered = [output] + sorted(node for node in nodes if node != output)
-
-    # Extracted capacitors on a node of the group; an end held by a rail or input is fixed
-    def end(node: str) -> str:
-        return "vin" if node == pin else node if node in nodes else "fixed"
-    linear = [(end(item.first), end(item.second), item.value) for item in capacitors
-              if item.first in nodes or item.second in nodes]
-    return Topology(cell, pin, dict(state), output, ordered, segments, linear)
 
 
 # ------------------------------------------------------------------------------------------
@@ -421,7 +261,7 @@ REACH_STEP = 0.05
 REACH_MARGIN = 0.4
 
 
-def node_ranges(topology: Topology, context, build: Path) -> dict[str, tuple[float, float]]:
+def node_ranges(topology: Topology, context, runner: Runner) -> dict[str, tuple[float, float]]:
     """Axis range of each internal node: its DC values with the pin and the output held
     anywhere on their axes, plus the margin, within the rails' margin."""
     internal = [node for node in topology.nodes if node != topology.output]
@@ -438,8 +278,8 @@ def node_ranges(topology: Topology, context, build: Path) -> dict[str, tuple[flo
                   models=context.models, temp=context.corner.temp, vdd=context.vdd,
                   options=context.config.spice_options, devices=lines, low=low, high=high,
                   step=REACH_STEP, probes=[names[node] for node in internal])
-    origin = f"{topology.cell} pin {topology.pin} {state_text(topology.state)} node reach"
-    text = run_deck(deck, context.includes(), build, ["reach.txt"], origin)["reach.txt"]
+    origin = f"{topology.cell} pin {topology.pin} {state_name(topology.state)} node reach"
+    text = run_tables(runner, deck, context.includes(), "reach.txt", origin)
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         try:
@@ -490,50 +330,11 @@ def capacitance_deck(segment: Segment, topology: Topology, grid: Grid, context) 
                   dimensions=len(grid.variables), frequency=FREQUENCY)
 
 
-def run_deck(deck: str, includes: list[Path], build: Path, outputs: list[str],
-             origin: str) -> dict[str, str]:
-    """Runs one table deck, or serves it from the cache; the text of each output file."""
-    key = cache_key(deck, includes)
-    entry = build / "cache" / f"rx-{key}"
-    if all((entry / name).is_file() for name in outputs):
-        return {name: (entry / name).read_text() for name in outputs}
-
-    folder = build / "runs" / f"rx{os.getpid()}"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + "\n" + result.stderr
-    (folder / "ngspice.out").write_text(log)
-    where = f"{origin} (deck {folder / 'deck.sp'})"
-    if result.returncode != 0:
-        raise ReceiverError(f"{where}: ngspice exited {result.returncode}\n{log[-2000:]}")
+def run_tables(runner: Runner, deck: str, includes: list, output: str, origin: str) -> str:
     try:
-        check_log(log, where)
+        return runner.outputs(deck, includes, [output], origin)[output]
     except SpiceError as error:
         raise ReceiverError(str(error)) from None
-    texts = {}
-    for name in outputs:
-        path = folder / name
-        if not path.is_file():
-            raise ReceiverError(f"{where}: no {name} written")
-        texts[name] = path.read_text()
-        if not texts[name].strip():
-            raise ReceiverError(f"{where}: {name} is empty")
-
-    staging = build / "cache" / f".rx-{key}.{os.getpid()}"
-    shutil.rmtree(staging, ignore_errors=True)
-    staging.mkdir(parents=True)
-    for name, text in texts.items():
-        (staging / name).write_text(text)
-    (staging / "deck.sp").write_text(deck)
-    try:
-        staging.rename(entry)
-    except OSError:
-        shutil.rmtree(staging, ignore_errors=True)
-    return texts
 
 
 def parse_currents(text: str, grid: Grid, probes: int, origin: str) -> np.ndarray:
@@ -625,11 +426,7 @@ class Model:
 
     @property
     def key(self) -> str:
-        return f"{self.cell}/{self.pin}/{state_text(self.state)}"
-
-
-def state_text(state: dict[str, int]) -> str:
-    return state_name(state)
+        return f"{self.cell}/{self.pin}/{state_name(self.state)}"
 
 
 def kept_table(variables: list[str], axes: list[np.ndarray], values: np.ndarray,
@@ -639,18 +436,18 @@ def kept_table(variables: list[str], axes: list[np.ndarray], values: np.ndarray,
                  values[np.ix_(*kept)]), worst
 
 
-def characterise(topology: Topology, context, build: Path) -> Model:
+def characterise(topology: Topology, context, runner: Runner) -> Model:
     includes = context.includes()
     segments, figures = [], {"current_points": 0, "capacitance_points": 0, "kept_points": 0,
                              "keep_worst": 0.0}
-    ranges = node_ranges(topology, context, build)
+    ranges = node_ranges(topology, context, runner)
     figures["ranges"] = {node: list(span) for node, span in ranges.items()}
     for segment in topology.segments:
-        origin = f"{topology.cell} pin {topology.pin} {state_text(topology.state)} {segment.name}"
+        origin = f"{topology.cell} pin {topology.pin} {state_name(topology.state)} {segment.name}"
         grid = grid_of(segment, context.vdd, CURRENT_STEP, CURRENT_NODE_FACTOR, ranges)
-        texts = run_deck(current_deck(segment, topology, grid, context), includes, build,
-                         ["currents.txt"], f"{origin} currents")
-        measured = parse_currents(texts["currents.txt"], grid, len(segment.free), origin)
+        text = run_tables(runner, current_deck(segment, topology, grid, context), includes,
+                          "currents.txt", f"{origin} currents")
+        measured = parse_currents(text, grid, len(segment.free), origin)
         currents = {}
         for node, values in zip(segment.free, measured):
             free = [grid.variables.index(name) for name in segment.free]
@@ -662,10 +459,10 @@ def characterise(topology: Topology, context, build: Path) -> Model:
 
         grid = grid_of(segment, context.vdd, CAPACITANCE_STEP, CAPACITANCE_NODE_FACTOR,
                        ranges)
-        texts = run_deck(capacitance_deck(segment, topology, grid, context), includes, build,
-                         ["capacitances.txt"], f"{origin} capacitances")
-        measured = parse_capacitances(texts["capacitances.txt"], grid, len(grid.variables),
-                                      len(segment.free), origin)
+        text = run_tables(runner, capacitance_deck(segment, topology, grid, context), includes,
+                          "capacitances.txt", f"{origin} capacitances")
+        measured = parse_capacitances(text, grid, len(grid.variables), len(segment.free),
+                                      origin)
         capacitances = {}
         for probe, node in enumerate(segment.free):
             for column, variable in enumerate(grid.variables):
@@ -685,20 +482,6 @@ def characterise(topology: Topology, context, build: Path) -> Model:
 # ------------------------------------------------------------------------------------------
 # Stored results
 # ------------------------------------------------------------------------------------------
-
-def parse_state(text: str, pin: str, inputs: list[str]) -> dict[str, int]:
-    """A state name (B0C0, or none) back to levels of the other inputs in sorted order."""
-    others = sorted(name for name in inputs if name != pin)
-    if text == "none" and not others:
-        return {}
-    state, missing, rest = state_levels(text, others)
-    if missing is not None:
-        raise ReceiverError(f"state '{text}' does not give {missing} of pin {pin}'s side "
-                            f"inputs {others}")
-    if rest:
-        raise ReceiverError(f"state '{text}' has '{rest}' left after the side inputs {others}")
-    return state
-
 
 def model_dict(model: Model) -> dict:
     return {"cell": model.cell, "pin": model.pin, "state": model.state, "output": model.output,
@@ -732,20 +515,23 @@ def model_from_dict(data: dict) -> Model:
         raise ReceiverError(f"stored receiver model lacks {error}") from None
 
 
-def characterise_pin(context, states: list[str], pin: str, build: Path,
+def characterise_pin(context, states: list[str], pin: str, runner: Runner,
                      subckt_text: str) -> dict:
     """Models of one pin in each sensitising state; a state whose arc this form cannot
     model is returned as unserved with its reason."""
     devices, capacitors = elements_of(subckt_text, context.cell)
     models, unserved = {}, {}
     for name in states:
-        state = parse_state(name, pin, context.inputs)
+        try:
+            state = parse_state(name, pin, context.inputs)
+        except StateError as error:
+            raise ReceiverError(str(error)) from None
         try:
             shape = topology(devices, context.cell, pin, state, context.output, capacitors)
         except TwoStage as error:
             unserved[name] = str(error)
             continue
-        models[name] = model_dict(characterise(shape, context, build))
+        models[name] = model_dict(characterise(shape, context, runner))
     return {"models": models, "unserved": unserved,
             "points": sum(model["figures"]["current_points"]
                           + model["figures"]["capacitance_points"] for model in models.values())}

@@ -152,7 +152,7 @@ at a time:
 
 For each pin and side state that has stage cases (`[vars] receiver_states` of the
 configuration), the `receiver` job builds a model of the receiver from its transistor netlist
-(`irna/receiver.py`). The devices channel-connected to Y are partitioned at the internal
+(`irna/receiver/`). The devices channel-connected to Y are partitioned at the internal
 nodes into segments: the devices between the same two nodes that the pin gates, or that fixed
 inputs gate. Y and every internal node of the group are states of the model, so a stack node
 that rests cut off at one level and must be charged before Y moves is followed (design review
@@ -175,7 +175,7 @@ by this form; they wait for a chained form whose first-stage output is a state.
 
 The pin and Y axes run from -0.2 V to vdd + 0.2 V. An internal node's axis covers its DC
 values with the pin and Y held anywhere on their axes (deck `receiver_reach.sp.j2`), widened by
-0.4 V. The prediction (`irna/prediction.py`) solves M dx/dt = J - B dvin/dt, where x holds the
+0.4 V. The prediction (`irna/receiver/prediction.py`) solves M dx/dt = J - B dvin/dt, where x holds the
 node voltages, J the currents the segments deliver, M the capacitances among the nodes plus the
 load on Y, and B the capacitances to the pin. It starts from the DC rest of the model at the
 waveform's first value, integrates over the saved RIP waveform (monotone cubic between the
@@ -239,7 +239,7 @@ not fail CI. The claims and their limits are listed below.
 The findings of the CI sample are kept in `reports/findings.md`, with the run that made them.
 
 A coupled stage (Release 2) is run for every single-stage cell by its stage bench
-(`irna/prove/stage.py`, decks `stage.sp.j2`, `stage_replay.sp.j2` and `stage_hold.sp.j2`).
+(`irna/stage/bench.py`, decks `stage.sp.j2`, `stage_replay.sp.j2` and `stage_hold.sp.j2`).
 A victim inverter of the kit (drive 1, 2, 4, 6 or 8, input at a rail) holds a wire of 10
 segments, coupled segment by segment to an aggressor wire that the kit's inv_4 switches
 against the victim's level. The cell on the netlist signoff supplies receives the glitch at
@@ -277,13 +277,13 @@ receiver bench of each cell checks the model's tables against second simulations
 | OpenSTA, OpenROAD and Yosys reading the Liberty and the receiver model file together (`irna/prove/companion.py`, `sta/receivers.tcl`) | no warning or error line | `complaints`, `tools_read` |
 | each capacitance at up to three points against +-20 mV charge ramps of 10 ns each way, C = -(i_up - i_down) / (2 dv/dt) at the same voltage, away from a terminal's meeting with another or with a bulk rail and where conduction is at most 1000 times the capacitive current | 2% | `capacitance_worst_pct`, `capacitance_points` (at least 3 a kind) |
 
-The cases are chosen by `python -m irna.prove.stage_cases signoff/irna.toml --lib LIB
+The cases are chosen by `python -m irna.stage.generate signoff/irna.toml --lib LIB
 --cells ... --output tests/cases/stages.toml`, which searches each case's Cc for a target
 RIP or ROP and matches each pair's fast-aggressor case to its slow-aggressor case by Newton
 steps on Cc and the victim's ground cap. The bench also sweeps Cc, the aggressor's slew, the
 victim's ground cap and its drive, five values each about a base case of each kind, and
 prints each step against the article's stated direction by more than 1 mV as a finding,
-which does not fail CI. `python -m irna.prove.stage_report CONFIG --output
+which does not fail CI. `python -m irna.stage.report CONFIG --output
 reports/stage-reference.md --findings reports/findings.md` writes the reference set and the
 findings from a signoff run.
 
