@@ -43,8 +43,8 @@ def test_linear_pin_gives_its_capacitor_on_both_edges(tmp_path):
     results = {result.edge: result for result in pin_results(records, written, VDD, "test")}
 
     # 2 fF over 79.5% of 1.8 V is 2.862 fC on either edge; the leak takes 0.01%
-    assert results["rise"].measured == pytest.approx(2e-15, rel=5e-4)
-    assert results["fall"].measured == pytest.approx(2e-15, rel=5e-4)
+    assert results["rise"].measured == pytest.approx(2e-15, rel=5e-4, abs=0)
+    assert results["fall"].measured == pytest.approx(2e-15, rel=5e-4, abs=0)
     assert results["fall"].error == pytest.approx(100 * (2 / 2.2 - 1), abs=0.05)
 
 
@@ -56,7 +56,7 @@ def test_windows_are_the_capacitance_thresholds():
 
 
 def test_falling_edge_returns_charge():
-    assert window_capacitance(-2.862e-15, 1.791, 0.36) == pytest.approx(2e-15)
+    assert window_capacitance(-2.862e-15, 1.791, 0.36) == pytest.approx(2e-15, rel=1e-6, abs=0)
     with pytest.raises(CapacitanceError, match="not a positive"):
         window_capacitance(2.862e-15, 1.791, 0.36)
 
@@ -67,7 +67,8 @@ def test_tasks_ramp_each_way_and_hold_the_other_inputs():
     assert by_edge["rise"]["ramp"][1::2] == [0.0, 0.0, VDD, VDD]
     assert by_edge["fall"]["ramp"][1::2] == [VDD, VDD, 0.0, 0.0]
     # 100 ps from 20% to 80% is 166.7 ps end to end
-    assert by_edge["rise"]["ramp"][4] - by_edge["rise"]["ramp"][2] == pytest.approx(166.667e-12)
+    edge = by_edge["rise"]["ramp"][4] - by_edge["rise"]["ramp"][2]
+    assert edge == pytest.approx(100e-12 / 0.6, rel=1e-9, abs=0)
     assert by_edge["rise"]["levels"] == {"b": VDD}
 
 
@@ -80,7 +81,7 @@ def test_mean_over_states():
     records = [record("A", "rise", 1.8e-15, "B0"), record("A", "rise", 2.2e-15, "B1"),
                record("A", "fall", 2e-15, "B0"), record("A", "fall", 2e-15, "B1")]
     results = {result.edge: result for result in pin_results(records, written, VDD, "test")}
-    assert results["rise"].measured == pytest.approx(2e-15, rel=1e-6)
+    assert results["rise"].measured == pytest.approx(2e-15, rel=1e-6, abs=0)
     assert results["rise"].states == 2
 
 
@@ -241,4 +242,5 @@ def test_a_written_pin_without_fall_capacitance_fails_in_the_bench_and_the_repor
     with pytest.raises(ReportError, match="pin A has no fall_capacitance"):
         written_capacitance(read_library(broken), cell)
     written, _ = written_values(tmp_path / "inverter.lib", cell)
-    assert written == {("A", "rise"): pytest.approx(2.3e-15), ("A", "fall"): pytest.approx(2.2e-15)}
+    assert written == {("A", "rise"): pytest.approx(2.3e-15, rel=1e-6, abs=0),
+                       ("A", "fall"): pytest.approx(2.2e-15, rel=1e-6, abs=0)}

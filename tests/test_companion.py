@@ -2,6 +2,7 @@
 # test_companion.py - the three tools read a Liberty with its receiver models
 # ------------------------------------------------------------------------------------------
 
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -53,6 +54,25 @@ def test_a_missing_tool_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(companion.shutil, "which", lambda name: None)
     with pytest.raises(CompanionError, match="sta: sta is not on PATH"):
         companion.run(["sta"], tmp_path, "sta")
+
+
+@pytest.mark.parametrize("tool", ["sta", "openroad"])
+def test_empty_output_of_a_tcl_tool_fails(tool):
+    with pytest.raises(CompanionError, match=f"{tool}: the read script did not reach its end"):
+        judged(tool, "", 2)
+
+
+def test_a_tool_past_its_time_out_fails(monkeypatch, tmp_path):
+    # A clean Yosys read prints nothing, so its time-out must not pass as one
+    def answer(command, **options):
+        if command[0] == "yosys":
+            raise subprocess.TimeoutExpired(command, options["timeout"])
+        return subprocess.CompletedProcess(command, 0, "irna-read 2 libraries\n", "")
+
+    monkeypatch.setattr(companion.shutil, "which", lambda name: f"/bin/{name}")
+    monkeypatch.setattr(companion.subprocess, "run", answer)
+    with pytest.raises(CompanionError, match=f"yosys: no end within {companion.TIMEOUT} s"):
+        read_all(SAMPLE, SAMPLE, tmp_path)
 
 
 def test_a_missing_file_fails(tmp_path):

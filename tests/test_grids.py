@@ -22,8 +22,8 @@ def per_decade(axis):
 
 def test_width_axis_spans_tenth_of_fastest_to_five_slowest_delays():
     grid = base_grid(PROBE, "A")
-    assert grid.widths[0] == pytest.approx(2e-12, rel=1e-12)
-    assert grid.widths[-1] == pytest.approx(4e-9, rel=1e-12)
+    assert grid.widths[0] == pytest.approx(2e-12, rel=1e-12, abs=0)
+    assert grid.widths[-1] == pytest.approx(4e-9, rel=1e-12, abs=0)
     assert all(step <= 1 / 3 + 1e-9 for step in per_decade(grid.widths))
     assert len(grid.widths) >= math.ceil(3 * math.log10(4e-9 / 2e-12)) + 1
     assert list(grid.widths) == sorted(set(grid.widths))
@@ -31,8 +31,8 @@ def test_width_axis_spans_tenth_of_fastest_to_five_slowest_delays():
 
 def test_load_axis_spans_probe_loads():
     grid = base_grid(PROBE, "A")
-    assert grid.loads[0] == pytest.approx(C_MIN, rel=1e-12)
-    assert grid.loads[-1] == pytest.approx(C_MAX, rel=1e-12)
+    assert grid.loads[0] == pytest.approx(C_MIN, rel=1e-12, abs=0)
+    assert grid.loads[-1] == pytest.approx(C_MAX, rel=1e-12, abs=0)
     assert all(step <= 1 / 3 + 1e-9 for step in per_decade(grid.loads))
 
 

@@ -85,7 +85,7 @@ def test_every_table_missed_leaves_the_arcs_alone(tmp_path, header):
         assert groups(path, pin) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     assert len(missed) == 8
     cell = read_library(path).cells[NAND]
-    assert cell.pins["A"].rise_capacitance == pytest.approx(2.4e-15)
+    assert cell.pins["A"].rise_capacitance == pytest.approx(2.4e-15, rel=1e-6, abs=0)
 
 
 def test_garbled_out_of_bound_entry_fails():

@@ -116,8 +116,8 @@ def test_unknown_kit():
 ])
 def test_unit_conversion(header, quantity, units, value_si, value):
     scaled = unit_header(header, **units)
-    assert to_liberty(value_si, quantity, scaled) == pytest.approx(value, rel=1e-12)
-    assert from_liberty(value, quantity, scaled) == pytest.approx(value_si, rel=1e-12)
+    assert to_liberty(value_si, quantity, scaled) == pytest.approx(value, rel=1e-12, abs=0)
+    assert from_liberty(value, quantity, scaled) == pytest.approx(value_si, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("quantity, units", [

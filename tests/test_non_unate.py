@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------------------
 
 import copy
-import shutil
 import subprocess
 
 import pytest
@@ -100,8 +99,9 @@ def test_arc_groups_split_states_by_sense():
         "B0C0": "", "B1C0": ""}
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA not on PATH")
-def test_opensta_times_the_group_that_the_tied_side_pin_allows(tmp_path, header):
+def test_opensta_times_the_group_that_the_tied_side_pin_allows(tmp_path, header, require):
+    require("sta")
+
     # The positive group is 2.5 times slower, so a path through it would show
     path = write_library([xnor_result()], header, "tt", tmp_path / "cells.lib", RUN)
     (tmp_path / "top.v").write_text(

@@ -31,7 +31,7 @@ def test_windows_are_the_capacitance_thresholds():
 
 def test_falling_edge_gives_a_positive_capacitance():
     window = nldm.capacitance_window({"in_edge": "fall"}, VDD)
-    assert nldm.window_capacitance(-2.862e-15, window) == pytest.approx(2e-15)
+    assert nldm.window_capacitance(-2.862e-15, window) == pytest.approx(2e-15, rel=1e-6, abs=0)
 
 
 def test_linear_pin_gives_its_capacitor_on_both_edges(tmp_path):
@@ -42,5 +42,5 @@ def test_linear_pin_gives_its_capacitor_on_both_edges(tmp_path):
     found = nldm.pin_capacitance(ctx, linear_probe(), "A", Runner(tmp_path, use_cache=False))
 
     # 2 fF over 79.5% of 1.8 V is 2.862 fC on either edge
-    assert found["rise"] == pytest.approx(2e-15, rel=1e-3)
-    assert found["fall"] == pytest.approx(2e-15, rel=1e-3)
+    assert found["rise"] == pytest.approx(2e-15, rel=1e-3, abs=0)
+    assert found["fall"] == pytest.approx(2e-15, rel=1e-3, abs=0)

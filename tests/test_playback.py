@@ -4,7 +4,6 @@
 
 import math
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -25,8 +24,6 @@ WIDTHS = [5e-12, 2e-11, 8e-11, 3e-10, 1e-9, 3e-9]
 LOADS = [1e-15, 4e-15, 1.5e-14, 5e-14]
 NOISE_KINDS = ("low", "high", "above_high", "below_low")
 NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 
 
 def sloped_table():
@@ -162,16 +159,16 @@ def test_point_takes_least_height_over_states():
 
 def test_trapezoid_corners_and_width():
     corners = pb.glitch_corners(200e-12, 100e-12, 20e-12)
-    assert corners == pytest.approx((200e-12, 220e-12, 300e-12, 320e-12))
+    assert corners == pytest.approx((200e-12, 220e-12, 300e-12, 320e-12), rel=1e-6, abs=0)
     # 50 % at 210 ps rising and 310 ps falling
-    assert pb.half_width(corners) == pytest.approx(100e-12)
+    assert pb.half_width(corners) == pytest.approx(100e-12, rel=1e-6, abs=0)
 
 
 def test_triangle_corners_and_width():
     corners = pb.glitch_corners(200e-12, 10e-12, 20e-12)
-    assert corners == pytest.approx((200e-12, 210e-12, 220e-12))
+    assert corners == pytest.approx((200e-12, 210e-12, 220e-12), rel=1e-6, abs=0)
     # 50 % at 205 ps rising and 215 ps falling
-    assert pb.half_width(corners) == pytest.approx(10e-12)
+    assert pb.half_width(corners) == pytest.approx(10e-12, rel=1e-6, abs=0)
 
 
 def test_width_equal_to_edge_is_a_triangle():
@@ -348,8 +345,9 @@ def write_inverter_library(folder: Path) -> Path:
                          {"id": "test", "command": "pytest tests/test_playback.py"})
 
 
-@needs_ngspice
-def test_nand4_pin_a_single_point(tmp_path):
+def test_nand4_pin_a_single_point(tmp_path, require):
+    require("ngspice")
+
     header, netlist = write_bench_files(tmp_path, NAND4)
     inputs = ["A", "B", "C", "D"]
     facts = bench.CellFacts(NAND4, Function("!(A&B&C&D)"), inputs, "Y", {}, [])
@@ -375,8 +373,9 @@ def test_nand4_pin_a_single_point(tmp_path):
     assert nand4.width_error < 0.5e-12
 
 
-@needs_ngspice
-def test_inverter_playback_prints_figures(tmp_path, monkeypatch, capsys):
+def test_inverter_playback_prints_figures(tmp_path, monkeypatch, capsys, require):
+    require("ngspice")
+
     header, netlist = write_bench_files(tmp_path, INVERTER)
     lib = write_inverter_library(tmp_path)
     environment(monkeypatch, tmp_path / "run", header, netlist)

@@ -7,7 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from irna.receiver.prediction import Equations, PredictionError, predict, rest_point
+from irna.receiver import prediction
+from irna.receiver.prediction import Equations, PredictionError, node_bounds, predict, rest_point
 from irna.receiver.tables import Model, SegmentModel, Table
 from irna.stage.cases import Case, StageError
 from irna.stage.outcome import Outcome
@@ -102,6 +103,55 @@ def test_rest_point_of_a_resistive_divider():
 def test_rest_point_without_conductance_fails():
     with pytest.raises(PredictionError, match="singular node conductance"):
         rest_point(Equations(one_node(0.0, 0.9, 3e-15, 2e-15), 0.0), 0.0, np.array([0.9]))
+
+
+@pytest.mark.parametrize("steps, guess", [(14, 1.0 + 0.9e-9), (2, 0.3999)])
+def test_rest_point_settles_on_its_last_allowed_step(monkeypatch, steps, guess):
+    # 0.65 V at 50 mV a step is 13 steps, then one that moves under a nanovolt
+    monkeypatch.setattr(prediction, "REST_ITERATIONS", steps)
+    found = rest_point(Equations(one_node(1e-5, 0.35, 3e-15, 0.0), 0.0), 0.0, np.array([guess]))
+    assert found == pytest.approx([0.35], abs=1e-12)
+
+
+@pytest.mark.parametrize("steps, guess", [(13, 1.0), (14, 1.0 + 1.1e-9), (2, 0.4001)])
+def test_rest_point_one_step_short_of_settling_fails(monkeypatch, steps, guess):
+    monkeypatch.setattr(prediction, "REST_ITERATIONS", steps)
+    with pytest.raises(PredictionError, match=f"did not settle in {steps} Newton steps"):
+        rest_point(Equations(one_node(1e-5, 0.35, 3e-15, 0.0), 0.0), 0.0, np.array([guess]))
+
+
+@pytest.mark.parametrize("rest", [2.0 - 0.5e-4, 2.0 - 1.5e-4])
+def test_rest_point_at_the_top_of_its_span_is_found(rest):
+    # Within one difference step of the 2.0 V axis end, and just outside it
+    found = rest_point(Equations(one_node(1e-5, rest, 3e-15, 0.0), 0.0), 0.0, np.array([1.0]))
+    assert found == pytest.approx([rest], abs=1e-9)
+
+
+def test_rest_point_past_the_axis_start_never_settles():
+    # Y is pulled towards -1.0 V and held at the -0.2 V axis start
+    with pytest.raises(PredictionError, match="did not settle in 200 Newton steps"):
+        rest_point(Equations(one_node(1e-5, -1.0, 3e-15, 0.0), 0.0), 0.0, np.array([1.0]))
+
+
+def test_node_bounds_are_the_span_every_table_covers():
+    model = one_node(1e-5, 0.9, 3e-15, 0.0)
+    model.segments[0].capacitances[("Y", "Y")] = Table(["Y"], [[0.6 - 1e-6, 2.5]], [1e-15, 1e-15])
+    assert node_bounds(model)["Y"] == pytest.approx((0.6 - 1e-6, 2.0), abs=1e-12)
+
+
+def test_node_tables_that_only_touch_share_no_span():
+    model = one_node(1e-5, 0.9, 3e-15, 0.0)
+    model.segments[0].currents["Y"] = Table(["Y"], [[-0.2, 0.6]], [0.0, 0.0])
+    model.segments[0].capacitances[("Y", "Y")] = Table(["Y"], [[0.6, 2.0]], [1e-15, 1e-15])
+    with pytest.raises(PredictionError, match="tables over node Y share no span"):
+        node_bounds(model)
+
+
+def test_node_that_no_table_covers_fails():
+    model = one_node(1e-5, 0.9, 3e-15, 0.0)
+    model.nodes = ["Y", "n"]
+    with pytest.raises(PredictionError, match="tables over node n share no span"):
+        node_bounds(model)
 
 
 # ------------------------------------------------------------------------------------------

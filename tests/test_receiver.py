@@ -303,6 +303,21 @@ def test_kept_table_meets_every_measured_point_in_two_axes():
     assert np.all(np.abs(again - values) <= allowance)
 
 
+@pytest.mark.parametrize("bump, points, worst", [(0.501e-3, [0, 4, 8, 16], 0.75 * 0.501),
+                                                 (0.499e-3, [0, 8, 16], 0.499)])
+@pytest.mark.parametrize("dimension", [0, 1])
+def test_each_axis_alone_meets_its_share_of_the_allowance(bump, points, worst, dimension):
+    # Two axes give each half of the allowance in the first pass
+    axis = np.linspace(0, 1.6, 17)
+    values = np.repeat(line_with_bump(4, bump)[:, None], 17, axis=1)
+    if dimension:
+        values = values.T
+    kept, found = keep_points([axis, axis], values, np.full(values.shape, 1e-3))
+    assert kept[dimension].tolist() == points
+    assert kept[1 - dimension].tolist() == [0, 8, 16]
+    assert found == pytest.approx(worst)
+
+
 def test_an_axis_that_interpolates_exactly_keeps_only_its_starting_points():
     vin, node = np.linspace(0, 1.6, 17), np.linspace(0, 1.6, 17)
     values = 0.1 * vin[:, None] + (node[None, :] - 0.8) ** 2
@@ -325,7 +340,8 @@ def test_current_allowance_is_the_miss_two_millivolts_of_its_nodes_carry():
 @pytest.mark.parametrize("values", [[-4e-15, 1e-15, 2e-15], [2e-15, 1e-15, -4e-15],
                                     [1e-15, 3e-15, 4e-15], [4e-15, 3e-15, 1e-15]])
 def test_capacitance_allowance_is_a_share_of_the_greatest_magnitude(values):
-    assert capacitance_allowance(np.array(values)) == pytest.approx(np.full(3, 4e-17))
+    assert capacitance_allowance(np.array(values)) == pytest.approx(np.full(3, 4e-17), rel=1e-6,
+                                                                    abs=0)
 
 
 # ------------------------------------------------------------------------------------------
@@ -459,7 +475,7 @@ def fixed_grid():
 def test_currents_of_a_nested_sweep_first_variable_fastest():
     own, other = parse_currents((CASES / "currents.txt").read_text(), fixed_grid(), 2, "here")
     expected = 1e-6 * np.array([[1.0, 2.0], [11.0, 12.0], [21.0, 22.0]])
-    assert own == pytest.approx(expected, rel=1e-12)
+    assert own == pytest.approx(expected, rel=1e-12, abs=0)
     assert other == pytest.approx(-expected - 1e-9 * np.array([[1], [2], [3]]), rel=1e-12)
 
 
@@ -500,8 +516,8 @@ def test_capacitances_from_echoed_imaginary_currents():
                                 "here")
     assert values.shape == (1, 2, 2, 3)
     steps = np.arange(6.0).reshape(2, 3)
-    assert values[0, 0] == pytest.approx(-0.5e-15 - 0.01e-15 * steps, rel=1e-5)
-    assert values[0, 1] == pytest.approx(2e-15 + 0.1e-15 * steps, rel=1e-5)
+    assert values[0, 0] == pytest.approx(-0.5e-15 - 0.01e-15 * steps, rel=1e-5, abs=0)
+    assert values[0, 1] == pytest.approx(2e-15 + 0.1e-15 * steps, rel=1e-5, abs=0)
 
 
 def test_capacitance_columns_and_probes_in_their_echoed_order():
@@ -513,8 +529,8 @@ def test_capacitance_columns_and_probes_in_their_echoed_order():
         lines.append(" ".join(["irna-c", *map(str, index), *map(str, numbers)]))
     values = parse_capacitances("\n".join(lines + ["irna-done"]),
                                 Grid(["vin", "Y", "n"], axes, [1.0] * 3), 3, 2, "here")
-    assert values[1, 2, 0, 1, 1] == pytest.approx(22e-15)
-    assert values[0, 1, 1, 0, 0] == pytest.approx(11e-15)
+    assert values[1, 2, 0, 1, 1] == pytest.approx(22e-15, rel=1e-6, abs=0)
+    assert values[0, 1, 1, 0, 0] == pytest.approx(11e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("change, message", [

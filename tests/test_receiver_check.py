@@ -2,8 +2,6 @@
 # test_receiver_check.py - receiver tables against op points and charge ramps
 # ------------------------------------------------------------------------------------------
 
-import shutil
-
 import numpy as np
 import pytest
 
@@ -66,11 +64,12 @@ def test_ramp_formula_on_a_linear_capacitor_with_a_leak():
     # 0.5 fF at 4 V/us draws 2 nA; 1 Gohm at 0.9 V takes 0.9 nA on both ramps. The node
     # receives -0.9 - 2 = -2.9 nA rising and -0.9 + 2 = 1.1 nA falling.
     assert SLOPE == pytest.approx(4e6)
-    assert ramp_capacitance(-2.9e-9 - 1.1e-9, SLOPE) == pytest.approx(0.5e-15, rel=1e-12)
+    assert ramp_capacitance(-2.9e-9 - 1.1e-9, SLOPE) == pytest.approx(0.5e-15, rel=1e-12, abs=0)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-def test_deck_reads_a_linear_capacitor_and_its_leak(tmp_path):
+def test_deck_reads_a_linear_capacitor_and_its_leak(tmp_path, require):
+    require("ngspice")
+
     header = tmp_path / "header.spice"
     header.write_text("* no models\n")
     copies = [{"name": "s0", "sources": ["n0_s0"],
@@ -84,7 +83,7 @@ def test_deck_reads_a_linear_capacitor_and_its_leak(tmp_path):
     apply_records(session(bench_runner(tmp_path), "linear", deck), currents, ramps, "linear")
 
     assert currents[0].direct == pytest.approx(-0.9e-9, rel=1e-5)
-    assert ramps[0].direct == pytest.approx(0.5e-15, rel=1e-4)
+    assert ramps[0].direct == pytest.approx(0.5e-15, rel=1e-4, abs=0)
     assert ramps[0].conduction == pytest.approx(-0.9e-9, rel=1e-4)
     assert ramps[0].conduction_ratio == pytest.approx(0.45, rel=1e-3)
 
@@ -208,7 +207,7 @@ def test_records_fill_every_check():
     apply_records([("current", {"index": "0", "amps": "1.0005E-06"}), ("ramp", ramp_fields())],
                   currents, ramps, "test")
     assert currents[0].direct == pytest.approx(1.0005e-6)
-    assert ramps[0].direct == pytest.approx(1e-15)
+    assert ramps[0].direct == pytest.approx(1e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("records, message", [

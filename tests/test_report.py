@@ -153,8 +153,8 @@ def test_bench_table_missing_or_garbled_fails(tmp_path):
     with pytest.raises(ReportError, match="lacks the columns"):
         bench_capacitance(path)
     path.write_text("pin,edge,measured_ff\nA,rise,2.1\nA,fall,2.0\n")
-    assert bench_capacitance(path) == {("A", "rise"): pytest.approx(2.1e-15),
-                                       ("A", "fall"): pytest.approx(2.0e-15)}
+    assert bench_capacitance(path) == {("A", "rise"): pytest.approx(2.1e-15, rel=1e-6, abs=0),
+                                       ("A", "fall"): pytest.approx(2.0e-15, rel=1e-6, abs=0)}
 
 
 def test_capacitance_benches_are_found_by_command():
@@ -187,8 +187,8 @@ def test_kit_values_are_read_in_the_kit_units(tmp_path):
     path = tmp_path / "kit.lib"
     path.write_text(header.rstrip()[:-1] + cell + "}\n")
     found = kit_capacitance(path, ["case_nand2"])
-    assert found["case_nand2"] == {("A", "rise"): pytest.approx(2.39e-15),
-                                   ("A", "fall"): pytest.approx(2.214e-15)}
+    assert found["case_nand2"] == {("A", "rise"): pytest.approx(2.39e-15, rel=1e-6, abs=0),
+                                   ("A", "fall"): pytest.approx(2.214e-15, rel=1e-6, abs=0)}
     with pytest.raises(ReportError, match="holds no cell nokit_inv"):
         kit_capacitance(path, ["nokit_inv"])
 

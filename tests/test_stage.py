@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------------------
 
 import math
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -105,8 +104,9 @@ def test_flip_rop_on_both_sides():
 # Lumped RIP, against a second simulation
 # ------------------------------------------------------------------------------------------
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-def test_lumped_rip_matches_ngspice_of_the_lumped_circuit(tmp_path):
+def test_lumped_rip_matches_ngspice_of_the_lumped_circuit(tmp_path, require):
+    require("ngspice")
+
     resistance, cc, ground, pin, edge = 2000.0, 40e-15, 30e-15, 2e-15, 150e-12
     deck = tmp_path / "lumped.sp"
     deck.write_text(f"""* lumped stage
@@ -253,9 +253,9 @@ def test_case_file_reads_cases_sweeps_and_the_lumped_case():
     found = read_case_file(CASES / "stages_small.toml", NOR, ["A", "B", "C"])
     assert [item.name for item in found.cases] == ["low_one", "high_one"]
     assert found.cases[0].state == {"B": 0, "C": 0}
-    assert found.cases[0].cc == pytest.approx(50e-15)
+    assert found.cases[0].cc == pytest.approx(50e-15, rel=1e-9, abs=0)
     assert found.lumped == "low_one"
-    assert found.sweeps[0].values["slew"][0] == pytest.approx(20e-12)
+    assert found.sweeps[0].values["slew"][0] == pytest.approx(20e-12, rel=1e-9, abs=0)
     assert len(sweep_cases(found.sweeps[0])) == 20
 
 
@@ -323,8 +323,9 @@ def bench_files(folder: Path) -> tuple[Path, Path]:
 SAMPLE = Path(__file__).parent.parent / "libs" / "irna_sky130_fd_sc_hd__tt.lib"
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-def test_inverter_stage_replays_and_meets_the_lumped_form(tmp_path):
+def test_inverter_stage_replays_and_meets_the_lumped_form(tmp_path, require):
+    require("ngspice")
+
     header, netlist = bench_files(tmp_path)
     result = measure(SAMPLE, INV, CASES / "stages_small.toml", "sky130hd",
                            tmp_path / "run", header, netlist, VDD)
@@ -357,10 +358,10 @@ def test_written_case_file_reads_back(tmp_path):
     path.write_text(file_text({"cell_x": (cases, [base])}, "python -m test"))
     found = read_case_file(path, "cell_x", ["A1", "A2", "B1"])
     assert [item.name for item in found.cases] == ["low_lumped", "low_pair_a_fast"]
-    assert found.cases[0].load == pytest.approx(142.4340741e-15, rel=1e-6)
+    assert found.cases[0].load == pytest.approx(142.4340741e-15, rel=1e-6, abs=0)
     assert found.cases[1].pair == "low_pair_a"
     assert found.sweeps[0].values["cc"] == pytest.approx([50e-15, 75e-15, 100e-15, 125e-15,
-                                                          150e-15])
+                                                          150e-15], rel=1e-9, abs=0)
 
 
 def run_of(pin_end, output_end, output_peak_value=1.8 - 0.3):
@@ -397,7 +398,7 @@ def test_case_count_is_the_least_over_the_kinds_in_either_order():
 
 def test_greatest_load_is_the_last_load_of_the_delay_tables():
     # The sample's inv_1 delay tables end at 0.1424340741 pF
-    assert greatest_load(SAMPLE, INV) == pytest.approx(0.1424340741e-12, rel=1e-9)
+    assert greatest_load(SAMPLE, INV) == pytest.approx(0.1424340741e-12, rel=1e-9, abs=0)
 
 
 def test_replay_nodes_tie_the_other_pins_to_their_state():

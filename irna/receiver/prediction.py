@@ -22,10 +22,14 @@ MAX_STEP_SAMPLES = 2
 QUIET_WINDOW = 50
 QUIET_MOVE = 1e-3
 
-# Integration tolerances (V) and Newton limits of the rest point
+# Integration tolerances (V)
 RELATIVE = 1e-7
 ABSOLUTE = 1e-8
-REST_TOLERANCE = 1e-12
+
+# Rest point Newton steps (V)
+REST_DIFFERENCE_STEP = 1e-4
+REST_MOVE_LIMIT = 0.05
+REST_SETTLED_MOVE = 1e-9
 REST_ITERATIONS = 200
 
 
@@ -123,19 +127,19 @@ def rest_point(equations: Equations, vin: float, guess: np.ndarray) -> np.ndarra
         residual = equations.currents(equations.point(x, vin))
         jacobian = np.zeros((len(x), len(x)))
         for column in range(len(x)):
+            # The difference steps back from the top of a node's span, which it may not pass
             step = np.zeros(len(x))
-            step[column] = 1e-4
+            inside = x[column] + REST_DIFFERENCE_STEP <= high[column]
+            step[column] = REST_DIFFERENCE_STEP if inside else -REST_DIFFERENCE_STEP
             jacobian[:, column] = (equations.currents(equations.point(x + step, vin))
-                                   - residual) / 1e-4
+                                   - residual) / step[column]
         try:
             move = -np.linalg.solve(jacobian, residual)
         except np.linalg.LinAlgError:
             raise PredictionError("singular node conductance at the rest point") from None
-        move = np.clip(move, -0.05, 0.05)
+        move = np.clip(move, -REST_MOVE_LIMIT, REST_MOVE_LIMIT)
         x = np.clip(x + move, low, high)
-        if np.max(np.abs(move)) < REST_TOLERANCE * 1e3 and np.max(np.abs(residual)) < 1e-13:
-            return x
-        if np.max(np.abs(move)) < 1e-9:
+        if np.max(np.abs(move)) < REST_SETTLED_MOVE:
             return x
     raise PredictionError(f"rest point did not settle in {REST_ITERATIONS} Newton steps")
 

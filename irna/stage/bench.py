@@ -138,6 +138,7 @@ class Bench:
             aggressor_r=self.stage.aggressor_r, aggressor_ground=self.stage.aggressor_ground,
             inputs=[pin.lower() for pin in self.inputs], output=self.output.lower(),
             open=OPEN, closed=CLOSED, reltol=RELTOL, cases=tasks)
+        asked = {case.name for case in cases}
         found = {}
         for tag, fields in records:
             if tag != "case":
@@ -147,9 +148,14 @@ class Bench:
                 end, stop = float(fields["tend_ps"]), float(fields["tstop_ps"])
             except (KeyError, ValueError):
                 raise StageError(f"{origin}: case {name}: unparsed end or stop time") from None
+            if not (math.isfinite(end) and math.isfinite(stop)):
+                raise StageError(f"{origin}: case {name}: end or stop time is not finite")
             # Both are echoed with six digits, so one part in 1e5 is allowed
             if end < stop * (1 - 1e-5):
                 raise StageError(f"{origin}: case {name} stopped at {end} ps of {stop} ps")
+            if name in found or name not in asked:
+                raise StageError(f"{origin}: result for case {name}, which was "
+                                 f"{'given already' if name in found else 'not run'}")
             found[name] = self.folder / f"{name}.txt"
             self.transients += 1
         missing = [case.name for case in cases if case.name not in found]
@@ -232,6 +238,8 @@ def holding_resistance(bench: Bench, kind: str) -> dict[int, float]:
             raise StageError(f"{origin}: unparsed hold line") from None
         if tag != "hold" or not value > 0 or not math.isfinite(value):
             raise StageError(f"{origin}: drive {drive}: holding resistance {value} ohm")
+        if drive in found:
+            raise StageError(f"{origin}: drive {drive} has two hold lines")
         found[drive] = value
     if sorted(found) != sorted(DRIVES):
         raise StageError(f"{origin}: holding resistance for drives {sorted(found)}, "
@@ -267,6 +275,8 @@ def greatest_load(lib_path: Path, cell: str) -> float:
         library = read_library(lib_path)
     except LibertyError as error:
         raise StageError(f"cannot read Liberty {lib_path}: {error}") from None
+    if cell not in library.cells:
+        raise StageError(f"cell {cell} not in {lib_path}")
     view = library.cells[cell]
     loads = [float(timing.tables[group].index_2[-1]) for timing in view.timing.values()
              for group in ("cell_rise", "cell_fall") if group in timing.tables]

@@ -48,6 +48,8 @@ def replay(bench, outcome: Outcome, waveform: Waveform, function) -> None:
         peak = float(fields["peak_mv"]) / 1e3
     except (KeyError, ValueError):
         raise StageError(f"{origin}: case {case.name}: unparsed replay line") from None
+    if not (math.isfinite(end) and math.isfinite(stop_ps)):
+        raise StageError(f"{origin}: case {case.name}: replay end or stop time is not finite")
     if end < stop_ps * (1 - 1e-5):
         raise StageError(f"{origin}: replay stopped at {end} ps of {stop_ps} ps")
     if not math.isfinite(peak):
