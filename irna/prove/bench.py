@@ -43,7 +43,8 @@ class CellFacts:
     tables: list[tuple[str, str, Table2D]]
 
 
-def read_cell(lib_path: Path, cell_name: str) -> CellFacts:
+def library_cell(lib_path: Path, cell_name: str):
+    """The cell's view in a written Liberty, read back."""
     if not lib_path.is_file():
         raise BenchError(f"Liberty not found: {lib_path}")
     try:
@@ -52,7 +53,11 @@ def read_cell(lib_path: Path, cell_name: str) -> CellFacts:
         raise BenchError(f"cannot read Liberty {lib_path}: {error}") from None
     if cell_name not in library.cells:
         raise BenchError(f"cell {cell_name} not in {lib_path}")
-    cell = library.cells[cell_name]
+    return library.cells[cell_name]
+
+
+def read_cell(lib_path: Path, cell_name: str) -> CellFacts:
+    cell = library_cell(lib_path, cell_name)
 
     inputs = [name for name, pin in cell.pins.items() if pin.direction == "input"]
     outputs = [name for name, pin in cell.pins.items() if pin.direction == "output"]

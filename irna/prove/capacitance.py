@@ -11,11 +11,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from irna.liberty.header import LibertyError
-from irna.liberty.reader import read_library
 from irna.cell import state_name
 from irna.liberty.function import sensitising_states
-from irna.prove.bench import (BenchError, bench_environment, bench_runner, number_field,
-                              port_nodes, read_cell, render, session, subckt_ports)
+from irna.prove.bench import (BenchError, bench_environment, bench_runner, library_cell,
+                              number_field, port_nodes, read_cell, render, session,
+                              subckt_ports)
 
 # Input ramp
 RAMP_SLEW = 100e-12
@@ -203,12 +203,9 @@ def pin_results(records: list[tuple[str, dict]], written: dict, vdd: float,
 def written_values(lib_path: Path, cell: str) -> tuple[dict, float]:
     """(pin, edge) -> written capacitance in F, and the least load of the delay tables."""
     try:
-        library = read_library(lib_path)
-    except LibertyError as error:
-        raise CapacitanceError(f"cannot read Liberty {lib_path}: {error}") from None
-    if cell not in library.cells:
-        raise CapacitanceError(f"cell {cell} not in {lib_path}")
-    view = library.cells[cell]
+        view = library_cell(lib_path, cell)
+    except BenchError as error:
+        raise CapacitanceError(str(error)) from None
 
     try:
         written = view.input_capacitance()

@@ -16,11 +16,10 @@ from irna.cell import state_name
 from irna.kit import KitError, load_kit
 from irna.liberty.function import sensitising_states
 from irna.liberty.header import LibertyError
-from irna.liberty.reader import read_library
 from irna.liberty.receivers import read_models
 from irna.netlist import NetlistError, subckt
-from irna.prove.bench import (BenchError, bench_environment, bench_runner, port_nodes,
-                              read_cell, render, subckt_ports)
+from irna.prove.bench import (BenchError, bench_environment, bench_runner, library_cell,
+                              port_nodes, read_cell, render, subckt_ports)
 from irna.prove.bench import session as bench_session
 from irna.receiver.prediction import predict
 from irna.receiver.topology import ReceiverError
@@ -272,12 +271,9 @@ LUMPED_FACTOR = 1.2
 
 def greatest_load(lib_path: Path, cell: str) -> float:
     try:
-        library = read_library(lib_path)
-    except LibertyError as error:
-        raise StageError(f"cannot read Liberty {lib_path}: {error}") from None
-    if cell not in library.cells:
-        raise StageError(f"cell {cell} not in {lib_path}")
-    view = library.cells[cell]
+        view = library_cell(lib_path, cell)
+    except BenchError as error:
+        raise StageError(str(error)) from None
     loads = [float(timing.tables[group].index_2[-1]) for timing in view.timing.values()
              for group in ("cell_rise", "cell_fall") if group in timing.tables]
     if not loads:

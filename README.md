@@ -49,7 +49,12 @@ liberty-parser, jinja2 and pytest, each under the name the requirements give it.
 
 A cell passes through the steps below. Each step that simulates renders one SPICE deck
 template from `irna/decks/` and runs it in one ngspice session, with loops, `alter` and the
-bisection inside the control script.
+bisection inside the control script. Every deck of irna, the benches' own included, is
+rendered by the one Jinja environment of `irna/templates.py` and run by the one runner of
+`irna/spice.py`, which rejects a run that exits non-zero, prints an abort word or leaves an
+output missing or empty. The characteriser's runs are cached under a key of the deck's text,
+the path and content of every file it includes and the ngspice version. A bench's runs are
+not cached.
 
 | step | result | module |
 |---|---|---|
@@ -57,7 +62,12 @@ bisection inside the control script.
 | probe | truth table, function, senses, sensitising states, VIL and VIH, delay at the load ends | `probe.py`, `cell.py`, `dc.py` |
 | immunity | H(W, C) for each pin and noise kind, refined between grid points | `immunity.py` |
 | NLDM | delay, slew and pin capacitance, the slowest sensitising state of each timing group | `nldm.py` |
-| Liberty | `build/lib/tt/irna_sky130_fd_sc_hd__tt.lib` | `liberty/` |
+| receiver model | segment current and capacitance tables of each pin and state with stage cases | `receiver/` |
+| Liberty | `build/lib/tt/irna_sky130_fd_sc_hd__tt.lib` and its receiver models | `liberty/` |
+
+A side state is named by its inputs and levels in sorted pin order (`B0C1`), and the state
+of a one-input cell is `none`. Pending rows, receiver model keys, bench tables, reports and
+the stage case file all use this name, and a row of the stage case table reads back as a case.
 
 The DC threshold of a pin is the pair of unity-gain points of its transfer curve. A glitch
 fails when the receiver's output peak crosses that threshold as the next stage would see
@@ -289,17 +299,25 @@ findings from a signoff run.
 
 The faults that the specification names are planted by patches in `tests/faults/`, each a
 `[[fault]]` entry that `signoff run` applies to a copy of the project. In Release 2 the stage
-comparison judged on RIP, the prediction's load taken in pF as fF, and the receiver model of
-nor3_2 B characterised with a doubled pull-down length each fail `stage_CELL_predict`. The
-swapped noise tables and the 90% width reach no Release 2 part, because the stage benches
-read no noise table, and are caught by their Release 1 entries. `make test`
+comparison judged on RIP, the prediction driving a thousandth of the case's load (the factor
+of a load written in pF and read as fF), and the receiver model of nor3_2 B characterised with
+a doubled pull-down length each fail `stage_CELL_predict`. The swapped noise tables and the
+90% width reach no Release 2 part, because the stage benches read no noise table. They are
+caught by their Release 1 entries, and each stands in `signoff/pending` as a Release 2 row
+until the table verdict of Release 2 step 5 reads the noise tables. `make test`
 prints the last line of each fault build's log, which gives the build's time.
 
 ## 5. Files
 
 | path | contents |
 |---|---|
-| `irna/` | the Python package |
+| `irna/` | the Python package: the flow's steps, `spice.py` (the one ngspice runner and its cache), `templates.py` (the one Jinja environment), `pending.py` (the one reader of `signoff/pending`), `cell.py` (state names) |
+| `irna/decks/` | the characteriser's SPICE deck templates |
+| `irna/liberty/` | header reader, writer, reader, function strings and the receiver model file |
+| `irna/receiver/` | receiver model: topology, segment tables and the prediction |
+| `irna/stage/` | Release 2 stage analysis: case file, case generator, stage runs, waveform figures, outcomes, replay, sweeps and report, with its deck templates in `decks/` |
+| `irna/prove/` | the proofs that run as signoff benches, what they share (`bench.py`), fault moves, and their deck templates in `decks/` |
+| `irna/studies/` | studies beside the flow: the wall (`wall.py`) and the left-out cells (`left_out.py`) |
 | `sta/` | OpenSTA Tcl |
 | `yosys/` | the Yosys mapping script |
 | `signoff/` | signoff configurations and the list of open items |

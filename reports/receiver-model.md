@@ -94,7 +94,7 @@ before their entries were added. Each moves the prediction far past the 25 mV bo
 | fault | patch | move |
 |---|---|---|
 | `inv_1_stage_rip_criterion` | the stage comparison takes RIP for ROP_predicted | worst \|RIP - ROP_direct\| of inv_1 1254 mV |
-| `inv_1_prediction_load_pf_as_ff` | the prediction takes the load in pF as fF | worst error of inv_1 1770 mV (high_above_c, 142 fF taken as 0.14 fF) |
+| `inv_1_prediction_load_pf_as_ff` | the prediction drives a thousandth of the case's load | worst error of inv_1 1770 mV (high_above_c, 142 fF taken as 0.14 fF) |
 | `nor3_2_pull_down_long_receiver` | nor3_2 B's model characterised with the first pull-down at twice its length | worst error of nor3_2 B -135 mV (low_flip_b) |
 
 The swapped noise tables and the 90% width reach no Release 2 part, because the stage
