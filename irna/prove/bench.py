@@ -88,6 +88,16 @@ def read_cell(lib_path: Path, cell_name: str) -> CellFacts:
     return CellFacts(cell_name, function, inputs, outputs[0], dict(cell.pins), tables)
 
 
+def cell_on_netlist(lib_path: Path, cell: str, header: Path,
+                    netlist: Path) -> tuple[CellFacts, list[str]]:
+    """The written cell's facts and its subckt's port nodes, with the SPICE header there."""
+    facts = read_cell(lib_path, cell)
+    nodes = port_nodes(subckt_ports(netlist, cell), facts)
+    if not header.is_file():
+        raise BenchError(f"SPICE header not found: {header}")
+    return facts, nodes
+
+
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
     if not netlist.is_file():
         raise BenchError(f"netlist not found: {netlist}")

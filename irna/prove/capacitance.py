@@ -13,9 +13,8 @@ from pathlib import Path
 from irna.liberty.header import LibertyError
 from irna.cell import state_name
 from irna.liberty.function import sensitising_states
-from irna.prove.bench import (BenchError, bench_environment, bench_runner, library_cell,
-                              number_field, port_nodes, read_cell, render, session,
-                              subckt_ports)
+from irna.prove.bench import (BenchError, bench_environment, bench_runner, cell_on_netlist,
+                              library_cell, number_field, render, session)
 
 # Input ramp
 RAMP_SLEW = 100e-12
@@ -241,12 +240,9 @@ def tasks_of(inputs: list[str], states: dict[str, list[dict]], vdd: float) -> li
 def measure(lib_path: Path, cell: str, folder: Path, header: Path,
             netlist: Path, vdd: float) -> list[PinResult]:
     try:
-        facts = read_cell(lib_path, cell)
-        nodes = port_nodes(subckt_ports(netlist, cell), facts)
+        facts, nodes = cell_on_netlist(lib_path, cell, header, netlist)
     except BenchError as error:
         raise CapacitanceError(str(error)) from None
-    if not header.is_file():
-        raise CapacitanceError(f"SPICE header not found: {header}")
     written, load = written_values(lib_path, cell)
 
     states = {pin: sensitising_states(facts.function, pin, facts.inputs) for pin in facts.inputs}

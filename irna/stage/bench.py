@@ -18,8 +18,8 @@ from irna.liberty.function import sensitising_states
 from irna.liberty.header import LibertyError
 from irna.liberty.receivers import read_models
 from irna.netlist import NetlistError, subckt
-from irna.prove.bench import (BenchError, bench_environment, bench_runner, library_cell,
-                              port_nodes, read_cell, render, subckt_ports)
+from irna.prove.bench import (BenchError, bench_environment, bench_runner, cell_on_netlist,
+                              library_cell, render)
 from irna.prove.bench import session as bench_session
 from irna.receiver.prediction import predict
 from irna.receiver.topology import ReceiverError
@@ -295,12 +295,9 @@ def measure(lib_path: Path, cell: str, cases_path: Path, kit_name: str, folder: 
             header: Path, netlist: Path, vdd: float, models_path: Path | None = None,
             pending: Path | None = None, name: str = "") -> Result:
     try:
-        facts = read_cell(lib_path, cell)
-        nodes = port_nodes(subckt_ports(netlist, cell), facts)
+        facts, nodes = cell_on_netlist(lib_path, cell, header, netlist)
     except BenchError as error:
         raise StageError(str(error)) from None
-    if not header.is_file():
-        raise StageError(f"SPICE header not found: {header}")
     case_file = read_case_file(cases_path, cell, facts.inputs)
     for pin in facts.inputs:
         view = facts.pins[pin]
