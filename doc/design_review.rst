@@ -19,6 +19,9 @@ per-edge capacitance, SDF and specify (irna design review, section 6), and R15.1
 came from the runs that wrote buf_1, mux2i_1 and xnor2_1 with tables left out alone.
 R9.1 to R9.3 came from the runs that built the coupled stage and its reference cases,
 and R10.1 to R10.7 from the runs and tests that chose and built the receiver model.
+U1 to U5 are the findings of the review of the fourth revision (irna design review,
+section 8), and R22.1 to R22.6 came from the fourth review of landed work and from the
+repairs that followed it.
 The table gives each failing case, its severity, the fix (or the reason for none) and the
 test or run that covers it. A row whose part is not built yet says so.
 
@@ -658,4 +661,95 @@ test or run that covers it. A row whose part is not built yet says so.
        share of the allowance, and then all together until every measured point is met. The
        CI file fell from 43 MB to 28 MB.
      - ``tests/test_receiver.py`` (an exactly interpolating axis keeps its starting points).
-
+   * - U1
+     - A fault copy has its own root, so the include paths in a stage deck differ from the
+       clean run's, no cache entry matches, and every stage and replay transient runs again;
+       an entry would also lack the waveform files that replay and prediction read.
+     - high
+     - Not built yet. The one runner of ``irna/spice.py`` now serves the benches, which run
+       with no cache; keys without include paths and entries holding every written file are
+       the cost work that follows.
+     - Not covered yet.
+   * - U2
+     - The CI budget row's parts came from another run than its total, and the stated levers
+       leave CI at about 71 minutes under load once Release 2 grows.
+     - high
+     - Not built yet. Each later step measures its own cost on 2 cores.
+     - Not covered yet.
+   * - U3
+     - Stage cases on pins whose noise tables CI does not characterise have no table to judge
+       against, which is either an error on every landing or a silent pass.
+     - high
+     - Not built yet. The table verdict with its "no table" count is Release 2 step 5.
+     - Not covered yet; ``signoff/pending`` rows ``release2:fault_nor3_2_high_low_swapped``
+       and ``release2:fault_width_at_90_percent`` stand until that verdict reads the tables.
+   * - U4
+     - A bracket of the neighbour's height plus and minus 1 mV is twice the resolution, so a
+       written height may lie up to 2 mV from the true one.
+     - medium
+     - Not built yet. The bracket of 0.5 mV either side is part of the cost work.
+     - Not covered yet.
+   * - U5
+     - Halving the core-seconds of run ec94409 still leaves the whole library over its
+       10-minute target on 8 cores, and the longest job is one pin and kind.
+     - medium
+     - Not built yet. Slicing long jobs by load columns is part of the cost work.
+     - Not covered yet.
+   * - R22.1
+     - Found by planted changes. Nine guards could be removed with their tests still passing:
+       the stop checks of a stage run, of a replay and of the holding resistance, the
+       prediction's span and rest point checks, the keep rule's share of the allowance per
+       axis, the 5 mV settled-output floor, the greatest load (the only test had equal
+       loads), the least over the two kinds of ``near_flip`` and ``pairs``, and the
+       companion reader's time-out.
+     - high
+     - A short test for each, with a case just past each limit and unequal values in both
+       orders where a least or greatest is picked.
+     - ``tests/test_stage_guards.py``, ``tests/test_prediction.py``,
+       ``tests/test_receiver.py``, ``tests/test_companion.py``.
+   * - R22.2
+     - Found by review. Tests that need ngspice or sta skipped when the tool was absent, so
+       the suite stayed green on a machine without them.
+     - medium
+     - Such a test fails with the tool's name (``require`` in ``tests/conftest.py``).
+     - The tests of ``tests/test_stage.py``, ``test_playback.py``, ``test_receiver_check.py``
+       and ``test_non_unate.py`` that run a tool.
+   * - R22.3
+     - Found by review. Four ngspice runners (the characteriser's, the receiver tables', the
+       benches', which dropped ``noaskquit``, and the whole-path check's), three Jinja
+       environments, three readers of ``signoff/pending`` and two state names that disagreed:
+       a stage case table wrote ``-`` for inv_1's empty state, which its own case file reader
+       refused.
+     - medium
+     - One runner in ``irna/spice.py``, one environment in ``irna/templates.py``, one reader
+       in ``irna/pending.py`` and one state name in ``irna/cell.py``; the stage analysis and
+       the receiver model in packages of their own, the benches' shared code in
+       ``irna/prove/bench.py``.
+     - ``tests/test_state_names.py``, ``tests/test_spice.py``; the CI sample characterised
+       before and after gave equal Liberty and receiver model files apart from their run
+       lines.
+   * - R22.4
+     - Found while merging the readers. Playback's own reader failed on any ``left_out`` row
+       whose check was not ``noise``, so the first ``left_out:receiver`` row would have
+       stopped every playback bench.
+     - medium
+     - The one reader checks the shape of ``left_out`` rows of both checks, and each bench
+       takes the rows of its own check.
+     - ``tests/test_left_out_tables.py``, ``tests/test_prediction.py``.
+   * - R22.5
+     - Found by test. ``pytest.approx`` adds an absolute tolerance of 1e-12, so comparisons
+       of values in farads or seconds passed whatever the value below a picofarad or a
+       picosecond (a greatest-load test accepted the first load in place of the greatest).
+     - medium
+     - Such comparisons give ``abs=0`` with a relative tolerance.
+     - The comparisons in farads and seconds of ten test files, ``tests/test_stage.py``
+       among them.
+   * - R22.6
+     - Found by probe. The stage bench took a non-finite end or stop time, a case reported
+       twice or not run, and a drive with two hold lines, and a cell missing from the
+       Liberty gave a bare ``KeyError``; the rest point's difference step left the tables at
+       the top of a node's span and raised ``OutsideAxes``.
+     - medium
+     - Each is an error naming its input; the difference step turns back at the top of the
+       span.
+     - ``tests/test_stage_guards.py``, ``tests/test_prediction.py``.
