@@ -184,3 +184,59 @@ def test_second_run_is_served_from_cache(tmp_path):
     include.write_text("r_part y 0 2meg\n")
     runner.run(deck, [include], RUN_SCHEMA, "rc")
     assert (runner.runs, runner.hits) == (2, 1)
+
+
+# ------------------------------------------------------------------------------------------
+# Named outputs
+# ------------------------------------------------------------------------------------------
+
+OUTPUT_DECK = """\
+* named outputs
+v_in a 0 1
+r_in a 0 1k
+
+.control
+op
+{writes}
+.endc
+.end
+"""
+
+
+def test_named_outputs_are_read_and_cached(tmp_path, require):
+    require("ngspice")
+    deck = OUTPUT_DECK.format(writes="echo 0.25 0.5 > table.txt")
+    runner = Runner(tmp_path / "build")
+    first = runner.outputs(deck, [], ["table.txt"], "table", stem="table")
+    second = runner.outputs(deck, [], ["table.txt"], "table", stem="table")
+    assert first == second == {"table.txt": "0.25 0.5\n"}
+    assert (runner.runs, runner.hits) == (1, 1)
+    assert (runner.run_dir / "table.sp").is_file() and (runner.run_dir / "table.log").is_file()
+
+
+@pytest.mark.parametrize("writes, message", [
+    ("echo 0.25 > other.txt", "no table.txt written"),
+    ("echo > table.txt", "table.txt is empty"),
+    ("echo trouble with node a > table.txt", "reports 'trouble with node'")])
+def test_missing_empty_or_aborted_output_fails_and_is_not_cached(tmp_path, require, writes,
+                                                                  message):
+    require("ngspice")
+    runner = Runner(tmp_path / "build")
+    with pytest.raises(SpiceError, match=message):
+        runner.outputs(OUTPUT_DECK.format(writes=writes), [], ["table.txt"], "table")
+    cache = tmp_path / "build" / "cache"
+    assert not cache.exists() or not any(cache.iterdir())
+
+
+def test_bench_runner_keeps_no_cache(tmp_path, require):
+    require("ngspice")
+    runner = Runner(folder=tmp_path / "run", use_cache=False)
+    deck = OUTPUT_DECK.format(writes="echo 1 > table.txt")
+    runner.outputs(deck, [], ["table.txt"], "table")
+    runner.outputs(deck, [], ["table.txt"], "table")
+    assert (runner.runs, runner.hits) == (2, 0) and runner.cache_dir is None
+
+
+def test_runner_without_a_folder_fails():
+    with pytest.raises(SpiceError, match="needs a build folder or a run folder"):
+        Runner().run_dir
