@@ -39,6 +39,7 @@ def parser() -> argparse.ArgumentParser:
     jobs = commands.add_parser("jobs", help="list jobs, longest first, with points and transients")
     jobs.add_argument("config")
     jobs.add_argument("--corner", default="tt")
+    jobs.add_argument("--ids", action="store_true", help="print the job names alone, one a line")
 
     job = commands.add_parser("job", help="run one job, CELL/PIN/STEP")
     job.add_argument("config")
@@ -67,6 +68,7 @@ def main(argv: list[str] | None = None) -> int:
                                      pins, steps, command, kinds)
         if arguments.command == "write":
             started = time.time()
+            flow.require_results(config, arguments.corner)
             if arguments.cells or arguments.output:
                 if not (arguments.cells and arguments.output):
                     raise ConfigError("--cells and --output go together")
@@ -77,6 +79,9 @@ def main(argv: list[str] | None = None) -> int:
             print(f"irna: library written in {time.time() - started:.1f} s", flush=True)
             return 0 if summary["library"] else 1
         if arguments.command == "jobs":
+            if arguments.ids:
+                print("\n".join(job.name for job, _, _ in flow.list_jobs(config, arguments.corner)))
+                return 0
             print("\n".join(flow.jobs_table(config, arguments.corner)))
             return 0
         if arguments.command == "job":

@@ -469,6 +469,25 @@ def runs_of(results: list[dict]) -> str:
     return ", ".join(sorted(runs))
 
 
+def require_results(config: Config, corner: str) -> None:
+    """Jobs run alone by `irna job` leave their sessions in build/cache and no cell results,
+    so `irna write` after them names the command that writes the results."""
+    folder = results_dir(config, corner)
+    skipped = not_built(config, corner)
+    if any((folder / f"{cell}.json").is_file() for cell in config.cells if cell not in skipped):
+        return
+    again = "" if corner == "tt" else f" --corner {corner}"
+    raise FlowError(f"{shown(config, folder)} holds no cell results of "
+                    f"{shown(config, config.path)}; run `irna characterise "
+                    f"{shown(config, config.path)}{again}` first, which writes them and takes the "
+                    f"sessions of jobs already run by `irna job` from "
+                    f"{shown(config, build_dir(config) / 'cache')}")
+
+
+def shown(config: Config, path: Path) -> Path:
+    return path.relative_to(config.root) if path.is_relative_to(config.root) else path
+
+
 def write_library_from_results(config: Config, corner: str, command: str,
                                failures: dict | None = None) -> dict:
     failures = dict(failures or {})

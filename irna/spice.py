@@ -9,6 +9,7 @@ import math
 import os
 import re
 import shutil
+import socket
 import subprocess
 from collections.abc import Callable
 from dataclasses import dataclass, field
@@ -26,6 +27,9 @@ POLL_SECONDS = 5
 # An aborted transient prints only the last two of these, yet reaches the closing marker
 ABORT_WORDS = ("Error", "error:", "failed", "singular", "aborted", "Timestep too small",
                "trouble with node")
+
+# A cache entry keeps every file its session wrote in this folder
+WRITTEN = "written"
 
 SPICEINIT = """\
 set num_threads=1
@@ -140,42 +144,84 @@ def ngspice_version(binary: str = "ngspice") -> str:
     return result.stdout.strip()
 
 
-INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)", re.I | re.M)
+# A path may be quoted; a .lib line with no second word opens a section of a library file
+INCLUDE_LINE = re.compile(r"""^(?P<card>[ \t]*\.(?:include|inc|lib))[ \t]+"""
+                          r"""(?:"(?P<double>[^"\n]+)"|'(?P<single>[^'\n]+)'|(?P<bare>\S+))"""
+                          r"""(?P<rest>[^\n]*)$""", re.I | re.M)
+
+# Entries of an older key or layout never match
+KEY_FORMAT = "irna cache 2"
+
+
+def without_paths(text: str, base: Path) -> tuple[str, tuple[Path, ...]]:
+    """The text with each include path cut out, and the files it includes in order. A
+    relative path is taken from base, as ngspice takes it from the including file's folder."""
+    targets = []
+
+    def cut(match: re.Match) -> str:
+        if match["card"].strip().lower() == ".lib" and not match["rest"].split():
+            return match[0]
+        target = Path(match["double"] or match["single"] or match["bare"])
+        targets.append(target if target.is_absolute() else base / target)
+        return f"{match['card']} <file {len(targets)}>{match['rest']}"
+
+    return INCLUDE_LINE.sub(cut, text), tuple(targets)
 
 
 @lru_cache(maxsize=None)
-def file_digest(path: Path, stamp: tuple) -> tuple[str, tuple[Path, ...]]:
-    """Digest of a file and the files it includes in turn."""
-    text = path.read_bytes()
-    nested = []
-    for match in INCLUDE_LINE.finditer(text.decode(errors="replace")):
-        target = Path(match.group(1))
-        nested.append(target if target.is_absolute() else path.parent / target)
-    return hashlib.sha256(text).hexdigest(), tuple(nested)
+def file_parts(path: Path, stamp: tuple) -> tuple[str, tuple[Path, ...]]:
+    """Digest of a file with its include paths cut out, and the files it includes."""
+    body, targets = without_paths(path.read_bytes().decode(errors="replace"), path.parent)
+    return hashlib.sha256(body.encode()).hexdigest(), targets
 
 
-def included_files(includes: list[Path]) -> list[Path]:
-    found, queue = {}, [Path(item) for item in includes]
-    while queue:
-        path = queue.pop()
-        if path in found:
-            continue
-        if not path.is_file():
-            raise SpiceError(f"included file not found: {path}")
-        stat = path.stat()
-        found[path], nested = file_digest(path, (stat.st_mtime_ns, stat.st_size))
-        queue.extend(nested)
-    return sorted(found.items())
+def content_digest(path: Path, known: dict, trail: tuple) -> str:
+    """Digest of a file's content and, in turn, of each file it includes; a file's path never
+    counts. A file met again on its own include chain stands as the number of steps back."""
+    real = path.resolve()
+    if real in trail:
+        return f"cycle {len(trail) - trail.index(real)}"
+    if real in known:
+        return known[real]
+    if not path.is_file():
+        raise SpiceError(f"included file not found: {path}")
+    stat = path.stat()
+    body, targets = file_parts(real, (stat.st_mtime_ns, stat.st_size))
+    digest = hashlib.sha256(body.encode())
+    for target in targets:
+        digest.update(content_digest(target, known, trail + (real,)).encode())
+    known[real] = digest.hexdigest()
+    return known[real]
 
 
-def cache_key(deck: str, includes: list[Path], binary: str = "ngspice") -> str:
-    digest = hashlib.sha256()
-    digest.update(deck.encode())
-    for path, file_hash in included_files(includes):
-        digest.update(str(path).encode())
-        digest.update(file_hash.encode())
+def cache_key(deck: str, includes: list[Path], binary: str = "ngspice",
+              folder: Path = Path(".")) -> str:
+    """Key of a deck run in folder: the deck, each file that it includes or that includes
+    lists, all without their paths, and the ngspice version."""
+    known = {}
+    body, targets = without_paths(deck, folder)
+    digest = hashlib.sha256(KEY_FORMAT.encode())
+    digest.update(body.encode())
+    for path in [*targets, *(Path(item) for item in includes)]:
+        digest.update(content_digest(path, known, ()).encode())
     digest.update(ngspice_version(binary).encode())
     return digest.hexdigest()
+
+
+def listing(folder: Path) -> dict[str, tuple]:
+    """Time, size and inode of each file in a folder, to tell the files a session wrote."""
+    stamps = {}
+    for entry in os.scandir(folder):
+        if entry.is_file(follow_symlinks=False):
+            stat = entry.stat(follow_symlinks=False)
+            stamps[entry.name] = (stat.st_mtime_ns, stat.st_size, stat.st_ino)
+    return stamps
+
+
+def worker_name() -> str:
+    """Machines that share a build folder can give two workers the same process id, so the
+    name of a worker's run folder holds its host as well."""
+    return f"{socket.gethostname()}-w{os.getpid()}"
 
 
 @dataclass
@@ -183,7 +229,7 @@ class Runner:
     """Runs decks in its own folder, one ngspice session at a time. With a build folder and
     use_cache, a run that passed its checks is kept in build/cache under its key."""
     build: Path | None = None
-    worker: str = field(default_factory=lambda: f"w{os.getpid()}")
+    worker: str = field(default_factory=worker_name)
     binary: str = "ngspice"
     use_cache: bool = True
     folder: Path | None = None
@@ -223,9 +269,9 @@ class Runner:
             records = check_counts(parse_results(cached[RESULTS], schema, where), counts, where)
         else:
             watched = (tuple(counts or ()), total, progress if total else None)
-            texts, log, where = self.execute(deck, [RESULTS], origin, "deck", watched)
+            texts, log, where, written = self.execute(deck, [RESULTS], origin, "deck", watched)
             records = check_counts(parse_results(texts[RESULTS], schema, where), counts, where)
-            self.store(key, deck, log, texts)
+            self.store(key, deck, log, written)
         if progress and total:
             progress(total, total)
         return records
@@ -233,42 +279,50 @@ class Runner:
     def outputs(self, deck: str, includes: list[Path], names: list[str], origin: str,
                 stem: str = "deck") -> dict[str, str]:
         """Runs a deck, or serves it from the cache; the text of each file it must write.
-        An output that is missing or empty is an error."""
+        An output that is missing or empty is an error. Every other file the session wrote
+        is in the run folder afterwards too, from the cache or not."""
         key = self.key(deck, includes)
         cached = self.cached(key, names)
         if cached is not None:
             return cached
-        texts, log, where = self.execute(deck, names, origin, stem)
+        texts, log, where, written = self.execute(deck, names, origin, stem)
         for name, text in texts.items():
             if not text.strip():
                 raise SpiceError(f"{where}: {name} is empty")
-        self.store(key, deck, log, texts)
+        self.store(key, deck, log, written)
         return texts
 
     # Cache
 
     def key(self, deck: str, includes: list[Path]) -> str | None:
-        return cache_key(deck, includes, self.binary) if self.cache_dir is not None else None
+        if self.cache_dir is None:
+            return None
+        return cache_key(deck, includes, self.binary, self.run_dir)
 
     def cached(self, key: str | None, names: list[str]) -> dict[str, str] | None:
+        """The named outputs of a stored run, every file it wrote put back in the run folder."""
         if key is None:
             return None
-        entry = self.cache_dir / key
-        if not all((entry / name).is_file() for name in names):
+        stored = self.cache_dir / key / WRITTEN
+        if not all((stored / name).is_file() for name in names):
             return None
+        folder = self.run_dir
+        folder.mkdir(parents=True, exist_ok=True)
+        for path in sorted(stored.iterdir()):
+            shutil.copyfile(path, folder / path.name)
         self.hits += 1
-        return {name: (entry / name).read_text() for name in names}
+        return {name: (stored / name).read_text() for name in names}
 
-    def store(self, key: str | None, deck: str, log: str, texts: dict[str, str]) -> None:
+    def store(self, key: str | None, deck: str, log: str, written: list[str]) -> None:
         if key is None:
             return
         staging = self.cache_dir / f".{key}.{self.worker}"
         shutil.rmtree(staging, ignore_errors=True)
-        staging.mkdir(parents=True)
+        (staging / WRITTEN).mkdir(parents=True)
         (staging / "deck.sp").write_text(deck)
         (staging / "ngspice.log").write_text(log)
-        for name, text in texts.items():
-            (staging / name).write_text(text)
+        for name in written:
+            shutil.copyfile(self.run_dir / name, staging / WRITTEN / name)
         try:
             staging.rename(self.cache_dir / key)
         except OSError:
@@ -277,10 +331,10 @@ class Runner:
     # Session
 
     def execute(self, deck: str, names: list[str], origin: str, stem: str,
-                watched: tuple | None = None) -> tuple[dict[str, str], str, str]:
-        """One ngspice session on the deck: the text of each named output, the log and the
-        origin for messages. A non-zero exit, an abort word in the log or an output, and a
-        missing output are errors."""
+                watched: tuple | None = None) -> tuple[dict[str, str], str, str, list[str]]:
+        """One ngspice session on the deck: the text of each named output, the log, the
+        origin for messages and the names of the files it wrote. A non-zero exit, an abort
+        word in the log or an output, and a missing output are errors."""
         folder = self.run_dir
         folder.mkdir(parents=True, exist_ok=True)
         deck_path, log_path = folder / f"{stem}.sp", folder / f"{stem}.log"
@@ -291,6 +345,7 @@ class Runner:
         deck_path.write_text(deck)
         if not shutil.which(self.binary):
             raise SpiceError(f"{self.binary} is not on PATH")
+        before = listing(folder)
 
         environment_ = dict(os.environ, OMP_NUM_THREADS="1")
         # Two files, so that a block of buffered stdout never splits a line of stderr
@@ -301,6 +356,10 @@ class Runner:
                 watch(process, folder / RESULTS, *watched)
             else:
                 process.wait()
+        after = listing(folder)
+        own = {deck_path.name, log_path.name, standard[0].name, standard[1].name, ".spiceinit"}
+        written = sorted(name for name, stamp in after.items()
+                         if name not in own and before.get(name) != stamp)
         log = (standard[0].read_text(errors="replace") + "\n"
                + standard[1].read_text(errors="replace"))
         log_path.write_text(log)
@@ -319,7 +378,7 @@ class Runner:
                 raise SpiceError(f"{where}: no {name} written")
             texts[name] = path.read_text()
             check_log(texts[name], where)
-        return texts, log, where
+        return texts, log, where, written
 
 
 def watch(process: subprocess.Popen, results: Path, tags: tuple, total: int,

@@ -326,9 +326,11 @@ SAMPLE = Path(__file__).parent.parent / "libs" / "irna_sky130_fd_sc_hd__tt.lib"
 def test_inverter_stage_replays_and_meets_the_lumped_form(tmp_path, require):
     require("ngspice")
 
-    header, netlist = bench_files(tmp_path)
+    (tmp_path / "one").mkdir()
+    header, netlist = bench_files(tmp_path / "one")
     result = measure(SAMPLE, INV, CASES / "stages_small.toml", "sky130hd",
-                           tmp_path / "run", header, netlist, VDD)
+                     tmp_path / "one" / "run", header, netlist, VDD, build=tmp_path / "build")
+    assert (result.sessions, result.cached) == (5, 0)
     assert [item.case.name for item in result.outcomes] == ["low_lumped", "high_one"]
     for item in result.outcomes:
         assert 0.1 < item.rip < VDD
@@ -337,6 +339,15 @@ def test_inverter_stage_replays_and_meets_the_lumped_form(tmp_path, require):
     assert result.figures["lumped_ratio_cc_doubled"] < 1 / LUMPED_FACTOR
     assert result.figures["lumped_ratio_cc_halved"] > LUMPED_FACTOR
     assert result.holds[1] > result.holds[2] > result.holds[8] > 0
+
+    # The same bench at another root, as in a fault's copy, reads every file from the cache
+    (tmp_path / "two").mkdir()
+    header, netlist = bench_files(tmp_path / "two")
+    again = measure(SAMPLE, INV, CASES / "stages_small.toml", "sky130hd",
+                    tmp_path / "two" / "run", header, netlist, VDD, build=tmp_path / "build")
+    assert (again.sessions, again.cached) == (0, 5)
+    assert again.figures == result.figures and again.holds == result.holds
+    assert [item.replay for item in again.outcomes] == [item.replay for item in result.outcomes]
 
 
 def test_unknown_kit_fails(tmp_path):

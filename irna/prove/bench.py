@@ -149,9 +149,10 @@ def session(runner: Runner, stem: str, deck: str) -> list[tuple[str, dict]]:
     return parse_records(text, str(runner.run_dir / results))
 
 
-def bench_runner(folder: Path) -> Runner:
-    """A bench runs its decks in its own folder and keeps no cache."""
-    return Runner(folder=folder, use_cache=False)
+def bench_runner(folder: Path, build: Path | None = None) -> Runner:
+    """A bench runs its decks in its own folder. With a build folder its sessions are kept
+    in build/cache, else it keeps no cache."""
+    return Runner(build=build, folder=folder, use_cache=build is not None)
 
 
 def parse_records(text: str, origin: str) -> list[tuple[str, dict]]:

@@ -38,6 +38,9 @@ OPEN = 1e12
 FAR = 1.0
 PROBE_CURRENT = 1e-6
 
+# signoff starts a bench in the project's root, and a fault's copy brings its own build/
+BUILD = Path("build")
+
 
 # ------------------------------------------------------------------------------------------
 # Decks
@@ -108,10 +111,11 @@ class Bench:
     inputs: list[str]
     output: str
     transients: int = 0
+    build: Path | None = None
     runner: Runner = field(init=False)
 
     def __post_init__(self):
-        self.runner = bench_runner(self.folder)
+        self.runner = bench_runner(self.folder, self.build)
 
     def session(self, stem: str, template: str, **values) -> tuple[list, str]:
         """Renders a stage template, runs it in one ngspice session in the bench's folder
@@ -289,11 +293,13 @@ class Result:
     holds: dict
     figures: dict
     findings: list[Finding] = field(default_factory=list)
+    sessions: int = 0
+    cached: int = 0
 
 
 def measure(lib_path: Path, cell: str, cases_path: Path, kit_name: str, folder: Path,
             header: Path, netlist: Path, vdd: float, models_path: Path | None = None,
-            pending: Path | None = None, name: str = "") -> Result:
+            pending: Path | None = None, name: str = "", build: Path | None = None) -> Result:
     try:
         facts, nodes = cell_on_netlist(lib_path, cell, header, netlist)
     except BenchError as error:
@@ -320,7 +326,7 @@ def measure(lib_path: Path, cell: str, cases_path: Path, kit_name: str, folder: 
     drivers = folder / "drivers.spice"
     drivers.write_text(driver_text(kit.cell_spice, kit.library))
     bench = Bench(folder, header.resolve(), netlist.resolve(), drivers.resolve(), vdd,
-                  case_file.stage, cell, nodes, facts.inputs, facts.output)
+                  case_file.stage, cell, nodes, facts.inputs, facts.output, build=build)
 
     models = {}
     if models_path is not None:
@@ -376,7 +382,8 @@ def measure(lib_path: Path, cell: str, cases_path: Path, kit_name: str, folder: 
                                          set(models), listed) if models_path else {}),
                    transients=bench.transients, **{key: value for key, value in lumped.items()
                                                    if key.startswith("lumped_ratio")})
-    return Result(outcomes, sweeps, lumped, holds, figures, findings)
+    return Result(outcomes, sweeps, lumped, holds, figures, findings, bench.runner.runs,
+                  bench.runner.hits)
 
 
 def lumped_figures(case: Case, outcomes: list[Outcome], others: list[Outcome], holds: dict,
@@ -483,12 +490,14 @@ def main(argv: list[str] | None = None) -> int:
             raise StageError(str(error)) from None
         result = measure(arguments.lib, arguments.cell, arguments.cases, arguments.kit,
                          folder, header, netlist, vdd, arguments.models, arguments.pending,
-                         arguments.name)
+                         arguments.name, BUILD)
         write_tables(folder, result)
     except StageError as error:
         print(f"stage: {error}", file=sys.stderr)
         return 1
 
+    print(f"# ngspice: {result.sessions} sessions run, {result.cached} from the cache",
+          file=sys.stderr)
     worst = worst_replay(result.outcomes)
     print(f"# worst replay gap: case {worst.case.name}, {worst.replay_gap * 1e3:.4f} mV",
           file=sys.stderr)

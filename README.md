@@ -27,6 +27,62 @@ an extraction also on the kit's netlist), has signoff judge them, and writes
 `reports/left-out.md` with the kit median error per table. Its exit status says whether it
 could run, not whether the cells pass.
 
+### 1.1 Jobs on several machines
+
+The jobs of a run (section 3) can be spread over several machines and assembled on one.
+Each machine runs its share with `irna job`, which keeps the job's ngspice sessions in
+`build/cache` and writes no cell results. A following `irna characterise` on one machine finds
+every session in the cache, then writes the cell results under `build/results` and the Liberty.
+`make lib` assembles the same way and goes on to sign the library off. `irna write` needs
+those results and stops with an error that names the command until `irna characterise` has
+run.
+
+The folder `build/cache` must be shared by all machines at the same path. A session is cached
+under the text of its deck without its include paths, the content of every file it includes
+and the ngspice version, so the kit's models, the netlists and the ngspice build must be the
+same on every machine, wherever they lie. A machine that differs finds no entry and runs its
+sessions afresh, and `irna characterise` then runs them once more. Every worker runs in a folder of its
+own under `build/runs`, named by host and process, so the whole `build` folder may be shared
+too. A session that fails is never cached, so `irna characterise` runs it again and reports the
+failure as a run on one machine would.
+
+`irna jobs CONFIG --ids` prints the job names alone, longest first, one a line. It probes every
+cell first, and the probe sessions are cached like any other. With GNU parallel, the commands
+below are run from the checkout on one machine (`:` in the list of hosts is that machine, and
+`-j` gives the jobs that each host runs at once).
+
+```sh
+.venv/bin/irna jobs signoff/irna.toml --ids > build/jobs.txt
+parallel -j 8 -S :,node1,node2 --joblog build/jobs.log \
+    "cd $PWD && OMP_NUM_THREADS=1 .venv/bin/irna job signoff/irna.toml {}" :::: build/jobs.txt
+.venv/bin/irna characterise signoff/irna.toml
+```
+
+In a Slurm array each task runs the job on line `$SLURM_ARRAY_TASK_ID` of the same list. The
+script is saved as `irna-job.sbatch`.
+
+```sh
+#!/bin/bash
+#SBATCH --job-name=irna-job
+#SBATCH --cpus-per-task=1
+export OMP_NUM_THREADS=1
+job=$(sed -n "${SLURM_ARRAY_TASK_ID}p" build/jobs.txt)
+exec .venv/bin/irna job signoff/irna.toml "$job"
+```
+
+It is submitted from the checkout, which Slurm keeps as each task's working folder, and the
+assembly waits for the whole array. The dependency is `afterany` so that a failed task is
+still reported by the assembly.
+
+```sh
+.venv/bin/irna jobs signoff/irna.toml --ids > build/jobs.txt
+array=$(sbatch --parsable --array=1-$(wc -l < build/jobs.txt) irna-job.sbatch)
+sbatch --dependency=afterany:$array --cpus-per-task=8 \
+    --wrap ".venv/bin/irna characterise signoff/irna.toml --jobs 8"
+```
+
+For a corner other than tt, every irna command above takes the same `--corner`.
+
 ## 2. Tools
 
 The project needs the machine tools below. `signoff` is the project's sign-off: only a run
@@ -52,8 +108,11 @@ template from `irna/decks/` and runs it in one ngspice session, with loops, `alt
 bisection inside the control script. Every deck of irna, the benches' own included, is
 rendered by the one Jinja environment of `irna/templates.py` and run by the one runner of
 `irna/spice.py`, which rejects a run that exits non-zero, prints an abort word or leaves an
-output missing or empty. The characteriser's runs are cached under a key of the deck's text,
-the path and content of every file it includes and the ngspice version. A bench's runs are
+output missing or empty. The characteriser's runs and the stage bench's runs are cached in
+`build/cache` under a key of the deck's text, the content of every file it includes in turn
+and the ngspice version. Include paths are left out of the key, so a copy of the project at
+another root (a signoff fault) finds the entries of the clean run. An entry holds every file
+its session wrote, and a hit puts them back in the run folder. The other benches' runs are
 not cached.
 
 | step | result | module |
@@ -155,8 +214,9 @@ at a time:
 |---|---|
 | `irna characterise CONFIG --jobs N` | every job, longest first, on N workers, then the Liberty |
 | `irna jobs CONFIG` | the jobs, longest first, with their base points and the transients estimated for the base grid alone (band and refinement come on top), and the points, transients and seconds that the last run in this build folder spent on each |
+| `irna jobs CONFIG --ids` | the job names alone, longest first, one a line (section 1.1) |
 | `irna job CONFIG CELL/PIN/immunity/KIND`, `CELL/PIN/nldm` or `CELL/PIN/receiver` | one job |
-| `irna write CONFIG` | the Liberty again from stored results |
+| `irna write CONFIG` | the Liberty again from the results that `irna characterise` stored |
 
 ### 3.1 Receiver model
 
