@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass, field
+from typing import NamedTuple
 
 import numpy as np
 
@@ -36,6 +37,9 @@ BOUND_FLOOR = 15e-3
 MAX_ROUNDS = 2
 MAX_ADDED = 8
 
+# A probe misses where interpolation lies off its H by more than this share of the bound
+PROBE_SHARE = 0.5
+
 # State screening: states within this many playback bounds of the worst state at some
 # point of the 3 x 3 screen are characterised on the full grid
 SCREEN_BOUNDS = 2.0
@@ -45,8 +49,11 @@ EDGE_ROUNDS = 7
 BAND_RATIO = 1.1
 TAIL_FACTORS = (1.1, 1.25, 1.5, 2.0, 3.0)
 
-# A check point runs one transient at a given height: 5 passes there, 6 fails there
-STATUS = {1: "converged", 2: "rail", 3: "error", 4: "nonconverged", 5: "passes", 6: "fails"}
+# A check point runs one transient at a given height: 5 passes there, 6 fails there. A
+# probe with a window that holds its height is 7
+STATUS = {1: "converged", 2: "rail", 3: "error", 4: "nonconverged", 5: "passes", 6: "fails",
+          7: "within"}
+WITHIN = "within"
 
 # A state that passes a check just below the lead state's height holds only a lower bound
 ABOVE = "above"
@@ -62,6 +69,38 @@ class ImmunityError(Exception):
 
 def bound(height: float) -> float:
     return max(BOUND_SHARE * height, BOUND_FLOOR)
+
+
+class Window(NamedTuple):
+    """Heights between which a probe's H was shown to lie, low end excluded."""
+    low: float
+    high: float
+
+
+def window(guess: float, share: float) -> Window:
+    """The heights H whose distance from guess is at most share of bound(H).
+
+    H - share * bound(H) and H + share * bound(H) both rise with H, so each end solves one
+    of them for guess, on the floor's side of the bound or on its 5% side.
+    """
+    knee = BOUND_FLOOR / BOUND_SHARE
+    high = guess + share * BOUND_FLOOR
+    if high > knee:
+        high = guess / (1 - share * BOUND_SHARE)
+    low = guess - share * BOUND_FLOOR
+    if low > knee:
+        low = guess / (1 + share * BOUND_SHARE)
+    return Window(low, high)
+
+
+# Floating-point slack of the window test, far below the resolution
+WINDOW_SLACK = 1e-9
+
+
+def surely_within(value: float, found: Window, share: float) -> bool:
+    """Whether value lies within share of bound(H) of every H in the window."""
+    return (found.high - share * bound(found.high) - WINDOW_SLACK <= value
+            <= found.low + share * bound(found.low) + WINDOW_SLACK)
 
 
 # ------------------------------------------------------------------------------------------
@@ -138,16 +177,17 @@ class Point:
     height: float
     status: str
     transients: int
+    low: float = 0.0
 
 
 @dataclass
 class Session:
     """Points of one pin's tasks, run in one ngspice session."""
-    points: dict = field(default_factory=dict)   # (state, kind) -> [(w, c, guess, check)]
+    points: dict = field(default_factory=dict)   # (state, kind) -> [(w, c, guess, check, low, high)]
 
     def add(self, state: str, kind: str, width: float, load: float, guess: float = 0.0,
-            check: float = 0.0):
-        self.points.setdefault((state, kind), []).append((width, load, guess, check))
+            check: float = 0.0, window: Window = Window(0.0, 0.0)):
+        self.points.setdefault((state, kind), []).append((width, load, guess, check, *window))
 
     def __len__(self):
         return sum(len(points) for points in self.points.values())
@@ -180,7 +220,8 @@ def run_session(ctx: Context, probe: dict, pin: str, session: Session, runner: R
                           **stop_levels(task.fail_below, task.fail_above),
                           loads=[p[1] for p in ordered], stops=stops,
                           steps=[max_step(stop) for stop in stops], warm=warm,
-                          guess=[p[2] for p in ordered], check=[p[3] for p in ordered])
+                          guess=[p[2] for p in ordered], check=[p[3] for p in ordered],
+                          window_low=[p[4] for p in ordered], window_high=[p[5] for p in ordered])
             tasks.append(values)
             layouts.append(ordered)
 
@@ -197,7 +238,7 @@ def run_session(ctx: Context, probe: dict, pin: str, session: Session, runner: R
         if not 0 <= block < len(tasks) or record["pin"] != pin \
                 or (record["state"], record["kind"]) != (tasks[block]["state"], tasks[block]["kind"]):
             raise ImmunityError(f"{ctx.cell}: result for an unknown task {record.fields}")
-        width, load, *_ = layouts[block][int(record["index"])]
+        width, load, _, _, low, high = layouts[block][int(record["index"])]
         if not (math.isclose(record["w_ps"], width * 1e12, rel_tol=1e-5)
                 and math.isclose(record["c_ff"], load * 1e15, rel_tol=1e-5)):
             raise ImmunityError(f"{ctx.cell}: result {record.fields} does not match its point "
@@ -205,8 +246,11 @@ def run_session(ctx: Context, probe: dict, pin: str, session: Session, runner: R
         code = int(record["code"])
         if code not in STATUS:
             raise ImmunityError(f"{ctx.cell}: unknown status code {code}")
+        # ngspice prints six digits, so a window keeps the ends it was given
+        within = STATUS[code] == WITHIN
         results[(record["state"], record["kind"], width, load)] = Point(
-            record["h_mv"] / 1000, STATUS[code], int(record["ntran"]))
+            high if within else record["h_mv"] / 1000, STATUS[code], int(record["ntran"]),
+            low if within else 0.0)
 
     expected = sum(len(layout) for layout in layouts)
     if len(results) != expected:
@@ -274,13 +318,29 @@ def centres(grid: Grid, table: Table2D | None = None, share: float = 0.0) -> lis
 
 
 def misses(table: Table2D, probes: dict, share: float) -> list[tuple[float, float, float]]:
-    """Probes where interpolation misses the simulation by more than share of the bound."""
+    """Probes where interpolation misses the simulation by more than share of the bound.
+
+    A probe known only by its window is no miss where the window lies within share of the
+    table's value; any other window is undecided, and an error.
+    """
     found = []
     for (width, load), height in probes.items():
-        error = abs(table(width, load) - height)
+        value = table(width, load)
+        if isinstance(height, Window):
+            if not surely_within(value, height, share):
+                raise ImmunityError(f"probe W {width:g} C {load:g}: window {height.low:g} to "
+                                    f"{height.high:g} V is undecided against {value:g} V")
+            continue
+        error = abs(value - height)
         if error > share * bound(height):
             found.append((width, load, error / bound(height)))
     return found
+
+
+def undecided(table: Table2D, probes: dict, share: float) -> list[tuple[float, float]]:
+    """Probes known only by a window that does not lie within share of the table's value."""
+    return [(width, load) for (width, load), height in probes.items()
+            if isinstance(height, Window) and not surely_within(table(width, load), height, share)]
 
 
 def cell_around(grid: Grid, width: float, load: float) -> tuple:
@@ -476,10 +536,13 @@ def screen_states(ctx: Context, probe: dict, pin: str, kind: str, grid: Grid, ru
 
 def check_height(lead: Point, vdd: float, resolution: float = RESOLUTION) -> float:
     """Height at which another state is checked against the lead state's result: vdd where
-    the lead is rail, one resolution below its height where it converged, and none (0) where
-    the lead has no result or that height is not above 0, so that the state is bisected."""
+    the lead is rail, one resolution below its height where it converged, the window's low
+    end where the lead lies within a probe's window, and none (0) where the lead has no
+    result or that height is not above 0, so that the state is bisected."""
     if lead.status == "rail":
         return vdd
+    if lead.status == WITHIN:
+        return lead.low
     if lead.status == "converged" and lead.height - resolution > 0:
         return lead.height - resolution
     return 0.0
@@ -509,8 +572,12 @@ def nearest_least(points: dict, states: list, kind: str):
 
 
 def measure_states(session_run, wanted: dict, leads: dict, states: list, points: dict,
-                   vdd: float, label: str) -> None:
+                   vdd: float, label: str, share: float | None = None) -> None:
     """Each wanted point (kind -> [(W, C, guess)]) in every state, into points.
+
+    With share, the lead state of a point is first run at the ends of the window of heights
+    within share of the bound of its guess, and a height that lies inside is settled there
+    (status within); the other states are then checked at the window's low end.
 
     leads maps each kind to a function of (W, C) that names the point's lead state. The lead
     state is bisected at each point. Every other state is checked by one transient
@@ -526,7 +593,9 @@ def measure_states(session_run, wanted: dict, leads: dict, states: list, points:
     for kind, items in wanted.items():
         for width, load, guess in items:
             if (lead[(kind, width, load)], kind, width, load) not in points:
-                session.add(lead[(kind, width, load)], kind, width, load, guess=guess)
+                limits = window(guess, share) if share and guess > 0 else Window(0.0, 0.0)
+                session.add(lead[(kind, width, load)], kind, width, load, guess=guess,
+                            window=limits)
     points.update(session_run(session, label))
 
     checks, full = Session(), Session()
@@ -584,13 +653,33 @@ def characterise_pin(ctx: Context, probe: dict, pin: str, runner: Runner,
                     "transients": sum(point.transients for point in found.values())})
         return found
 
-    def run(wanted: dict, label: str):
+    def run(wanted: dict, label: str, target: dict | None = None, share: float | None = None):
         # Each point's lead is the least state at the nearest point resolved so far; a pin
         # with one state has its screen's single lead and no resolved point yet
         leads = {kind: (nearest_least(points, states, kind) if len(states) > 1
                         else (lambda width, load, only=states[0]: only))
                  for kind in wanted}
-        measure_states(session_run, wanted, leads, states, points, ctx.vdd, label)
+        measure_states(session_run, wanted, leads, states, points if target is None else target,
+                       ctx.vdd, label, share)
+
+    def probe_run(wanted: dict, label: str, share: float | None):
+        # A probe settled by its window is known only to lie in it, so none of its states
+        # joins the points that a grid or a later probe may take over
+        found: dict = {}
+        run(wanted, label, found, share)
+        windowed = set()
+        for kind, items in wanted.items():
+            for width, load, _ in items:
+                point, _ = worst_over_states(found, states, kind, width, load)
+                probe_results[kind][(width, load)] = (Window(point.low, point.height)
+                                                      if point.status == WITHIN else point.height)
+                entries = {key: value for key, value in found.items()
+                           if key[1:] == (kind, width, load)}
+                if all(value.status != WITHIN for value in entries.values()):
+                    points.update(entries)
+                else:
+                    windowed.update(entries)
+        probed.update(windowed - set(points))
 
     def fill(label: str, guesses: dict):
         wanted = {kind: [(width, load, guesses[kind](width, load) if kind in guesses else 0.0)
@@ -607,6 +696,7 @@ def characterise_pin(ctx: Context, probe: dict, pin: str, runner: Runner,
     # Refinement: probe each cell whose corners spread wider than the bound at its centre
     # in log W and log C; after the first round only cells inside one whose probe missed
     probe_results: dict = {kind: {} for kind in kinds}
+    probed: set = set()
     regions: dict = {kind: None for kind in kinds}
     for round_ in range(1, MAX_ROUNDS + 2):
         wanted, guessed = {}, {}
@@ -615,24 +705,35 @@ def characterise_pin(ctx: Context, probe: dict, pin: str, runner: Runner,
             wanted[kind] = [centre for centre in centres(grid, table, 1.0)
                             if centre not in probe_results[kind] and inside(centre, regions[kind])]
             guessed[kind] = [(width, load, table(width, load)) for width, load in wanted[kind]]
-        run(guessed, f"probes {round_}")
-        for kind in kinds:
-            for width, load in wanted[kind]:
-                point, _ = worst_over_states(points, states, kind, width, load)
-                probe_results[kind][(width, load)] = point.height
+        probe_run(guessed, f"probes {round_}", PROBE_SHARE)
 
         if round_ > MAX_ROUNDS:
             break
         grew, previous = False, {}
         for kind, grid in grids.items():
             previous[kind], _ = table_of(points, states, kind, grid)
-            missed = misses(previous[kind], {key: probe_results[kind][key] for key in wanted[kind]}, 0.5)
+            missed = misses(previous[kind], {key: probe_results[kind][key] for key in wanted[kind]},
+                            PROBE_SHARE)
             regions[kind] = [cell_around(grid, width, load) for width, load, _ in missed]
             new_widths, new_loads = grow(grid, missed)
             grew |= bool(new_widths or new_loads)
         if not grew:
             break
         fill(f"refinement {round_}", previous)
+
+    # Probes off the final grid whose window the final table no longer decides are bisected
+    off_grid, settle = {}, {}
+    for kind, grid in grids.items():
+        table, _ = table_of(points, states, kind, grid)
+        off_grid[kind] = {key: value for key, value in probe_results[kind].items()
+                          if key[0] not in grid.widths or key[1] not in grid.loads}
+        settle[kind] = [(width, load, table(width, load))
+                        for width, load in undecided(table, off_grid[kind], 1.0)]
+    if any(settle.values()):
+        probe_run(settle, "probes settled", None)
+        for kind in kinds:
+            off_grid[kind].update({(width, load): probe_results[kind][(width, load)]
+                                   for width, load, _ in settle[kind]})
 
     # Tables and what is still out of bound
     tables, remaining = {}, {}
@@ -644,12 +745,12 @@ def characterise_pin(ctx: Context, probe: dict, pin: str, runner: Runner,
                for status in [point.status] if status not in ("converged", "rail", ABOVE)]
         if bad:
             raise ImmunityError(f"{ctx.cell} pin {pin}: points without a result: {bad[:5]}")
-        off = [(w, c, ratio) for w, c, ratio in misses(table, probe_results[kind], 1.0)
-               if w not in grid.widths or c not in grid.loads]
+        off = misses(table, off_grid[kind], 1.0)
         tables[kind] = {**table.as_dict(), "states": chosen,
                         "added": [grid.added_widths, grid.added_loads],
                         "screen": screens[kind]}
         if off:
             remaining[kind] = sorted(off, key=lambda item: -item[2])
-    return {"tables": tables, "log": log, "out_of_bound": remaining, "points": len(points),
+    return {"tables": tables, "log": log, "out_of_bound": remaining,
+            "points": len(points) + len(probed - set(points)),
             "transients": sum(entry["transients"] for entry in log)}

@@ -16,6 +16,7 @@ from irna.spice import Runner, Schema, SpiceError, render
 
 ROOT = Path(__file__).resolve().parents[1]
 IDEAL = Path(__file__).parent / "cases" / "ideal_inverter.spice"
+FILTERED = Path(__file__).parent / "cases" / "filtered_inverter.spice"
 PORTS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
 VDD = 1.8
 TD = 20e-12
@@ -75,17 +76,26 @@ class Outcome:
 
 def model(fails, first_lo=immunity.FLOOR, guess=0.0, vdd=VDD, resolution=immunity.RESOLUTION,
           max_transients=immunity.MAX_TRANSIENTS, max_widen=immunity.MAX_WIDEN,
-          warm_span=immunity.WARM_SPAN, span=None, rail_gap=immunity.RAIL_GAP) -> Outcome:
+          warm_span=immunity.WARM_SPAN, span=None, rail_gap=immunity.RAIL_GAP,
+          window=None) -> Outcome:
     span = warm_span if span is None else span
     height, low, high, phase, widen, step = vdd, first_lo, vdd, 0, 0, span
-    vdd_fails = False
+    vdd_fails = low_passed = False
     heights = []
+    half = resolution / 2
 
-    # A warm guess well below vdd starts at its upper bracket end, not at vdd
+    # A warm guess well below vdd is tried half a resolution either side first
     if guess > 0 and guess + span < vdd - rail_gap:
         low = max(guess - span, first_lo)
         high = height = guess + span
         phase = 1
+        if guess - half > first_lo:
+            narrow_low, height, phase = guess - half, guess + half, 7
+
+    # A probe's window replaces the narrow bracket inside the search range
+    windowed = False
+    if window and window[1] < vdd - rail_gap and window[0] > first_lo:
+        narrow_low, height, phase, windowed = window[0], window[1], 7, True
 
     def outcome(code, value):
         return Outcome(code, value, len(heights), widen, heights)
@@ -101,8 +111,28 @@ def model(fails, first_lo=immunity.FLOOR, guess=0.0, vdd=VDD, resolution=immunit
         failed = fails(height)
         heights.append(height)
 
-        # Phase 0 checks the rail, 5 checks vdd after widening, 1 widens upward, 2 downward
-        if phase == 0:
+        # Phase 0 checks the rail, 5 checks vdd after widening, 1 widens upward, 2 downward,
+        # 7 and 8 try the narrow bracket around a warm guess
+        if phase == 7:
+            if failed:
+                high, height, phase = height, narrow_low, 8
+            else:
+                low, low_passed = height, True
+                high = height = height + span
+                phase = 1
+                if high >= vdd - rail_gap:
+                    high = height = vdd
+                    phase = 5
+        elif phase == 8:
+            if failed:
+                high = height
+                low = height = max(height - span, first_lo)
+                phase = 2
+            else:
+                low, phase = height, 3
+                if windowed:
+                    return outcome(7, high)
+        elif phase == 0:
             if not failed:
                 return outcome(2, vdd)
             high, vdd_fails = vdd, True
@@ -121,9 +151,13 @@ def model(fails, first_lo=immunity.FLOOR, guess=0.0, vdd=VDD, resolution=immunit
             high, vdd_fails, phase = vdd, True, 3
         elif phase == 1:
             if failed:
-                high, phase, height = height, 2, low
+                high = height
+                if low_passed:
+                    phase = 3
+                else:
+                    phase, height = 2, low
             else:
-                low, widen, step = height, widen + 1, step * 2
+                low, low_passed, widen, step = height, True, widen + 1, step * 2
                 if height + step >= vdd or widen >= max_widen:
                     if vdd_fails:
                         high, phase = vdd, 3
@@ -161,7 +195,7 @@ def signoff_config():
     return config.load("signoff/irna-ci.toml", root=ROOT)
 
 
-def task_values(kind, widths, guesses, warm, first_lo, fail_level, checks=None):
+def task_values(kind, widths, guesses, warm, first_lo, fail_level, checks=None, windows=None):
     high = kind == "high"
     stops = [immunity.stop_time(width, TD) for width in widths]
     fail_below, fail_above = (-1e3, fail_level) if high else (fail_level, 1e3)
@@ -171,19 +205,24 @@ def task_values(kind, widths, guesses, warm, first_lo, fail_level, checks=None):
                 **immunity.stop_levels(fail_below, fail_above),
                 first_lo=first_lo, widths=widths, loads=[LOAD] * len(widths), stops=stops,
                 steps=[immunity.max_step(stop) for stop in stops], warm=warm, guess=guesses,
-                check=checks or [0.0] * len(widths))
+                check=checks or [0.0] * len(widths),
+                window_low=[low for low, _ in windows or [(0.0, 0.0)] * len(widths)],
+                window_high=[high for _, high in windows or [(0.0, 0.0)] * len(widths)])
 
 
 def run_deck(configuration, folder, threshold, kind="low", widths=(WIDE,), guesses=None, warm=None,
-             first_lo=immunity.FLOOR, probe_edges=False, replace=None, checks=None, **settings):
-    """Run the immunity deck on the ideal inverter; the output fails past mid-rail."""
-    wrapper = folder / "ideal_inv.spice"
-    wrapper.write_text(f".include {IDEAL}\n.param threshold = {threshold!r}\n")
-    cell = Netlist("ideal_inv", wrapper, PORTS, "file")
+             first_lo=immunity.FLOOR, probe_edges=False, replace=None, checks=None, windows=None,
+             netlist=IDEAL, **settings):
+    """Run the immunity deck on the ideal inverter (or another comparator of the same
+    ports); the output fails past mid-rail."""
+    name = netlist.stem.replace("inverter", "inv")
+    wrapper = folder / f"{name}.spice"
+    wrapper.write_text(f".include {netlist}\n.param threshold = {threshold!r}\n")
+    cell = Netlist(name, wrapper, PORTS, "file")
     ctx = Context(configuration, kit.corner("tt"), cell, [])
     widths = list(widths)
     task = task_values(kind, widths, list(guesses or [0.0] * len(widths)),
-                       list(warm or [0] * len(widths)), first_lo, VDD / 2, checks)
+                       list(warm or [0] * len(widths)), first_lo, VDD / 2, checks, windows)
 
     deck = render("immunity.sp.j2", **ctx.deck_values(tasks=[task], **{**SETTINGS, **settings}))
     if replace:
@@ -274,8 +313,8 @@ def test_24th_transient_converges_25th_does_not(signoff_config, tmp_path):
     # in the model never needed more than 21 transients, so the real limit of 24 is shown at
     # a 50 uV resolution and a 10 mV warm span, with warm guesses far above H that widen down
     finer = dict(resolution=5e-5, warm_span=0.01)
-    needs_24 = (0.50702, 1.24)
-    needs_25 = (0.58743, 1.24)
+    needs_24 = (0.45823, 1.3)
+    needs_25 = (0.65881, 1.3)
     for (threshold, guess), needed, code in ((needs_24, 24, 1), (needs_25, 25, 4)):
         unlimited = model(above(threshold), guess=guess, max_transients=99, **finer)
         assert unlimited.code == 1 and unlimited.transients == needed
@@ -441,3 +480,86 @@ def test_result_codes_of_the_deck_label_table_are_those_decoded():
     rows = text[start:text.index("set wr_singlescale", start)]
     labelled = {int(code): name for code, name in re.findall(r"(\d)  (\w+)", rows)}
     assert labelled == immunity.STATUS
+
+
+# ------------------------------------------------------------------------------------------
+# Narrow bracket around a warm guess, and probe windows
+# ------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset, holds", [
+    (0.0002, True),      # threshold inside guess +- 0.5 mV
+    (-0.0007, False),    # the upper end passes: the search goes on upward
+    (0.0007, False),     # the lower end fails: the search goes on downward
+])
+def test_narrow_bracket_holds_or_goes_on(signoff_config, tmp_path, offset, holds):
+    threshold = 0.9037
+    guess = threshold + offset
+    (point,) = run_deck(signoff_config, tmp_path, threshold, guesses=[guess])
+    outcome = model(above(threshold), guess=guess)
+    assert outcome.margin(threshold) > MARGIN
+    check(point, outcome)
+    assert (int(point["ntran"]) == 2) == holds
+    assert immunity.STATUS[int(point["code"])] == "converged"
+    assert threshold < point["h_mv"] / 1000 <= threshold + LANDING
+    if holds:
+        assert point["h_mv"] == pytest.approx((guess + immunity.RESOLUTION / 2) * 1000, abs=1e-3)
+
+
+@pytest.mark.parametrize("threshold, status", [
+    (0.9037, "within"),      # inside the window: two transients
+    (0.8760, "converged"),   # just below the window's low end, 878.0 mV
+    (0.9250, "converged"),   # just above its high end, 923.1 mV
+])
+def test_probe_window_settles_inside_and_bisects_outside(signoff_config, tmp_path, threshold,
+                                                         status):
+    guess = 0.9
+    limits = immunity.window(guess, immunity.PROBE_SHARE)
+    assert 0.8760 < limits.low < 0.9037 < limits.high < 0.9250
+    (point,) = run_deck(signoff_config, tmp_path, threshold, guesses=[guess], windows=[limits])
+    outcome = model(above(threshold), guess=guess, window=limits)
+    assert outcome.margin(threshold) > MARGIN
+    check(point, outcome)
+    assert immunity.STATUS[int(point["code"])] == status
+    if status == "within":
+        assert int(point["ntran"]) == 2
+    else:
+        assert threshold < point["h_mv"] / 1000 <= threshold + LANDING
+
+
+def test_window_reaching_the_rail_gap_is_not_used(signoff_config, tmp_path):
+    # A window whose high end lies within the rail gap of the supply starts at the supply
+    guess = 1.75
+    limits = immunity.window(guess, immunity.PROBE_SHARE)
+    assert limits.high > VDD - immunity.RAIL_GAP
+    (point,) = run_deck(signoff_config, tmp_path, 1.72, guesses=[guess], windows=[limits])
+    outcome = model(above(1.72), guess=guess, window=limits)
+    check(point, outcome)
+    assert immunity.STATUS[int(point["code"])] == "converged"
+
+
+@pytest.mark.parametrize("widths, holds", [
+    ([200e-12, 185e-12, 172e-12], True),
+    ([172e-12, 185e-12, 200e-12], True),
+    ([60e-12, 50e-12, 42e-12], False),
+    ([42e-12, 50e-12, 60e-12], False),
+])
+def test_guess_from_two_unequal_neighbours(signoff_config, tmp_path, widths, holds):
+    # Behind its RC the comparator needs a greater height for a narrower glitch. The third
+    # point extrapolates the first two, which differ, in falling and in rising order; its
+    # H is taken from a cold run at a 2 uV resolution
+    threshold = 0.9037
+    first, second, third = run_deck(signoff_config, tmp_path, threshold, widths=widths,
+                                    warm=[0, 1, 2], netlist=FILTERED)
+    assert first["h_mv"] != second["h_mv"]
+    reference = tmp_path / "reference"
+    reference.mkdir()
+    (cold,) = run_deck(signoff_config, reference, threshold, widths=[widths[2]],
+                       netlist=FILTERED, resolution=2e-6)
+    height = cold["h_mv"] / 1000
+
+    older, newer = first["h_mv"] / 1000, second["h_mv"] / 1000
+    span = min(max(abs(newer - older) / 2, immunity.MIN_SPAN), immunity.WARM_SPAN)
+    outcome = model(above(height), guess=2 * newer - older, span=span)
+    assert outcome.margin(height) > MARGIN + 2e-6
+    check(third, outcome)
+    assert (int(third["ntran"]) == 2) == holds

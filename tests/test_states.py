@@ -26,10 +26,12 @@ class Fake:
         found = {}
         for (state, kind), items in session.points.items():
             true = self.heights[state]
-            for width, load, guess, check in items:
+            for width, load, guess, check, low, high in items:
                 if check:
                     fails = true is not None and check > true
                     found[(state, kind, width, load)] = Point(check, "fails" if fails else "passes", 1)
+                elif high and true is not None and low < true <= high:
+                    found[(state, kind, width, load)] = Point(high, "within", 2, low)
                 elif true is None:
                     found[(state, kind, width, load)] = Point(VDD, "rail", 1)
                 else:
@@ -97,7 +99,7 @@ def test_lead_without_a_result_has_the_others_bisected():
 def test_check_with_another_status_fails():
     def broken(session, label):
         return {(state, kind, w, c): Point(1.0, "error" if check else "converged", 1)
-                for (state, kind), items in session.points.items() for w, c, _, check in items}
+                for (state, kind), items in session.points.items() for w, c, _, check, *_ in items}
     with pytest.raises(ImmunityError, match="gave status error"):
         measure_states(broken, {"low": [(1e-10, 1e-15, 0.0)]}, {"low": lambda w, c: "a"},
                        ["a", "b"], {}, VDD, "grid")
@@ -138,3 +140,41 @@ def test_lead_without_a_resolved_point_fails():
     points = resolved([("a", 1e-11, 1e-15, 0.9, "converged")])
     with pytest.raises(ImmunityError, match="no point has a result in every state"):
         immunity.nearest_least(points, ["a", "b"], "low")
+
+
+# ------------------------------------------------------------------------------------------
+# Probe windows over several states
+# ------------------------------------------------------------------------------------------
+
+def probed(heights, lead, order, guess):
+    points = {}
+    fake = Fake(heights)
+    measure_states(fake, {"low": [(1e-10, 1e-15, guess)]}, {"low": lambda w, c: lead},
+                   list(order), points, VDD, "probes", immunity.PROBE_SHARE)
+    point, state = worst_over_states(points, list(order), "low", 1e-10, 1e-15)
+    return point, state, points, fake
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_window_lead_and_others_above_its_low_end_give_the_window(order):
+    limits = immunity.window(0.80, immunity.PROBE_SHARE)
+    point, state, points, fake = probed({"a": 0.801, "b": 0.790}, "a", order, 0.80)
+    assert state == "a" and point.status == "within"
+    assert (point.low, point.height) == pytest.approx(limits)
+    assert points[("b", "low", 1e-10, 1e-15)].height == pytest.approx(limits.low)
+    assert [label for label, count in fake.labels if count] == ["probes", "probes checks"]
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_other_state_below_the_window_is_bisected_and_least(order):
+    limits = immunity.window(0.80, immunity.PROBE_SHARE)
+    low_state = limits.low - 0.002
+    point, state, _, fake = probed({"a": 0.801, "b": low_state}, "a", order, 0.80)
+    assert state == "b" and point.status == "converged"
+    assert point.height == pytest.approx(low_state + RES / 2)
+    assert [label for label, count in fake.labels if count] == \
+        ["probes", "probes checks", "probes bisections"]
+
+
+def test_window_check_height_is_its_low_end():
+    assert immunity.check_height(Point(0.82, "within", 2, 0.78), VDD) == 0.78

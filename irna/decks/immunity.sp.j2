@@ -12,9 +12,13 @@
 *   3  bisection
 *   5  run at vdd once upward widening reaches it
 *   6  check point, one transient
+*   7  run at the upper end of a narrow bracket: half a resolution above a warm guess,
+*      or a probe's window
+*   8  run at its lower end; a pass there settles the point
 * Result code of a point, decoded by STATUS in immunity.py
 *   1  converged     2  rail     3  error     4  nonconverged
 *   5  passes        6  fails    (check points only)
+*   7  within        (probe windows only: above the window's low end, not above its high end)
 set wr_singlescale
 let vdd = {{ vdd|n }}
 let te = {{ edge|n }}
@@ -26,6 +30,7 @@ let maxwiden = {{ max_widen }}
 let warmspan = {{ warm_span|n }}
 let minspan = {{ min_span|n }}
 let railgap = {{ rail_gap|n }}
+let halfres = resolution / 2
 
 {% for task in tasks %}
 * ---- pin {{ task.pin }}, side state {{ task.state }}, {{ task.kind }}, block {{ task.block }} ----
@@ -45,6 +50,8 @@ compose pmax values {{ task.steps|map('n')|join(' ') }} 0
 compose pwarm values {{ task.warm|join(' ') }} 0
 compose pguess values {{ task.guess|map('n')|join(' ') }} 0
 compose pcheck values {{ task.check|map('n')|join(' ') }} 0
+compose pwlo values {{ task.window_low|map('n')|join(' ') }} 0
+compose pwhi values {{ task.window_high|map('n')|join(' ') }} 0
 let npts = {{ task.widths|length }}
 let res = pw * 0
 let rstat = pw * 0
@@ -108,6 +115,22 @@ while j lt npts
       let hi = guess + span
       let h = hi
       let phase = 1
+      if guess - halfres gt firstlo
+        let nlo = guess - halfres
+        let h = guess + halfres
+        let phase = 7
+      end
+    end
+  end
+
+  * a probe's window replaces the narrow bracket where it lies inside the search range
+  let windowed = 0
+  if pwhi[j] gt 0
+    if (pwhi[j] lt vdd - railgap) & (pwlo[j] gt firstlo)
+      let nlo = pwlo[j]
+      let h = pwhi[j]
+      let phase = 7
+      let windowed = 1
     end
   end
 
@@ -118,6 +141,7 @@ while j lt npts
     let phase = 6
   end
   let ntran = 0
+  let lopass = 0
   let widen = 0
   let step = span
   let done = 0
@@ -182,6 +206,43 @@ while j lt npts
         let value = h
         let done = 1
       else
+      if phase eq 7
+        if fail eq 1
+          let hi = h
+          let h = nlo
+          let phase = 8
+        else
+          let lo = h
+          let lopass = 1
+          let hi = h + span
+          let h = hi
+          let phase = 1
+          if hi ge vdd - railgap
+            let hi = vdd
+            let h = vdd
+            let phase = 5
+          end
+        end
+      else
+      if phase eq 8
+        if fail eq 1
+          let hi = h
+          let lo = h - span
+          if lo lt firstlo
+            let lo = firstlo
+          end
+          let h = lo
+          let phase = 2
+        else
+          let lo = h
+          let phase = 3
+          if windowed eq 1
+            let code = 7
+            let value = hi
+            let done = 1
+          end
+        end
+      else
       if phase eq 0
         if fail eq 0
           let code = 2
@@ -224,10 +285,15 @@ while j lt npts
         if phase eq 1
           if fail eq 1
             let hi = h
-            let phase = 2
-            let h = lo
+            if lopass eq 1
+              let phase = 3
+            else
+              let phase = 2
+              let h = lo
+            end
           else
             let lo = h
+            let lopass = 1
             let widen = widen + 1
             let step = step * 2
             * the last upward widening goes to the supply, the first bracket's upper end
@@ -272,6 +338,8 @@ while j lt npts
             end
           end
         end
+      end
+      end
       end
       end
       end
