@@ -59,7 +59,8 @@ WITHIN = "within"
 ABOVE = "above"
 
 SCHEMA = Schema({"irna-point": {"pin": str, "state": str, "kind": str, "block": float, "index": float,
-                                "w_ps": float, "c_ff": float, "h_mv": float, "code": float,
+                                "w_ps": float, "c_ff": float, "h_mv": float,
+                                "mid_mv": float, "code": float,
                                 "ntran": float, "tend_ps": float, "tstop_ps": float}})
 
 
@@ -183,24 +184,37 @@ class Point:
 @dataclass
 class Session:
     """Points of one pin's tasks, run in one ngspice session."""
-    points: dict = field(default_factory=dict)   # (state, kind) -> [(w, c, guess, check, low, high)]
+    points: dict = field(default_factory=dict)   # (state, kind) -> [(w, c, guess, check, low, high, narrow)]
 
     def add(self, state: str, kind: str, width: float, load: float, guess: float = 0.0,
-            check: float = 0.0, window: Window = Window(0.0, 0.0)):
-        self.points.setdefault((state, kind), []).append((width, load, guess, check, *window))
+            check: float = 0.0, window: Window = Window(0.0, 0.0), narrow: bool = True):
+        self.points.setdefault((state, kind), []).append(
+            (width, load, guess, check, *window, int(narrow)))
 
     def __len__(self):
         return sum(len(points) for points in self.points.values())
 
 
-def order_points(points: list) -> tuple[list, list]:
-    """Widest W first at each load, each warm-started from its wider neighbour."""
+def order_points(points: list) -> tuple[list, dict]:
+    """Widest W first at each load, and each point's neighbours by position plus one (0 for
+    none): its wider neighbour at the same load, the one wider still, and the points at the
+    same two widths in the load column before, from which the deck takes a warm guess."""
     ordered = sorted(set(points), key=lambda item: (item[1], -item[0]))
-    warm = []
+    position = {(width, load): index for index, (width, load, *_) in enumerate(ordered)}
+    loads = sorted({load for _, load, *_ in ordered})
+    before = dict(zip(loads[1:], loads))
+    found = {"warm": [], "older": [], "side": [], "diagonal": []}
     for index, (width, load, *_) in enumerate(ordered):
-        previous = index - 1 if index and ordered[index - 1][1] == load else -1
-        warm.append(previous + 1)
-    return ordered, warm
+        warm = index - 1 if index and ordered[index - 1][1] == load else -1
+        older = warm - 1 if warm > 0 and ordered[warm - 1][1] == load else -1
+        side = diagonal = -1
+        if load in before and warm >= 0:
+            side = position.get((width, before[load]), -1)
+            diagonal = position.get((ordered[warm][0], before[load]), -1)
+        for name, value in (("warm", warm), ("older", older), ("side", side),
+                            ("diagonal", diagonal)):
+            found[name].append(value + 1)
+    return ordered, found
 
 
 def run_session(ctx: Context, probe: dict, pin: str, session: Session, runner: Runner,
@@ -210,18 +224,22 @@ def run_session(ctx: Context, probe: dict, pin: str, session: Session, runner: R
     tasks, layouts = [], []
     for (state, kind), points in sorted(session.points.items()):
         task = make_task(ctx, probe, pin, state, kind)
-        ordered_all, _ = order_points(points)
+        ordered_all, neighbours = order_points(points)
 
-        # ngspice reads a control line of limited length, so long lists go in blocks
+        # ngspice reads a control line of limited length, so long lists go in blocks, and
+        # the neighbours of a point index the task's points over all its blocks
         for start in range(0, len(ordered_all), BLOCK_POINTS):
-            ordered, warm = order_points(ordered_all[start:start + BLOCK_POINTS])
+            ordered = ordered_all[start:start + BLOCK_POINTS]
+            near = {name: column[start:start + BLOCK_POINTS] for name, column in neighbours.items()}
             stops = [stop_time(w, td_at(probe["pins"][pin], c_min, c_max, c)) for w, c, *_ in ordered]
             values = dict(vars(task), block=len(tasks), widths=[p[0] for p in ordered],
                           **stop_levels(task.fail_below, task.fail_above),
                           loads=[p[1] for p in ordered], stops=stops,
-                          steps=[max_step(stop) for stop in stops], warm=warm,
+                          steps=[max_step(stop) for stop in stops], **near,
+                          offset=start, total=len(ordered_all),
                           guess=[p[2] for p in ordered], check=[p[3] for p in ordered],
-                          window_low=[p[4] for p in ordered], window_high=[p[5] for p in ordered])
+                          window_low=[p[4] for p in ordered], window_high=[p[5] for p in ordered],
+                          narrow=[p[6] for p in ordered])
             tasks.append(values)
             layouts.append(ordered)
 
@@ -238,7 +256,7 @@ def run_session(ctx: Context, probe: dict, pin: str, session: Session, runner: R
         if not 0 <= block < len(tasks) or record["pin"] != pin \
                 or (record["state"], record["kind"]) != (tasks[block]["state"], tasks[block]["kind"]):
             raise ImmunityError(f"{ctx.cell}: result for an unknown task {record.fields}")
-        width, load, _, _, low, high = layouts[block][int(record["index"])]
+        width, load, _, _, low, high, _ = layouts[block][int(record["index"])]
         if not (math.isclose(record["w_ps"], width * 1e12, rel_tol=1e-5)
                 and math.isclose(record["c_ff"], load * 1e15, rel_tol=1e-5)):
             raise ImmunityError(f"{ctx.cell}: result {record.fields} does not match its point "
@@ -614,8 +632,10 @@ def measure_states(session_run, wanted: dict, leads: dict, states: list, points:
             status = "rail" if point.height >= vdd else ABOVE
             points[(state, kind, width, load)] = Point(point.height, status, point.transients)
         elif point.status == "fails":
-            first = points[(lead[(kind, width, load)], kind, width, load)]
-            full.add(state, kind, width, load, guess=max(first.height - WARM_SPAN, FLOOR))
+            # A state that fails its check lay 123 mV below it at the median on xnor2_1 pin
+            # B, so it is searched from a 20 mV span below the check, not a narrow bracket
+            full.add(state, kind, width, load, guess=max(point.height - WARM_SPAN, FLOOR),
+                     narrow=False)
         else:
             raise ImmunityError(f"check of state {state} {kind} W {width:g} C {load:g} "
                                 f"gave status {point.status}")

@@ -77,7 +77,7 @@ class Outcome:
 def model(fails, first_lo=immunity.FLOOR, guess=0.0, vdd=VDD, resolution=immunity.RESOLUTION,
           max_transients=immunity.MAX_TRANSIENTS, max_widen=immunity.MAX_WIDEN,
           warm_span=immunity.WARM_SPAN, span=None, rail_gap=immunity.RAIL_GAP,
-          window=None) -> Outcome:
+          window=None, narrow=True) -> Outcome:
     span = warm_span if span is None else span
     height, low, high, phase, widen, step = vdd, first_lo, vdd, 0, 0, span
     vdd_fails = low_passed = False
@@ -89,7 +89,7 @@ def model(fails, first_lo=immunity.FLOOR, guess=0.0, vdd=VDD, resolution=immunit
         low = max(guess - span, first_lo)
         high = height = guess + span
         phase = 1
-        if guess - half > first_lo:
+        if guess - half > first_lo and narrow:
             narrow_low, height, phase = guess - half, guess + half, 7
 
     # A probe's window replaces the narrow bracket inside the search range
@@ -117,16 +117,16 @@ def model(fails, first_lo=immunity.FLOOR, guess=0.0, vdd=VDD, resolution=immunit
             if failed:
                 high, height, phase = height, narrow_low, 8
             else:
-                low, low_passed = height, True
-                high = height = height + span
+                low, low_passed, step = height, True, resolution
+                high = height = height + step
                 phase = 1
                 if high >= vdd - rail_gap:
                     high = height = vdd
                     phase = 5
         elif phase == 8:
             if failed:
-                high = height
-                low = height = max(height - span, first_lo)
+                high, step = height, resolution
+                low = height = max(height - step, first_lo)
                 phase = 2
             else:
                 low, phase = height, 3
@@ -173,13 +173,11 @@ def model(fails, first_lo=immunity.FLOOR, guess=0.0, vdd=VDD, resolution=immunit
                 if low <= first_lo:
                     return outcome(3, height)
                 widen, step = widen + 1, step * 2
-                low = height = max(height - step, first_lo)
+                low = height = max(height - step, first_lo) if widen < max_widen else first_lo
         elif failed:
             high = height
         else:
             low = height
-        if widen > max_widen:
-            return outcome(3, height)
 
 
 def above(threshold):
@@ -195,7 +193,8 @@ def signoff_config():
     return config.load("signoff/irna-ci.toml", root=ROOT)
 
 
-def task_values(kind, widths, guesses, warm, first_lo, fail_level, checks=None, windows=None):
+def task_values(kind, widths, guesses, warm, first_lo, fail_level, checks=None, windows=None,
+                side=None, diagonal=None, loads=None, narrow=None):
     high = kind == "high"
     stops = [immunity.stop_time(width, TD) for width in widths]
     fail_below, fail_above = (-1e3, fail_level) if high else (fail_level, 1e3)
@@ -203,16 +202,20 @@ def task_values(kind, widths, guesses, warm, first_lo, fail_level, checks=None, 
                 base=VDD if high else 0.0, sign=-1 if high else 1,
                 fail_below=fail_below, fail_above=fail_above,
                 **immunity.stop_levels(fail_below, fail_above),
-                first_lo=first_lo, widths=widths, loads=[LOAD] * len(widths), stops=stops,
-                steps=[immunity.max_step(stop) for stop in stops], warm=warm, guess=guesses,
+                first_lo=first_lo, widths=widths, loads=loads or [LOAD] * len(widths), stops=stops,
+                steps=[immunity.max_step(stop) for stop in stops], warm=warm,
+                older=[warm[index - 1] if index > 0 else 0 for index in warm],
+                side=side or [0] * len(widths), diagonal=diagonal or [0] * len(widths),
+                offset=0, total=len(widths), guess=guesses,
                 check=checks or [0.0] * len(widths),
                 window_low=[low for low, _ in windows or [(0.0, 0.0)] * len(widths)],
-                window_high=[high for _, high in windows or [(0.0, 0.0)] * len(widths)])
+                window_high=[high for _, high in windows or [(0.0, 0.0)] * len(widths)],
+                narrow=narrow or [1] * len(widths))
 
 
 def run_deck(configuration, folder, threshold, kind="low", widths=(WIDE,), guesses=None, warm=None,
              first_lo=immunity.FLOOR, probe_edges=False, replace=None, checks=None, windows=None,
-             netlist=IDEAL, **settings):
+             netlist=IDEAL, side=None, diagonal=None, loads=None, narrow=None, **settings):
     """Run the immunity deck on the ideal inverter (or another comparator of the same
     ports); the output fails past mid-rail."""
     name = netlist.stem.replace("inverter", "inv")
@@ -222,7 +225,8 @@ def run_deck(configuration, folder, threshold, kind="low", widths=(WIDE,), guess
     ctx = Context(configuration, kit.corner("tt"), cell, [])
     widths = list(widths)
     task = task_values(kind, widths, list(guesses or [0.0] * len(widths)),
-                       list(warm or [0] * len(widths)), first_lo, VDD / 2, checks, windows)
+                       list(warm or [0] * len(widths)), first_lo, VDD / 2, checks, windows,
+                       side, diagonal, loads, narrow)
 
     deck = render("immunity.sp.j2", **ctx.deck_values(tasks=[task], **{**SETTINGS, **settings}))
     if replace:
@@ -261,8 +265,9 @@ def test_wide_glitch_lands_within_resolution_above_threshold(signoff_config, tmp
     assert cold.code == 1
     assert threshold < first["h_mv"] / 1000 <= threshold + LANDING
 
-    # The narrower point starts from its neighbour's H
-    warm = model(above(threshold), guess=cold.value)
+    # The narrower point starts from the middle of its neighbour's last bracket
+    assert first["h_mv"] - 1.000001 <= first["mid_mv"] < first["h_mv"]
+    warm = model(above(threshold), guess=first["mid_mv"] / 1000)
     check(warmed, warm)
     assert warm.code == 1 and warm.transients < cold.transients
 
@@ -310,11 +315,11 @@ def test_transient_limit_at_the_needed_count(signoff_config, tmp_path, threshold
 
 def test_24th_transient_converges_25th_does_not(signoff_config, tmp_path):
     # At the production 1 mV resolution and 20 mV warm span a sweep of thresholds and guesses
-    # in the model never needed more than 21 transients, so the real limit of 24 is shown at
+    # in the model never needed more than 23 transients, so the real limit of 24 is shown at
     # a 50 uV resolution and a 10 mV warm span, with warm guesses far above H that widen down
     finer = dict(resolution=5e-5, warm_span=0.01)
-    needs_24 = (0.45823, 1.3)
-    needs_25 = (0.65881, 1.3)
+    needs_24 = (0.19971, 1.3)
+    needs_25 = (0.39474, 1.3)
     for (threshold, guess), needed, code in ((needs_24, 24, 1), (needs_25, 25, 4)):
         unlimited = model(above(threshold), guess=guess, max_transients=99, **finer)
         assert unlimited.code == 1 and unlimited.transients == needed
@@ -344,15 +349,16 @@ def test_warm_guess_200_mv_off_widens_and_converges(signoff_config, tmp_path, of
     assert threshold < point["h_mv"] / 1000 <= threshold + LANDING
 
 
-def test_seventh_downward_widening_is_an_error(signoff_config, tmp_path):
-    # With the 20 mV span the sixth widening already lies 2.54 V from the guess, beyond
-    # either rail, so the bracket ends at first_lo before a seventh; a 1 mV span reaches the
-    # widening limit inside the rails
-    threshold = 0.9037
-    guess = threshold + 0.2
-    (point,) = run_deck(signoff_config, tmp_path, threshold, guesses=[guess], warm_span=1e-3)
-    outcome = model(above(threshold), guess=guess, warm_span=1e-3)
-    assert outcome.code == 3 and outcome.widenings == immunity.MAX_WIDEN + 1
+@pytest.mark.parametrize("threshold, code", [(0.9037, 1), (0.0005, 3)])
+def test_sixth_downward_widening_goes_to_the_floor(signoff_config, tmp_path, threshold, code):
+    # Past the narrow bracket the search widens downward from 1 mV, to 63 mV below it in
+    # six steps; the sixth goes to the floor instead, so a height far below the guess
+    # converges and one below the floor is an error there
+    guess = 0.9037 + 0.2
+    (point,) = run_deck(signoff_config, tmp_path, threshold, guesses=[guess])
+    outcome = model(above(threshold), guess=guess)
+    assert outcome.code == code and outcome.widenings == immunity.MAX_WIDEN
+    assert immunity.FLOOR in outcome.heights
     check(point, outcome)
 
 
@@ -488,8 +494,8 @@ def test_result_codes_of_the_deck_label_table_are_those_decoded():
 
 @pytest.mark.parametrize("offset, holds", [
     (0.0002, True),      # threshold inside guess +- 0.5 mV
-    (-0.0007, False),    # the upper end passes: the search goes on upward
-    (0.0007, False),     # the lower end fails: the search goes on downward
+    (-0.0031, False),    # the upper end passes: the search widens upward from 1 mV
+    (0.0031, False),     # the lower end fails: the search widens downward from 1 mV
 ])
 def test_narrow_bracket_holds_or_goes_on(signoff_config, tmp_path, offset, holds):
     threshold = 0.9037
@@ -557,9 +563,48 @@ def test_guess_from_two_unequal_neighbours(signoff_config, tmp_path, widths, hol
                        netlist=FILTERED, resolution=2e-6)
     height = cold["h_mv"] / 1000
 
-    older, newer = first["h_mv"] / 1000, second["h_mv"] / 1000
+    older, newer = first["mid_mv"] / 1000, second["mid_mv"] / 1000
     span = min(max(abs(newer - older) / 2, immunity.MIN_SPAN), immunity.WARM_SPAN)
     outcome = model(above(height), guess=2 * newer - older, span=span)
     assert outcome.margin(height) > MARGIN + 2e-6
     check(third, outcome)
     assert (int(third["ntran"]) == 2) == holds
+
+
+@pytest.mark.parametrize("widths", [[110e-12, 95e-12, 82e-12], [60e-12, 50e-12, 42e-12]])
+def test_guess_from_the_column_before(signoff_config, tmp_path, widths):
+    # Two load columns of three widths; the second column's narrower points take the step
+    # between the same two widths in the first column, whose heights differ
+    threshold = 0.9037
+    loads = [LOAD] * 3 + [2 * LOAD] * 3
+    points = run_deck(signoff_config, tmp_path, threshold, widths=widths * 2, loads=loads,
+                      warm=[0, 1, 2, 0, 4, 5], side=[0, 0, 0, 1, 2, 3],
+                      diagonal=[0, 0, 0, 0, 1, 2], netlist=FILTERED)
+    middle = [point["mid_mv"] / 1000 for point in points]
+    assert len(set(middle[:3])) > 1
+    for index in (4, 5):
+        reference = tmp_path / f"reference_{index}"
+        reference.mkdir()
+        (cold,) = run_deck(signoff_config, reference, threshold, widths=[widths[index - 3]],
+                           loads=[2 * LOAD], netlist=FILTERED, resolution=2e-6)
+        height = cold["h_mv"] / 1000
+        span = immunity.WARM_SPAN
+        if index == 5:
+            trend = middle[4] - middle[3]
+            span = min(max(abs(trend) / 2, immunity.MIN_SPAN), immunity.WARM_SPAN)
+        guess = middle[index - 1] + middle[index - 3] - middle[index - 4]
+        outcome = model(above(height), guess=guess, span=span)
+        assert outcome.margin(height) > MARGIN + 2e-6
+        check(points[index], outcome)
+
+
+@pytest.mark.parametrize("narrow", [True, False])
+def test_point_without_the_narrow_bracket_starts_from_its_span(signoff_config, tmp_path, narrow):
+    threshold, guess = 0.9037, 0.9040
+    (point,) = run_deck(signoff_config, tmp_path, threshold, guesses=[guess],
+                        narrow=[int(narrow)])
+    outcome = model(above(threshold), guess=guess, narrow=narrow)
+    check(point, outcome)
+    assert (int(point["ntran"]) == 2) == narrow
+    assert outcome.heights[0] == pytest.approx(guess + (immunity.RESOLUTION / 2 if narrow
+                                                        else immunity.WARM_SPAN))

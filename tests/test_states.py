@@ -23,10 +23,16 @@ class Fake:
 
     def __call__(self, session, label):
         self.labels.append((label, len(session)))
+        self.guesses = getattr(self, "guesses", {})
+        self.narrow = getattr(self, "narrow", {})
+        for (state, _), items in session.points.items():
+            for item in items:
+                self.guesses[(label, state)] = item[2]
+                self.narrow[(label, state)] = item[6]
         found = {}
         for (state, kind), items in session.points.items():
             true = self.heights[state]
-            for width, load, guess, check, low, high in items:
+            for width, load, guess, check, low, high, _ in items:
                 if check:
                     fails = true is not None and check > true
                     found[(state, kind, width, load)] = Point(check, "fails" if fails else "passes", 1)
@@ -178,3 +184,12 @@ def test_other_state_below_the_window_is_bisected_and_least(order):
 
 def test_window_check_height_is_its_low_end():
     assert immunity.check_height(Point(0.82, "within", 2, 0.78), VDD) == 0.78
+
+
+def test_state_that_fails_its_check_is_searched_from_a_span_below_it():
+    _, state, _, fake = least({"a": 0.850, "b": 0.800}, "a", ("a", "b"))
+    assert state == "b"
+    check = 0.850 + RES / 2 - RES
+    assert fake.guesses[("grid bisections", "b")] == pytest.approx(check - immunity.WARM_SPAN)
+    assert fake.narrow[("grid bisections", "b")] == 0
+    assert fake.narrow[("grid", "a")] == 1

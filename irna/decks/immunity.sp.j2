@@ -8,7 +8,7 @@
 * Search phase at a point
 *   0  first run at vdd
 *   1  run at the warm bracket's upper end, widening upward while it passes
-*   2  run at the lower end, widening downward while it fails
+*   2  run at the lower end, widening downward while it fails, the last time to the floor
 *   3  bisection
 *   5  run at vdd once upward widening reaches it
 *   6  check point, one transient
@@ -48,13 +48,22 @@ compose pc values {{ task.loads|map('n')|join(' ') }} 0
 compose pstop values {{ task.stops|map('n')|join(' ') }} 0
 compose pmax values {{ task.steps|map('n')|join(' ') }} 0
 compose pwarm values {{ task.warm|join(' ') }} 0
+compose pold values {{ task.older|join(' ') }} 0
+compose pside values {{ task.side|join(' ') }} 0
+compose pdiag values {{ task.diagonal|join(' ') }} 0
 compose pguess values {{ task.guess|map('n')|join(' ') }} 0
 compose pcheck values {{ task.check|map('n')|join(' ') }} 0
 compose pwlo values {{ task.window_low|map('n')|join(' ') }} 0
 compose pwhi values {{ task.window_high|map('n')|join(' ') }} 0
+compose pnarrow values {{ task.narrow|join(' ') }} 0
 let npts = {{ task.widths|length }}
-let res = pw * 0
-let rstat = pw * 0
+* results of the task's points over all its blocks, which neighbours index
+{% if task.offset == 0 %}
+let tres = vector({{ task.total + 1 }}) * 0
+let tmid = tres
+let tstat = tres
+{% endif %}
+let offset = {{ task.offset }}
 let j = 0
 while j lt npts
   let w = pw[j]
@@ -74,19 +83,20 @@ while j lt npts
     let t3 = t0 + 2 * w
   end
 
-  * warm guess: given, or extrapolated from the two wider neighbours in the row
+  * warm guess: given, or from the bracket middles of the wider neighbours in the column,
+  * moved by the step between the same two widths in the column before where it has both
   let guess = pguess[j]
   let span = warmspan
   let warm = pwarm[j] - 1
   if guess le 0
     if warm ge 0
-      if rstat[warm] eq 1
-        let guess = res[warm]
-        let older = pwarm[warm] - 1
+      if tstat[warm] eq 1
+        let guess = tmid[warm]
+        let older = pold[j] - 1
         if older ge 0
-          if rstat[older] eq 1
-            let trend = res[warm] - res[older]
-            let guess = res[warm] + trend
+          if tstat[older] eq 1
+            let trend = tmid[warm] - tmid[older]
+            let guess = tmid[warm] + trend
             let span = abs(trend) / 2
             if span lt minspan
               let span = minspan
@@ -94,6 +104,13 @@ while j lt npts
             if span gt warmspan
               let span = warmspan
             end
+          end
+        end
+        let side = pside[j] - 1
+        let diag = pdiag[j] - 1
+        if (side ge 0) & (diag ge 0)
+          if (tstat[side] eq 1) & (tstat[diag] eq 1)
+            let guess = tmid[warm] + tmid[side] - tmid[diag]
           end
         end
       end
@@ -115,7 +132,7 @@ while j lt npts
       let hi = guess + span
       let h = hi
       let phase = 1
-      if guess - halfres gt firstlo
+      if (guess - halfres gt firstlo) & (pnarrow[j] gt 0)
         let nlo = guess - halfres
         let h = guess + halfres
         let phase = 7
@@ -214,7 +231,8 @@ while j lt npts
         else
           let lo = h
           let lopass = 1
-          let hi = h + span
+          let step = resolution
+          let hi = h + step
           let h = hi
           let phase = 1
           if hi ge vdd - railgap
@@ -227,7 +245,8 @@ while j lt npts
       if phase eq 8
         if fail eq 1
           let hi = h
-          let lo = h - span
+          let step = resolution
+          let lo = h - step
           if lo lt firstlo
             let lo = firstlo
           end
@@ -321,10 +340,11 @@ while j lt npts
                 let value = h
                 let done = 1
               else
+                * the last downward widening goes to the floor
                 let widen = widen + 1
                 let step = step * 2
                 let lo = h - step
-                if lo lt firstlo
+                if (lo lt firstlo) | (widen ge maxwiden)
                   let lo = firstlo
                 end
                 let h = lo
@@ -343,22 +363,23 @@ while j lt npts
       end
       end
       end
-      if widen gt maxwiden
-        let code = 3
-        let value = h
-        let done = 1
-      end
     end
   end
 
-  let res[j] = value
-  let rstat[j] = code
+  let k = offset + j
+  let tres[k] = value
+  let tstat[k] = code
+  let tmid[k] = value
+  if code eq 1
+    let tmid[k] = (lo + hi) / 2
+  end
   let wps = w * 1e12
   let cff = c * 1e15
   let hmv = value * 1000
+  let midmv = tmid[k] * 1000
   let tendps = tendmin * 1e12
   let tstopps = tstop * 1e12
-  echo irna-point pin={{ task.pin }} state={{ task.state }} kind={{ task.kind }} block={{ task.block }} index=$&j w_ps=$&wps c_ff=$&cff h_mv=$&hmv code=$&code ntran=$&ntran tend_ps=$&tendps tstop_ps=$&tstopps >> results.txt
+  echo irna-point pin={{ task.pin }} state={{ task.state }} kind={{ task.kind }} block={{ task.block }} index=$&j w_ps=$&wps c_ff=$&cff h_mv=$&hmv mid_mv=$&midmv code=$&code ntran=$&ntran tend_ps=$&tendps tstop_ps=$&tstopps >> results.txt
   let j = j + 1
 end
 destroy all

@@ -131,8 +131,18 @@ the stage case file all use this name, and a row of the stage case table reads b
 The DC threshold of a pin is the pair of unity-gain points of its transfer curve. A glitch
 fails when the receiver's output peak crosses that threshold as the next stage would see
 it: a high output must stay above VIH and a low output below VIL. H is found by bisection
-with the geometric mean to 1 mV. A point where a glitch of full supply height passes is a
-rail entry, written as vdd.
+with the geometric mean to 1 mV, and the upper end of the last bracket is written. A point
+where a glitch of full supply height passes is a rail entry, written as vdd.
+
+A point's search starts from a guess where its neighbours give one. The grid's points run
+widest first down each load column, and the guess is the middle of the wider neighbour's
+last bracket, moved by the step between the same two widths in the column before, or failing
+that by the step to the next wider point in the same column. Two transients at half a
+resolution either side of the guess settle the point where they pass and fail. Where either
+end of that bracket fails the other way, the search widens from there in steps of 1 mV,
+doubling each time, and bisects the last step. A state that fails its check against the lead
+(below) lies far below it as a rule (123 mV at the median on xnor2_1 pin B), so it is searched
+from a bracket of 20 mV either side of a point 20 mV under the check.
 
 Near the inertial delay H rises almost vertically with falling W, so the edge of the rail
 region is where a table is hardest to interpolate. Each noise table therefore has its own
@@ -141,7 +151,13 @@ axes. Runs at full height first locate the rail edge W*(C) on every column of th
 which the output slew reaches 1.5 ns, three points a decade). A band of widths in steps of
 10% then follows the edge, with the loads at which the edge meets each width, so that the
 edge runs through the corners of the band cells. Every cell whose corners spread wider than
-the playback bound is probed at its centre, and a miss adds its W and C to the axes.
+the playback bound is probed at its centre, and a miss adds its W and C to the axes. A probe
+only has to show whether the interpolated value lies within half the bound of H, so it runs
+at the two ends of the window of heights for which it would (half the bound either side of
+the interpolated value, on the floor's side or the 5% side of the bound). Where H lies
+inside, the probe is settled in two transients and keeps only its window; elsewhere its
+search goes on as above and it is a miss. A window is never taken as a table value, and a
+windowed probe that the final table no longer decides is bisected before the last check.
 
 A table with a probe still out of bound after two rounds is left out of the library alone.
 The cell's other noise tables, its NLDM arcs, capacitances, function and input_voltage are
@@ -177,8 +193,8 @@ that of a bisection of every kept state, within the resolution. Playback takes t
 over all states, screened out or not. In the whole-library run the screen kept every state
 of a221oi_1, whose states lie closer than the cut (`reports/library.md`, section 2).
 
-The search of a point may widen its bracket down to 1 mV in every noise kind, and its sixth
-upward widening goes to vdd. Both came from runs of the new cells: clkinv_8 fails 5.5 mV below
+The search of a point may widen its bracket down to 1 mV in every noise kind, its sixth
+upward widening goes to vdd and its sixth downward widening to 1 mV. Both came from runs of the new cells: clkinv_8 fails 5.5 mV below
 its DC immunity height at 0.5 fF, and one state of mux2i_1 pin S turns rail between two
 neighbouring widths at the greatest load.
 
