@@ -666,16 +666,22 @@ test or run that covers it. A row whose part is not built yet says so.
        clean run's, no cache entry matches, and every stage and replay transient runs again;
        an entry would also lack the waveform files that replay and prediction read.
      - high
-     - Not built yet. The one runner of ``irna/spice.py`` now serves the benches, which run
-       with no cache; keys without include paths and entries holding every written file are
-       the cost work that follows.
-     - Not covered yet.
+     - The cache key takes the include paths out of the deck text and of each included file
+       and hashes each file's content in turn; an entry holds every file its session wrote,
+       and a hit puts them back in the run folder. The stage bench keeps its sessions in the
+       project's ``build/cache`` and prints its sessions run and cache hits.
+     - ``tests/test_spice.py`` (a stage-like deck moved with its files to another root hits
+       and gets its waveform back; a changed included file misses; paths alone keep the
+       key); ``tests/test_stage.py`` (a whole inverter stage bench at a second root runs no
+       session); the fault logs of the CI run in ``reports/budget.md``, section 10.
    * - U2
      - The CI budget row's parts came from another run than its total, and the stated levers
        leave CI at about 71 minutes under load once Release 2 grows.
      - high
-     - Not built yet. Each later step measures its own cost on 2 cores.
-     - Not covered yet.
+     - Each row of ``reports/budget.md``, section 10, gives the run it was read from, and the
+       parts were measured before and after the levers on 2 cores, idle and with five other
+       cores busy.
+     - ``reports/budget.md``, section 10.
    * - U3
      - Stage cases on pins whose noise tables CI does not characterise have no table to judge
        against, which is either an error on every landing or a silent pass.
@@ -687,13 +693,21 @@ test or run that covers it. A row whose part is not built yet says so.
      - A bracket of the neighbour's height plus and minus 1 mV is twice the resolution, so a
        written height may lie up to 2 mV from the true one.
      - medium
-     - Not built yet. The bracket of 0.5 mV either side is part of the cost work.
-     - Not covered yet.
+     - The bracket is the guess plus and minus half a resolution, and the written value is
+       its upper end, so a point settled there lies within 1 mV of H as a bisected one does.
+       The guess is the middle of the wider neighbour's last bracket moved by the step of the
+       column before; past the bracket the search widens from 1 mV. A probe runs only at the
+       ends of its window of half the bound.
+     - ``tests/test_bisection.py`` (a bracket that holds and one that fails on each side,
+       guesses from unequal neighbours in falling and rising order and from the column
+       before, probe windows inside and past each end); ``tests/test_window.py``;
+       ``tests/test_states.py``; the job comparisons of ``reports/budget.md``, section 10.
    * - U5
      - Halving the core-seconds of run ec94409 still leaves the whole library over its
        10-minute target on 8 cores, and the longest job is one pin and kind.
      - medium
-     - Not built yet. Slicing long jobs by load columns is part of the cost work.
+     - Slicing by load columns was not built (``reports/budget.md``, section 10, gives the
+       longest job and the total after the levers).
      - Not covered yet.
    * - R22.1
      - Found by planted changes. Nine guards could be removed with their tests still passing:

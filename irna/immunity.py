@@ -198,21 +198,23 @@ class Session:
 def order_points(points: list) -> tuple[list, dict]:
     """Widest W first at each load, and each point's neighbours by position plus one (0 for
     none): its wider neighbour at the same load, the one wider still, and the points at the
-    same two widths in the load column before, from which the deck takes a warm guess."""
+    same three widths in the load column before, from which the deck takes a warm guess."""
     ordered = sorted(set(points), key=lambda item: (item[1], -item[0]))
     position = {(width, load): index for index, (width, load, *_) in enumerate(ordered)}
     loads = sorted({load for _, load, *_ in ordered})
     before = dict(zip(loads[1:], loads))
-    found = {"warm": [], "older": [], "side": [], "diagonal": []}
+    found = {"warm": [], "older": [], "side": [], "diagonal": [], "far": []}
     for index, (width, load, *_) in enumerate(ordered):
         warm = index - 1 if index and ordered[index - 1][1] == load else -1
         older = warm - 1 if warm > 0 and ordered[warm - 1][1] == load else -1
-        side = diagonal = -1
+        side = diagonal = far = -1
         if load in before and warm >= 0:
             side = position.get((width, before[load]), -1)
             diagonal = position.get((ordered[warm][0], before[load]), -1)
+            if older >= 0:
+                far = position.get((ordered[older][0], before[load]), -1)
         for name, value in (("warm", warm), ("older", older), ("side", side),
-                            ("diagonal", diagonal)):
+                            ("diagonal", diagonal), ("far", far)):
             found[name].append(value + 1)
     return ordered, found
 
@@ -633,7 +635,8 @@ def measure_states(session_run, wanted: dict, leads: dict, states: list, points:
             points[(state, kind, width, load)] = Point(point.height, status, point.transients)
         elif point.status == "fails":
             # A state that fails its check lay 123 mV below it at the median on xnor2_1 pin
-            # B, so it is searched from a 20 mV span below the check, not a narrow bracket
+            # B. Where a wider point of its column failed too, the deck guesses from there;
+            # elsewhere it searches from a 20 mV span below the check, with no narrow bracket
             full.add(state, kind, width, load, guess=max(point.height - WARM_SPAN, FLOOR),
                      narrow=False)
         else:

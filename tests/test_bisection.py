@@ -194,7 +194,7 @@ def signoff_config():
 
 
 def task_values(kind, widths, guesses, warm, first_lo, fail_level, checks=None, windows=None,
-                side=None, diagonal=None, loads=None, narrow=None):
+                side=None, diagonal=None, loads=None, narrow=None, far=None):
     high = kind == "high"
     stops = [immunity.stop_time(width, TD) for width in widths]
     fail_below, fail_above = (-1e3, fail_level) if high else (fail_level, 1e3)
@@ -206,6 +206,7 @@ def task_values(kind, widths, guesses, warm, first_lo, fail_level, checks=None, 
                 steps=[immunity.max_step(stop) for stop in stops], warm=warm,
                 older=[warm[index - 1] if index > 0 else 0 for index in warm],
                 side=side or [0] * len(widths), diagonal=diagonal or [0] * len(widths),
+                far=far or [0] * len(widths),
                 offset=0, total=len(widths), guess=guesses,
                 check=checks or [0.0] * len(widths),
                 window_low=[low for low, _ in windows or [(0.0, 0.0)] * len(widths)],
@@ -215,7 +216,8 @@ def task_values(kind, widths, guesses, warm, first_lo, fail_level, checks=None, 
 
 def run_deck(configuration, folder, threshold, kind="low", widths=(WIDE,), guesses=None, warm=None,
              first_lo=immunity.FLOOR, probe_edges=False, replace=None, checks=None, windows=None,
-             netlist=IDEAL, side=None, diagonal=None, loads=None, narrow=None, **settings):
+             netlist=IDEAL, side=None, diagonal=None, loads=None, narrow=None, far=None,
+             **settings):
     """Run the immunity deck on the ideal inverter (or another comparator of the same
     ports); the output fails past mid-rail."""
     name = netlist.stem.replace("inverter", "inv")
@@ -226,7 +228,7 @@ def run_deck(configuration, folder, threshold, kind="low", widths=(WIDE,), guess
     widths = list(widths)
     task = task_values(kind, widths, list(guesses or [0.0] * len(widths)),
                        list(warm or [0] * len(widths)), first_lo, VDD / 2, checks, windows,
-                       side, diagonal, loads, narrow)
+                       side, diagonal, loads, narrow, far)
 
     deck = render("immunity.sp.j2", **ctx.deck_values(tasks=[task], **{**SETTINGS, **settings}))
     if replace:
@@ -573,13 +575,14 @@ def test_guess_from_two_unequal_neighbours(signoff_config, tmp_path, widths, hol
 
 @pytest.mark.parametrize("widths", [[110e-12, 95e-12, 82e-12], [60e-12, 50e-12, 42e-12]])
 def test_guess_from_the_column_before(signoff_config, tmp_path, widths):
-    # Two load columns of three widths; the second column's narrower points take the step
-    # between the same two widths in the first column, whose heights differ
+    # Two load columns of three widths, whose heights differ. The second column's middle
+    # point takes the step between the same two widths in the first column, and its last
+    # point extrapolates its two wider neighbours with the first column's curvature
     threshold = 0.9037
     loads = [LOAD] * 3 + [2 * LOAD] * 3
     points = run_deck(signoff_config, tmp_path, threshold, widths=widths * 2, loads=loads,
                       warm=[0, 1, 2, 0, 4, 5], side=[0, 0, 0, 1, 2, 3],
-                      diagonal=[0, 0, 0, 0, 1, 2], netlist=FILTERED)
+                      diagonal=[0, 0, 0, 0, 1, 2], far=[0, 0, 0, 0, 0, 1], netlist=FILTERED)
     middle = [point["mid_mv"] / 1000 for point in points]
     assert len(set(middle[:3])) > 1
     for index in (4, 5):
@@ -593,6 +596,8 @@ def test_guess_from_the_column_before(signoff_config, tmp_path, widths):
             trend = middle[4] - middle[3]
             span = min(max(abs(trend) / 2, immunity.MIN_SPAN), immunity.WARM_SPAN)
         guess = middle[index - 1] + middle[index - 3] - middle[index - 4]
+        if index == 5:
+            guess += middle[4] - middle[3] - middle[1] + middle[0]
         outcome = model(above(height), guess=guess, span=span)
         assert outcome.margin(height) > MARGIN + 2e-6
         check(points[index], outcome)
@@ -608,3 +613,14 @@ def test_point_without_the_narrow_bracket_starts_from_its_span(signoff_config, t
     assert (int(point["ntran"]) == 2) == narrow
     assert outcome.heights[0] == pytest.approx(guess + (immunity.RESOLUTION / 2 if narrow
                                                         else immunity.WARM_SPAN))
+
+
+def test_fallback_guess_gives_way_to_a_converged_wider_neighbour(signoff_config, tmp_path):
+    # Two points without the narrow bracket, as states that failed their checks: the first
+    # searches from its given guess, the second from the middle of the first's bracket
+    threshold = 0.9037
+    first, second = run_deck(signoff_config, tmp_path, threshold, widths=[WIDE, WIDE / 2],
+                             warm=[0, 1], guesses=[0.95, 0.95], narrow=[0, 0])
+    check(first, model(above(threshold), guess=0.95, narrow=False))
+    check(second, model(above(threshold), guess=first["mid_mv"] / 1000))
+    assert int(second["ntran"]) == 2

@@ -51,6 +51,7 @@ compose pwarm values {{ task.warm|join(' ') }} 0
 compose pold values {{ task.older|join(' ') }} 0
 compose pside values {{ task.side|join(' ') }} 0
 compose pdiag values {{ task.diagonal|join(' ') }} 0
+compose pfar values {{ task.far|join(' ') }} 0
 compose pguess values {{ task.guess|map('n')|join(' ') }} 0
 compose pcheck values {{ task.check|map('n')|join(' ') }} 0
 compose pwlo values {{ task.window_low|map('n')|join(' ') }} 0
@@ -83,14 +84,19 @@ while j lt npts
     let t3 = t0 + 2 * w
   end
 
-  * warm guess: given, or from the bracket middles of the wider neighbours in the column,
-  * moved by the step between the same two widths in the column before where it has both
+  * warm guess: given, or from the bracket middles of the two wider neighbours in the
+  * column, extrapolated with the curvature of the same three widths in the column before,
+  * or moved by the step between two of them there, or by the step in the column alone
+  * (a point without the narrow bracket has its given guess only as a fallback)
   let guess = pguess[j]
+  let narrow = pnarrow[j]
   let span = warmspan
   let warm = pwarm[j] - 1
-  if guess le 0
+  if (guess le 0) | (narrow eq 0)
     if warm ge 0
       if tstat[warm] eq 1
+        let narrow = 1
+        let span = warmspan
         let guess = tmid[warm]
         let older = pold[j] - 1
         if older ge 0
@@ -108,9 +114,15 @@ while j lt npts
         end
         let side = pside[j] - 1
         let diag = pdiag[j] - 1
+        let far = pfar[j] - 1
         if (side ge 0) & (diag ge 0)
           if (tstat[side] eq 1) & (tstat[diag] eq 1)
             let guess = tmid[warm] + tmid[side] - tmid[diag]
+            if (far ge 0) & (older ge 0)
+              if (tstat[far] eq 1) & (tstat[older] eq 1)
+                let guess = guess + tmid[warm] - tmid[older] - tmid[diag] + tmid[far]
+              end
+            end
           end
         end
       end
@@ -132,7 +144,7 @@ while j lt npts
       let hi = guess + span
       let h = hi
       let phase = 1
-      if (guess - halfres gt firstlo) & (pnarrow[j] gt 0)
+      if (guess - halfres gt firstlo) & (narrow gt 0)
         let nlo = guess - halfres
         let h = guess + halfres
         let phase = 7
