@@ -11,6 +11,7 @@ import pytest
 
 from irna import flow
 from irna.liberty.header import LibertyError
+from irna.liberty.reader import LIST_MARK, parsed, parsed_apart
 from irna.liberty.receivers import (capacitor_text, path_beside, read_capacitors, read_models,
                                     write_models)
 from irna.receiver.tables import Model, SegmentModel, Table, model_dict
@@ -343,3 +344,38 @@ def test_unlisted_model_is_printed_when_no_model_is_written(tmp_path, capsys):
                                   f"left_out:receiver:irna-ci/{NAND}/B/A1  misses the bound"])
     flow.write_receivers(settings, "tt", results(), RUN)
     assert f"left_out:receiver:irna-ci/{NAND}/A/B0" in capsys.readouterr().out
+
+
+def test_values_read_apart_equal_a_whole_parse(written):
+    # The values lists are taken out before the Liberty parser runs; a parse of the whole
+    # text must give the same numbers
+    path, _ = written
+    apart, lists = parsed_apart(path)
+    whole = parsed(path)
+    marks = [group.get_attributes("values")[0] for group in groups_of(apart)]
+    rows = [group.get_attributes("values")[0] for group in groups_of(whole)]
+    assert len(marks) == len(rows) == len(lists) > 0
+    for index, (mark, row) in enumerate(zip(marks, rows)):
+        assert quoted_strings(mark) == [f"{LIST_MARK}{index}"]
+        assert quoted_strings(row) == lists[index]
+
+
+def quoted_strings(value):
+    return [str(item).strip('"') for item in (value if isinstance(value, list) else [value])]
+
+
+def groups_of(group):
+    for child in group.groups:
+        if child.get_attributes("values"):
+            yield child
+        yield from groups_of(child)
+
+
+@pytest.mark.parametrize("values", ['values ( 1.0, 2.0 ) ;', 'values ( "@values 0" ) ;'])
+def test_values_that_are_not_a_quoted_list_of_numbers_fail(written, values):
+    path, _ = written
+    text = path.read_text()
+    match = re.search(r'values \( \\\n(?:\s*"[^"]*",? \\?\n?)*\s*\) ;', text)
+    path.write_text(text[:match.start()] + values + text[match.end():])
+    with pytest.raises(LibertyError, match="values"):
+        read_models(path)

@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -192,6 +193,31 @@ def parsed(path: Path, what: str = "Liberty file"):
         raise LibertyError(f"{what} not found: {path}")
     try:
         return parse_liberty(path.read_text(encoding="utf-8"))
+    except Exception as error:
+        raise LibertyError(f"{path}: not readable as Liberty ({error})") from None
+
+
+# The Liberty lexer takes a Python step for each character of a quoted string, so the values
+# lists of a large file are taken out before parsing and read apart
+VALUES_LIST = re.compile(r'\bvalues(\s*)\(((?:[ \t\r\n,]|\\\n|"[^"\n]*")*)\)')
+QUOTED = re.compile(r'"([^"\n]*)"')
+LIST_MARK = "@values "
+
+
+def parsed_apart(path: Path, what: str = "Liberty file") -> tuple[object, list[list[str]]]:
+    """The top group of a file in Liberty syntax, each values list replaced by a mark
+    that indexes its quoted strings in the list returned with it."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{what} not found: {path}")
+    lists: list[list[str]] = []
+
+    def cut(match: re.Match) -> str:
+        lists.append(QUOTED.findall(match[2]))
+        return f'values{match[1]}("{LIST_MARK}{len(lists) - 1}")'
+
+    try:
+        return parse_liberty(VALUES_LIST.sub(cut, path.read_text(encoding="utf-8"))), lists
     except Exception as error:
         raise LibertyError(f"{path}: not readable as Liberty ({error})") from None
 

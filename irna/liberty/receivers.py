@@ -12,7 +12,7 @@ import numpy as np
 from ..receiver.tables import Model, SegmentModel, Table
 from ..receiver.topology import ReceiverError
 from .header import LibertyError, as_text
-from .reader import numbers, parsed
+from .reader import LIST_MARK, numbers, parsed_apart
 
 # Units of the file; the reader takes them from the file's own header
 VOLTAGE_UNIT = "1V"
@@ -189,7 +189,7 @@ def numbers_of(value, name: str, where: str) -> list[list[float]]:
     return numbers(value if isinstance(value, list) else [value], name, where)
 
 
-def read_table(group, scale: float, where: str) -> Table:
+def read_table(group, scale: float, where: str, lists: list[list[str]]) -> Table:
     variables = text(group, "variables", where).split()
     axes = []
     for position in range(1, len(variables) + 1):
@@ -197,7 +197,11 @@ def read_table(group, scale: float, where: str) -> Table:
         if len(rows) != 1:
             raise LibertyError(f"{where}: index_{position} must be one quoted list")
         axes.append(rows[0])
-    rows = numbers_of(single(group, "values", where), "values", where)
+    mark = as_text(single(group, "values", where), "values", where)
+    if not mark.startswith(LIST_MARK) or not mark[len(LIST_MARK):].isdigit() \
+            or int(mark[len(LIST_MARK):]) >= len(lists):
+        raise LibertyError(f"{where}: values are not a list of quoted numbers")
+    rows = numbers(lists[int(mark[len(LIST_MARK):])], "values", where)
     shape = tuple(len(axis) for axis in axes)
     try:
         values = np.array(rows, dtype=float)
@@ -215,7 +219,7 @@ def read_table(group, scale: float, where: str) -> Table:
 def read_models(path: Path) -> dict[str, Model]:
     """Every receiver model of a companion file, by CELL/PIN/STATE."""
     path = Path(path)
-    library = parsed(path, "receiver model file")
+    library, lists = parsed_apart(path, "receiver model file")
     origin = str(path)
     current_unit = text(library, "current_unit", origin)
     voltage_unit = text(library, "voltage_unit", origin)
@@ -255,12 +259,12 @@ def read_models(path: Path) -> dict[str, Model]:
             for group in segment_group.get_groups("segment_current"):
                 node = text(group, "node", segment_where)
                 currents[node] = read_table(group, CURRENT_SCALE[current_unit],
-                                            f"{segment_where} current {node}")
+                                            f"{segment_where} current {node}", lists)
             for group in segment_group.get_groups("segment_capacitance"):
                 node = text(group, "node", segment_where)
                 variable = text(group, "variable", segment_where)
                 capacitances[(node, variable)] = read_table(
-                    group, load_scale, f"{segment_where} capacitance {node} {variable}")
+                    group, load_scale, f"{segment_where} capacitance {node} {variable}", lists)
             segments.append(SegmentModel(
                 name, terminals, gate == "pin",
                 text(segment_group, "devices", segment_where).split(), currents,
