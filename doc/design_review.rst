@@ -695,9 +695,9 @@ test or run that covers it. A row whose part is not built yet says so.
      - medium
      - The bracket is the guess plus and minus half a resolution, and the written value is
        its upper end, so a point settled there lies within 1 mV of H as a bisected one does.
-       The guess is the middle of the wider neighbour's last bracket moved by the step of the
-       column before; past the bracket the search widens from 1 mV. A probe runs only at the
-       ends of its window of half the bound.
+       The guess extrapolates the bracket middles of the two wider neighbours with the
+       curvature of the column before; past the bracket the search widens from 1 mV. A probe
+       runs only at the ends of its window of half the bound.
      - ``tests/test_bisection.py`` (a bracket that holds and one that fails on each side,
        guesses from unequal neighbours in falling and rising order and from the column
        before, probe windows inside and past each end); ``tests/test_window.py``;

@@ -357,6 +357,14 @@ def misses(table: Table2D, probes: dict, share: float) -> list[tuple[float, floa
     return found
 
 
+def final_probes(table: Table2D, grid: Grid, probes: dict) -> tuple[dict, list]:
+    """The probes off the final grid, and those of them known only by a window that the final
+    table does not decide at the whole bound, each with its guess, to be bisected."""
+    off = {key: value for key, value in probes.items()
+           if key[0] not in grid.widths or key[1] not in grid.loads}
+    return off, [(width, load, table(width, load)) for width, load in undecided(table, off, 1.0)]
+
+
 def undecided(table: Table2D, probes: dict, share: float) -> list[tuple[float, float]]:
     """Probes known only by a window that does not lie within share of the table's value."""
     return [(width, load) for (width, load), height in probes.items()
@@ -748,10 +756,7 @@ def characterise_pin(ctx: Context, probe: dict, pin: str, runner: Runner,
     off_grid, settle = {}, {}
     for kind, grid in grids.items():
         table, _ = table_of(points, states, kind, grid)
-        off_grid[kind] = {key: value for key, value in probe_results[kind].items()
-                          if key[0] not in grid.widths or key[1] not in grid.loads}
-        settle[kind] = [(width, load, table(width, load))
-                        for width, load in undecided(table, off_grid[kind], 1.0)]
+        off_grid[kind], settle[kind] = final_probes(table, grid, probe_results[kind])
     if any(settle.values()):
         probe_run(settle, "probes settled", None)
         for kind in kinds:

@@ -76,3 +76,15 @@ def test_measured_probes_and_windows_together():
     found = misses(table, probes, SHARE)
     assert [(w, c) for w, c, _ in found] == [outside]
     assert found[0][2] == pytest.approx(0.05 / immunity.bound(table(*outside) + 0.05))
+
+
+def test_final_probes_bisect_only_undecided_windows_off_the_grid():
+    # The table has grown a width line through one probe since its window was taken
+    table = corner_table()
+    grid = immunity.Grid([1e-10, 2e-10, 4e-10], [1e-15, 3e-15])
+    kept, moved, on_grid = (3e-10, 2e-15), (1.5e-10, 2e-15), (2e-10, 1e-15)
+    probes = {kept: window(table(*kept), SHARE), moved: window(table(*moved) + 0.06, SHARE),
+              on_grid: window(table(*on_grid) + 0.06, SHARE)}
+    off, settle = immunity.final_probes(table, grid, probes)
+    assert sorted(off) == sorted([kept, moved])
+    assert settle == [(*moved, pytest.approx(table(*moved)))]
