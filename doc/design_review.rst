@@ -678,9 +678,10 @@ test or run that covers it. A row whose part is not built yet says so.
      - The CI budget row's parts came from another run than its total, and the stated levers
        leave CI at about 71 minutes under load once Release 2 grows.
      - high
-     - Each row of ``reports/budget.md``, section 10, gives the run it was read from, and the
-       parts were measured before and after the levers on 2 cores, idle and with five other
-       cores busy.
+     - Each row of ``reports/budget.md``, section 10, gives the run it was read from. The
+       parts were measured on 2 cores before and after the levers with five other cores busy,
+       and after them on an idle machine; the run before them meant as idle had other jobs
+       beside it and is given as such.
      - ``reports/budget.md``, section 10.
    * - U3
      - Stage cases on pins whose noise tables CI does not characterise have no table to judge

@@ -184,7 +184,7 @@ class Point:
 @dataclass
 class Session:
     """Points of one pin's tasks, run in one ngspice session."""
-    points: dict = field(default_factory=dict)   # (state, kind) -> [(w, c, guess, check, low, high, narrow)]
+    points: dict = field(default_factory=dict)   # (state, kind) -> tuples made by add
 
     def add(self, state: str, kind: str, width: float, load: float, guess: float = 0.0,
             check: float = 0.0, window: Window = Window(0.0, 0.0), narrow: bool = True):
