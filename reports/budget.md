@@ -272,3 +272,141 @@ section 3. In that run the main Liberty of CI was 0.34 MB and its companion file
 The keep rule was then changed to refine each axis alone first (irna design review, R10.7),
 which brought the companion file of the same CI models to 28.2 MB in a trial build and the
 three stage benches of that build to 215 to 287 s of one core each, against 238 to 372 s.
+
+## 10. Cheaper searches and cached stage runs
+
+The search of a noise point, the probes and the stage bench's sessions were made cheaper
+without a bound, grid or check being changed.
+
+- A point's search starts with two transients half a resolution either side of a guess,
+  and a pass and a fail there settle it. The guess extrapolates the bracket middles of the
+  two wider points of its column with the curvature of the same three widths in the column
+  before. Past that bracket the search widens from 1 mV, doubling each time.
+- A probe only shows whether the interpolated value lies within half the bound of H, so it
+  runs at the two ends of that window and is bisected only where H lies outside.
+- A state that fails its check against the lead lay 123 mV below it at the median on
+  xnor2_1 pin B, so it is searched from a 20 mV span below the check, or from a guess of
+  its own failed wider points where its column has them.
+- Stage, replay, sweep and hold sessions are cached under a key that leaves the include
+  paths out, so a fault's copy finds the clean run's entries with every file they wrote.
+- The companion file is read with its values lists taken out before the Liberty parser
+  (28.5 s to 3.3 s on the CI file, with the same 97 tables).
+
+Each lever was measured on single jobs, run as `irna job` runs them, on one core each while
+other work ran on the machine, so their seconds are indicative and their transients exact.
+Each column is the commit that added the lever.
+
+| job | c7948a4 | 270a5c9: narrow bracket, probe windows | 1e5d117: guess from the column before, widening from 1 mV | d38294f: curvature, own guess of a failed state |
+|---|---|---|---|---|
+| inv_1 A low (CI) | 17,198 transients, 140 s | 12,250 | 9596, 90 s | 8275, 75 s |
+| xnor2_1 B low (CI) | 19,671 transients, 437 s | 17,129, 381 s | 14,910, 355 s | 12,928, 277 s |
+| clkinv_8 A high | 24,911 transients, 995 s (section 10.2) | 19,164, 677 s | 13,575, 515 s | 13,061, 585 s (section 10.2) |
+
+In the xnor2_1 job the states that failed their checks took 11.0 transients a point at
+c7948a4 and 16.9 with the narrow bracket and its 1 mV widening, which led to their own
+search. A stopped transient (the `stop when` lines of the immunity deck, section 2) was
+measured again on inv_1 A low at commit 1e5d117: 97.1 s with the stops and 100.7 s without
+them, with equal tables.
+
+### 10.1 CI rows
+
+Each `.ci/run` below ran on a clean clone with an empty HOME on 2 cores (`taskset -c 0,1`).
+The busy rows had `make lib JOBS=5` on cores 2 to 6 beside them. The c7948a4 run was meant
+as the idle row, but single characterisation jobs of this section ran on up to four other
+cores during it, so it is neither idle nor busy. Commit 1545144 holds the same method and
+figures as c7948a4 (issue 22), and its CI run serves as the busy row before.
+
+| work | c7948a4, partly loaded | 1545144, busy | a2d486d, busy | a2d486d, idle |
+|---|---|---|---|---|
+| library run | 20261221T092439Z-c7948a4 | 20261221T103109Z-1545144 | 20261221T114545Z-a2d486d | 20261221T131651Z-a2d486d |
+| unit tests | 44 s (928) | 47 s (842) | 61 s (980) | 58 s (980) |
+| characterisation | 1903 s | 2122 s, 4159 core-seconds, 163,553 transients | 1607 s, 3120 core-seconds, 95,007 transients | 1709 s, 3332 core-seconds, 95,007 transients |
+| signoff's spec check | 822 s | 1043 s | 883 s | 980 s |
+| signoff's faults | 1056 s | 1175 s | 734 s | not reached |
+| whole CI | 3887 s | 4441 s | 3356 s | not finished when this was written |
+
+The busy CI took 56 minutes against the 55 of the target. The idle run after the change
+spent 1709 s on its characterisation, more than the busy run's 1607 s, so the machine was not
+faster with its other cores idle in that hour. Its set-up, unit tests, characterisation and
+spec check alone came to more than 2800 s, so the 35 minutes of the idle target are missed;
+its faults check was still running when this section was written.
+Of the characterisation's core time the noise jobs fell from 3118 to 2023 core-seconds,
+while the NLDM jobs (685 and 732) and the receiver jobs (356 and 366) kept their method
+and now take a third of it. In the faults check each of the three Release 2 faults ran its
+stage bench with `0 sessions run, 50 from the cache`, and its remaining time is the
+prediction of the 47 cases (about 90 s of one core a bench, measured on inv_1: 300 s with
+no cache against 116 s with every session cached, with equal figures).
+
+The five longest jobs of the CI sample are listed below, from the busy runs.
+
+| before (1545144) | s | points | transients | after (a2d486d) | s | points | transients |
+|---|---|---|---|---|---|---|---|
+| xnor2_1 B low | 439 | 5184 | 19,671 | xnor2_1 B low | 367 | 5194 | 12,928 |
+| nor3_2 C high | 329 | 2199 | 11,455 | xnor2_1 B high | 255 | 3466 | 8572 |
+| nor3_2 A high | 329 | 1891 | 9672 | nor3_2 A high | 194 | 1889 | 5784 |
+| xnor2_1 B high | 306 | 3464 | 12,641 | nor3_2 C high | 182 | 2195 | 6395 |
+| nor3_2 C low | 297 | 1944 | 11,519 | xnor2_1 B nldm | 182 | 832 | 1748 |
+
+### 10.2 Whole library
+
+`make lib JOBS=5` ran on cores 2 to 6 of clean clones with an empty HOME, beside the busy CI
+runs above: c7948a4 (library run 20261221T102935Z-c7948a4) and a2d486d (library run
+20261221T114303Z-a2d486d). `irna characterise signoff/irna.toml --jobs 8` then ran alone on
+all 8 cores at a2d486d (library run 20261221T124408Z-a2d486d).
+
+| work | c7948a4, 5 loaded cores | a2d486d, 5 loaded cores | a2d486d, 8 idle cores | target |
+|---|---|---|---|---|
+| characterisation | 3231 s | 2491 s | 1785 s | 10 minutes on 8 cores |
+| core-seconds | 15,708 | 12,041 | 13,441 | at most 4,300 |
+| of which noise, NLDM and receiver jobs | 12,015, 3044, 649 | 8550, 2748, 743 | 9631, 2978, 832 | |
+| transients | 516,592 | 331,954 | 331,954 | |
+
+Both targets of the whole library are missed. On 8 idle cores it took 30 minutes, three
+times the 10 of the target, and 13,441 core-seconds, three times the 4,300. Its core time
+exceeds that of the 5-core run because all 8 cores of the machine ran at once. The two
+builds at a2d486d wrote the same library apart from their command and run lines. The
+longest job of the 8-core run (a221oi_1 C1 nldm, 675 s) alone also exceeds the 600 s of
+the target. The five longest jobs of the 5-core runs are listed below.
+
+| before (c7948a4, 5 cores) | s | points | transients | after (a2d486d, 5 cores) | s | points | transients |
+|---|---|---|---|---|---|---|---|
+| clkinv_8 A high | 995 | 5433 | 24,911 | clkinv_8 A high | 585 | 5429 | 13,061 |
+| clkinv_8 A low | 841 | 4333 | 21,316 | a221oi_1 C1 nldm | 584 | 286 | 4968 |
+| a221oi_1 C1 low | 590 | 10,062 | 20,491 | a221oi_1 C1 low | 560 | 10,053 | 17,035 |
+| a221oi_1 C1 high | 531 | 10,701 | 17,926 | a221oi_1 C1 high | 533 | 10,674 | 14,876 |
+| a221oi_1 C1 nldm | 521 | 286 | 4968 | clkinv_8 A low | 470 | 4333 | 10,544 |
+
+The nine states of a221oi_1 pin C1 are each checked at every point in one transient, and
+those checks make up most of its noise jobs, so they fell by only 15% to 17%.
+
+### 10.3 What moved
+
+Every noise table value that both builds hold was compared. In the CI sample 23,118 values
+are shared, 31 of them differ by more than 1 mV and 10 by more than 2 mV, the largest by
+5.3 mV (xnor2_1 B low, W 231.1 ps, C 34.14 fF, 1.454 V before and 1.449 V after). In the whole
+library 64,475 values are shared, 95 differ by more than 1 mV and 34 by more than 2 mV, the
+largest by 19.8 mV on xnor2_1 A low, a table that stands in `signoff/pending` for its wall.
+Every value over 2 mV lies between 1.3 V and 1.76 V, near the rail edge. There single
+transients at one point pass and fail out of order over several millivolts of height. On
+nor3_2 pin B high at W 144.9 ps and C 8.59 fF, each a one-transient check in a session of its
+own, heights of 1646.0 to 1648.5 mV pass, 1649.0 to 1650.5 mV fail, 1651.0 and 1651.5 mV
+pass, 1652.0 to 1655.0 mV fail, 1655.5 mV passes and 1656.0 mV fails. The old search wrote
+1649.3 mV there and the new one 1654.3 mV, and each ended on a 1 mV bracket whose ends
+passed and failed. On xnor2_1 pin B low at W 165.6 ps and C 23.43 fF a check passes at
+1532.46 mV with the output peak 0.0 mV from its threshold, between failing ones. The target
+of 2 mV between the two methods is therefore missed at these points (0.07 of the playback
+bound at the worst CI point) and holds at all others.
+
+The stage benches wrote the same case tables (RIP, ROP, replay and prediction of every
+case) in both whole-library builds, so no stage prediction moved, and the worst
+prediction error stays 6.21 mV (nand2_1). Playback with seed 1 gave a worst ratio of 0.588
+(buf_1) after, against 0.587 before. Playback with a new seed was not run.
+
+### 10.4 Not done
+
+The band of load lines along the rail edge was kept, and what each band line buys in the
+playback ratio was not measured. Slicing a long job by load columns (U5) was not built. At
+13,441 core-seconds the whole library takes 28 minutes on 8 cores however its jobs are
+packed, so its core time has to fall first.
+The prediction of a stage case (about 2 s of one core) and the checks of many-state pins are
+the largest costs left.
