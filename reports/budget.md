@@ -322,7 +322,7 @@ figures as c7948a4 (issue 22), and its CI run serves as the busy row before.
 | unit tests | 44 s (928) | 47 s (842) | 61 s (980) | 58 s (980) |
 | characterisation | 1903 s | 2122 s, 4159 core-seconds, 163,553 transients | 1607 s, 3120 core-seconds, 95,007 transients | 1709 s, 3332 core-seconds, 95,007 transients |
 | signoff's spec check | 822 s | 1043 s | 883 s | 980 s |
-| signoff's faults | 1056 s | 1175 s | 734 s | not reached |
+| signoff's faults | 1056 s | 1175 s | 734 s | still running when written |
 | whole CI | 3887 s | 4441 s | 3356 s | not finished when this was written |
 
 The busy CI took 56 minutes against the 55 of the target. The idle run after the change
