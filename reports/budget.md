@@ -322,14 +322,14 @@ figures as c7948a4 (issue 22), and its CI run serves as the busy row before.
 | unit tests | 44 s (928) | 47 s (842) | 61 s (980) | 58 s (980) |
 | characterisation | 1903 s | 2122 s, 4159 core-seconds, 163,553 transients | 1607 s, 3120 core-seconds, 95,007 transients | 1709 s, 3332 core-seconds, 95,007 transients |
 | signoff's spec check | 822 s | 1043 s | 883 s | 980 s |
-| signoff's faults | 1056 s | 1175 s | 734 s | still running when written |
-| whole CI | 3887 s | 4441 s | 3356 s | not finished when this was written |
+| signoff's faults | 1056 s | 1175 s | 734 s | 624 s |
+| whole CI | 3887 s | 4441 s | 3356 s | 3447 s |
 
 The busy CI took 56 minutes against the 55 of the target. The idle run after the change
 spent 1709 s on its characterisation, more than the busy run's 1607 s, so the machine was not
 faster with its other cores idle in that hour. Its set-up, unit tests, characterisation and
-spec check alone came to more than 2800 s, so the 35 minutes of the idle target are missed;
-its faults check was still running when this section was written.
+spec check alone came to more than 2800 s, and the whole run took 3447 s (57 minutes), so
+the 35 minutes of the idle target are missed.
 Of the characterisation's core time the noise jobs fell from 3118 to 2023 core-seconds,
 while the NLDM jobs (685 and 732) and the receiver jobs (356 and 366) kept their method
 and now take a third of it. In the faults check each of the three Release 2 faults ran its
