@@ -134,6 +134,10 @@ it: a high output must stay above VIH and a low output below VIL. H is found by 
 with the geometric mean to 1 mV, and the upper end of the last bracket is written. A point
 where a glitch of full supply height passes is a rail entry, written as vdd.
 
+The glitch is a symmetric trapezoid whose edges take 20 ps from 0% to 100% of H (`EDGE` in
+`immunity.py`), with its width W taken at 50% of H, so its top lasts W - 20 ps. Where W is at
+most 20 ps it is a triangle of base 2W.
+
 A point's search starts from a guess where its neighbours give one. The grid's points run
 widest first down each load column, and the guess is the middle of the wider neighbour's
 last bracket, moved by the step between the same two widths in the column before, or failing
