@@ -371,3 +371,75 @@ def test_report_names_and_counts_the_non_unate_arcs(tmp_path, monkeypatch, capsy
     output = capsys.readouterr().out
     assert f"paths: non-unate arcs timed: {shown}\n" in output
     assert output.endswith(f"paths = 1\nnon_unate_arcs = {len(arcs)}\n")
+
+
+# ------------------------------------------------------------------------------------------
+# Fixed paths
+# ------------------------------------------------------------------------------------------
+
+FIXED = """
+[[path]]
+name     = "slow_node"
+about    = "case_nand2 A drives three B pins"
+stages   = ["case_nand2.A", "case_nand2.B"]
+fanout   = { 1 = ["case_nand2.B", "case_nand2.B"] }
+slews_ps = [30]
+loads_ff = [0.5, 5]
+"""
+
+
+def fixed_of(tmp_path, text: str, cells=("case_nand2", "case_xnor2")) -> list:
+    path = tmp_path / "paths.toml"
+    path.write_text(text)
+    return paths.read_fixed(path, paths.read_liberty(CASE_LIB), list(cells))
+
+
+def test_fixed_path_is_read_with_its_fanout_slews_and_loads(tmp_path):
+    (item,) = fixed_of(tmp_path, FIXED)
+    assert item.chain.name == "slow_node"
+    assert [stage.label for stage in item.chain.stages] == ["case_nand2.A(B1)", "case_nand2.B(A1)"]
+    assert [stage.label for stage in item.chain.loads[1]] == ["case_nand2.B(A1)"] * 2
+    assert item.slews == pytest.approx((30e-12,))
+    assert item.loads == pytest.approx((0.5e-15, 5e-15))
+
+
+def test_fixed_path_is_timed_with_its_fanout_on_the_net(tmp_path):
+    # Each extra B pin adds its written capacitance to net 1; check_path inside run_sta
+    # fails unless OpenSTA carries them all
+    (item,) = fixed_of(tmp_path, FIXED)
+    found = paths.run_sta(paths.read_liberty(CASE_LIB), [item.chain], item.slews, item.loads,
+                          tmp_path / "sta")
+    assert len(found) == 4
+
+
+def test_missing_fixed_paths_file_fails(tmp_path):
+    with pytest.raises(paths.PathsError, match="fixed paths not found"):
+        paths.read_fixed(tmp_path / "none.toml", paths.read_liberty(CASE_LIB), ["case_nand2"])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('name     = "slow_node"', 'name     = "p1"', "not a lower-case identifier"),
+    ('"case_nand2.A", ', '"case_nand2 A", ', "is not CELL.PIN"),
+    ('"case_nand2.A", ', '"case_or2.A", ', "case_or2 is not among the cells"),
+    ('"case_nand2.A", ', '"case_nand2.C", ', "has no input pin C"),
+    ("{ 1 = ", "{ 2 = ", "fanout net '2' is not between two stages"),
+    ("slews_ps = [30]", "slews_ps = [0]", "slews_ps holds 0, not a positive number"),
+    ("loads_ff = [0.5, 5]", "loads_ff = [5, 5]", "loads_ff repeats a value"),
+    ("loads_ff = [0.5, 5]", 'loads_ff = ["5"]', "not a positive number"),
+    ('about    = "case_nand2 A drives three B pins"', "", "missing keys \\['about'\\]"),
+    ("slews_ps = [30]", "slews_ps = [30]\nslew = 1", "unknown keys \\['slew'\\]"),
+    ("[[path]]", "[[path]\n", "does not parse"),
+])
+def test_garbled_fixed_path_fails(tmp_path, old, new, message):
+    with pytest.raises(paths.PathsError, match=message):
+        fixed_of(tmp_path, FIXED.replace(old, new, 1))
+
+
+def test_fixed_path_name_used_twice_fails(tmp_path):
+    with pytest.raises(paths.PathsError, match="name slow_node is used twice"):
+        fixed_of(tmp_path, FIXED + FIXED)
+
+
+def test_fixed_paths_file_without_paths_fails(tmp_path):
+    with pytest.raises(paths.PathsError, match="not only \\[\\[path\\]\\] entries"):
+        fixed_of(tmp_path, "[other]\nname = 1\n")

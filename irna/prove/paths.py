@@ -12,6 +12,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -377,6 +378,103 @@ def non_unate_arcs(library: Library, chains: list[Chain]) -> dict[str, list[str]
                 names = found.setdefault(stage.label, [])
                 if chain.name not in names:
                     names.append(chain.name)
+    return found
+
+
+# ------------------------------------------------------------------------------------------
+# Fixed paths
+# ------------------------------------------------------------------------------------------
+
+FIXED_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
+GENERATED_NAME = re.compile(r"^[pq]\d+$")
+FIXED_KEYS = {"name", "about", "stages", "fanout", "slews_ps", "loads_ff"}
+
+
+@dataclass
+class Fixed:
+    """A path named in the fixed-paths file, timed at its own input transitions and loads."""
+    chain: Chain
+    about: str
+    slews: tuple[float, ...]
+    loads: tuple[float, ...]
+
+
+def fixed_stage(library: Library, cells: list[str], text, where: str) -> Stage:
+    """CELL.PIN in the pin's first sensitising state."""
+    if not isinstance(text, str) or text.count(".") != 1:
+        raise PathsError(f"{where}: stage {text!r} is not CELL.PIN")
+    name, pin = text.split(".")
+    if name not in cells:
+        raise PathsError(f"{where}: {name} is not among the cells of this run")
+    cell = library.cells[name]
+    if pin not in cell.inputs:
+        raise PathsError(f"{where}: {name} has no input pin {pin}")
+    state = cell.logic.sensitising(pin)[0]
+    return Stage(name, pin, state, cell.logic.is_inverting(pin, state))
+
+
+def positive_values(entry: dict, field_name: str, where: str) -> tuple[float, ...]:
+    values = entry.get(field_name)
+    if not isinstance(values, list) or not values:
+        raise PathsError(f"{where}: {field_name} is not a list of numbers")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise PathsError(f"{where}: {field_name} holds {value!r}, not a positive number")
+    if len(set(values)) != len(values):
+        raise PathsError(f"{where}: {field_name} repeats a value")
+    return tuple(float(value) for value in values)
+
+
+def read_fixed(path: Path, library: Library, cells: list[str]) -> list[Fixed]:
+    """The paths of a fixed-paths file ([[path]] entries; see signoff/paths.toml)."""
+    path = Path(path)
+    if not path.is_file():
+        raise PathsError(f"fixed paths not found: {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise PathsError(f"{path}: does not parse ({error})") from None
+    entries = data.get("path")
+    if set(data) != {"path"} or not isinstance(entries, list) or not entries:
+        raise PathsError(f"{path}: holds {', '.join(sorted(data)) or 'nothing'}, not only "
+                         f"[[path]] entries")
+
+    found: list[Fixed] = []
+    for number, entry in enumerate(entries, 1):
+        where = f"{path}: path {number}"
+        if not isinstance(entry, dict):
+            raise PathsError(f"{where}: is not a table")
+        unknown = sorted(set(entry) - FIXED_KEYS)
+        missing = sorted(FIXED_KEYS - {"fanout"} - set(entry))
+        if unknown or missing:
+            raise PathsError(f"{where}: unknown keys {unknown}, missing keys {missing}")
+        name = entry["name"]
+        if not isinstance(name, str) or not FIXED_NAME.match(name) or GENERATED_NAME.match(name):
+            raise PathsError(f"{where}: name {name!r} is not a lower-case identifier apart from "
+                             f"the generated p1, q1, ...")
+        if name in (item.chain.name for item in found):
+            raise PathsError(f"{where}: name {name} is used twice")
+        where = f"{path}: path {name}"
+        if not isinstance(entry["about"], str) or not entry["about"].strip():
+            raise PathsError(f"{where}: about is empty")
+        stages = entry["stages"]
+        if not isinstance(stages, list) or not stages:
+            raise PathsError(f"{where}: stages is not a list of CELL.PIN")
+        chain = Chain(name, [fixed_stage(library, cells, text, where) for text in stages])
+        fanout = entry.get("fanout", {})
+        if not isinstance(fanout, dict):
+            raise PathsError(f"{where}: fanout is not a table of net numbers")
+        for net, loads in fanout.items():
+            if not net.isdigit() or not 1 <= int(net) < len(stages):
+                raise PathsError(f"{where}: fanout net {net!r} is not between two stages "
+                                 f"(1 to {len(stages) - 1})")
+            if not isinstance(loads, list) or not loads:
+                raise PathsError(f"{where}: fanout of net {net} is not a list of CELL.PIN")
+            chain.loads[int(net)] = [fixed_stage(library, cells, text, where) for text in loads]
+        found.append(Fixed(chain, entry["about"].strip(),
+                           tuple(value * 1e-12 for value in positive_values(entry, "slews_ps", where)),
+                           tuple(value * 1e-15 for value in positive_values(entry, "loads_ff", where))))
     return found
 
 
@@ -784,11 +882,12 @@ def worst(rows: list[Row]) -> Row:
 
 
 def table(rows: list[Row]) -> list[str]:
-    lines = [f"{'path':<6}{'edge':<6}{'slew_ps':>9}{'load_ff':>9}{'sta_ps':>11}{'spice_ps':>11}"
+    width = max([6] + [len(row.chain) + 2 for row in rows])
+    lines = [f"{'path':<{width}}{'edge':<6}{'slew_ps':>9}{'load_ff':>9}{'sta_ps':>11}{'spice_ps':>11}"
              f"{'error_pct':>11}"]
     for row in rows:
         mark = "  miss" if row.misses else ""
-        lines.append(f"{row.chain:<6}{row.edge:<6}{row.slew * 1e12:>9.1f}{row.load * 1e15:>9.1f}"
+        lines.append(f"{row.chain:<{width}}{row.edge:<6}{row.slew * 1e12:>9.1f}{row.load * 1e15:>9.1f}"
                      f"{row.sta * 1e12:>11.2f}{row.spice * 1e12:>11.2f}{row.error_pct:>+11.2f}{mark}")
     return lines
 
@@ -848,8 +947,22 @@ def read_netlists(library: Library, cells: list[str], folder: Path) -> dict[str,
     return netlists
 
 
-def prove(config: configmod.Config, corner_name: str,
-          build: Path) -> tuple[list[Chain], list[Row], list[str], dict[str, list[str]]]:
+def timed_rows(library: Library, chains: list[Chain], slews, loads, netlists: dict,
+               corner, models: list[str], options: str, folder: Path) -> list[Row]:
+    """OpenSTA and one ngspice run of the chains at the given input transitions and loads."""
+    found = run_sta(library, chains, slews, loads, folder)
+    deck = spice_deck(library, chains, netlists, corner, models, options, slews, loads)
+    measured = spice_delays(run_spice(deck, folder / "run"), chains, slews, loads, corner.vdd)
+    rows = []
+    for chain in chains:
+        for slew, load, edge in itertools.product(slews, loads, EDGES):
+            index = key(chain.name, slew * 1e12, load * 1e15, edge)
+            rows.append(Row(chain.name, edge, slew, load, found[index].delay, measured[index]))
+    return rows
+
+
+def prove(config: configmod.Config, corner_name: str, build: Path, fixed_path: Path | None = None
+          ) -> tuple[list[Chain], list[Row], list[str], dict[str, list[str]]]:
     corner = kitmod.corner(corner_name)
     if corner_name not in config.corner_names():
         raise PathsError(f"{config.path}: no corner '{corner_name}'")
@@ -861,28 +974,26 @@ def prove(config: configmod.Config, corner_name: str,
                          f"is {corner.vdd} V")
 
     cells, notes = chain_cells(config, library)
+    fixed = read_fixed(fixed_path, library, cells) if fixed_path is not None else []
     netlists = read_netlists(library, cells, build / "netlists")
     folder = build / "paths"
-    states = slowest_states(library, cells, netlists, corner, kit.model_lines(corner),
+    models = kit.model_lines(corner)
+    states = slowest_states(library, cells, netlists, corner, models,
                             config.spice_options, folder / "states")
     for (cell, pin), state in sorted(states.items()):
         notes.append(f"{short(cell)}.{pin} runs in state {cellmod.state_name(state)}, the slowest "
                      f"of {len(library.cells[cell].logic.sensitising(pin))} in one-stage runs")
     chains = build_chains(library, cells, states)
-    check_arcs(library, chains)
-    arcs = non_unate_arcs(library, chains)
+    check_arcs(library, chains + [item.chain for item in fixed])
+    arcs = non_unate_arcs(library, chains + [item.chain for item in fixed])
 
-    found = run_sta(library, chains, SLEWS, LOADS, folder)
-    deck = spice_deck(library, chains, netlists, corner, kit.model_lines(corner),
-                      config.spice_options, SLEWS, LOADS)
-    records = run_spice(deck, folder / "run")
-    measured = spice_delays(records, chains, SLEWS, LOADS, corner.vdd)
-
-    rows = []
-    for chain in chains:
-        for slew, load, edge in itertools.product(SLEWS, LOADS, EDGES):
-            index = key(chain.name, slew * 1e12, load * 1e15, edge)
-            rows.append(Row(chain.name, edge, slew, load, found[index].delay, measured[index]))
+    rows = timed_rows(library, chains, SLEWS, LOADS, netlists, corner, models,
+                      config.spice_options, folder)
+    for item in fixed:
+        notes.append(f"{item.chain.name}: {item.about}")
+        rows += timed_rows(library, [item.chain], item.slews, item.loads, netlists, corner,
+                           models, config.spice_options, folder / "fixed" / item.chain.name)
+    chains += [item.chain for item in fixed]
     write_csv(rows, chains, folder / "paths.csv")
     return chains, rows, notes, arcs
 
@@ -894,6 +1005,9 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("config", help="signoff configuration, e.g. signoff/irna-ci.toml")
     parser.add_argument("--corner", help="corner name (default: the configuration's first)")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
+    parser.add_argument("--fixed", type=Path,
+                        help="file of paths timed besides the generated chains, each at its own "
+                             "input transitions and loads (signoff/paths.toml)")
     args = parser.parse_args(argv)
 
     try:
@@ -902,7 +1016,10 @@ def main(argv: list[str] | None = None) -> int:
         build = Path(args.build)
         if not build.is_absolute():
             build = config.root / build
-        chains, rows, notes, arcs = prove(config, corner_name, build)
+        fixed = args.fixed
+        if fixed is not None and not fixed.is_absolute():
+            fixed = config.root / fixed
+        chains, rows, notes, arcs = prove(config, corner_name, build, fixed)
     except (PathsError, configmod.ConfigError, kitmod.KitError, spice.SpiceError) as error:
         print(f"paths: cannot run: {error}", file=sys.stderr)
         return 2

@@ -296,7 +296,7 @@ The proofs below run on every CI build.
 | each noise table that a cell must have (every input pin, or the configured noise pins, in four kinds) is written or listed in `signoff/pending`, and none is both | none unlisted, none listed and written | `irna/prove/playback.py`, the same bench |
 | delay and slew against ngspice, on and between grid points | max(5%, 2 ps) | `signoff run`, check arcs |
 | median delay and slew error against the kit's tables | 25% plain, 10% extracted | `signoff run`, check reference |
-| whole timed paths, OpenSTA against one ngspice transient of the chain, every input pin of every written cell placed in a chain, each stage of a pin with several sensitising states in the state that is slowest in one-stage ngspice runs, as the tables hold the slowest state | 10%; non-unate arcs timed: 3 in the whole library, 2 in CI | `irna/prove/paths.py`, signoff bench |
+| whole timed paths, OpenSTA against one ngspice transient of the chain, every input pin of every written cell placed in a chain, each stage of a pin with several sensitising states in the state that is slowest in one-stage ngspice runs, as the tables hold the slowest state; in the whole library also the paths of `signoff/paths.toml` at their own input transitions and loads (inv_1 driving four clkinv_8 inputs at 30 ps and 0.5 and 5 fF) | 10%; non-unate arcs timed: 3 in the whole library, 2 in CI | `irna/prove/paths.py`, signoff bench |
 | rise and fall pin capacitance by a second method, the pin current copied into a 1 fF integrator over the same window, mean over sensitising states, edge by edge and in the split rise / fall - 1 | 10% a level; the split's sign and size within half of it | `irna/prove/capacitance.py`, signoff bench per cell |
 | mapping of `tests/cases/small.v` with every written Liberty by ABC's area script, and in the whole library also by its default script as `abc -liberty` runs it, each Yosys run in its own empty TMPDIR, and each mapped netlist proved equal to the RTL with the cells' Liberty functions | maps and proves | `irna/prove/mapping.py`, signoff bench |
 | irna's decks at irna's simulator options against the same decks at signoff's, one NLDM point and one noise point | a tenth of the bounds above | `tests/test_options.py`, `reports/options.md` |
@@ -400,7 +400,7 @@ prints the last line of each fault build's log, which gives the build's time.
 | `irna/studies/` | studies beside the flow: the wall (`wall.py`) and the left-out cells (`left_out.py`) |
 | `sta/` | OpenSTA Tcl |
 | `yosys/` | the Yosys mapping script |
-| `signoff/` | signoff configurations and the list of open items |
+| `signoff/` | signoff configurations, the list of open items and `paths.toml`, the fixed paths of the paths bench |
 | `tests/` | pytest tests, with `cases/` (inputs written here), `fixtures/` and `faults/` |
 | `libs/` | a generated Liberty sample of the whole library at tt (inv_1, buf_1 with a table left out, and xnor2_1 with a timing group per sense) and its receiver models (inv_1's; buf_1 and xnor2_1 are two-stage), both from the runs their headers name |
 | `reports/` | short reports, each naming its run |
