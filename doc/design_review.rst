@@ -21,7 +21,7 @@ R9.1 to R9.3 came from the runs that built the coupled stage and its reference c
 and R10.1 to R10.7 from the runs and tests that chose and built the receiver model.
 U1 to U5 are the findings of the review of the fourth revision (irna design review,
 section 8), and R22.1 to R22.6 came from the fourth review of landed work and from the
-repairs that followed it.
+repairs that followed it. R29.1 came from a whole path timed outside the paths bench.
 The table gives each failing case, its severity, the fix (or the reason for none) and the
 test or run that covers it. A row whose part is not built yet says so.
 
@@ -247,9 +247,9 @@ test or run that covers it. A row whose part is not built yet says so.
        R: a prototype of the deck gave 3.90 fF at 20 kOhm and 4.83 fF at 100 kOhm on nor3_2
        pin C, whose written value was 4.11 fF.
      - medium
-     - Replaced (T4): rise and fall capacitance are the charge inside Liberty NCX's
-       capacitance window of each edge, and the second method reads the same charge by an
-       integrator in its own deck. The t_50 method was dropped.
+     - Replaced (T4): rise and fall capacitance are the charge of each input edge (irna,
+       section 3), and the second method reads the same charge by an integrator in its own
+       deck. The t_50 method was dropped.
      - Benches ``capacitance_CELL``; ``tests/test_capacitance.py``.
    * - R3.4
      - Found by run. At loads from 22 fF up, the widest entry of every low and high table of
@@ -488,10 +488,10 @@ test or run that covers it. A row whose part is not built yet says so.
        4.1% on xnor2_1 B, so a 10% level check cannot see a swapped edge there; irna wrote
        one number twice, the charge over a settled swing.
      - medium
-     - rise_capacitance and fall_capacitance are the charge inside Liberty NCX's capacitance
-       window of each edge (0.5% to 80% rising, 99.5% to 20% falling) over the voltage moved.
-       The second method reads the same charge through an integrator in its own deck and is
-       held to 10% on each level and to half of its own split rise / fall - 1 in the split.
+     - rise_capacitance and fall_capacitance are the charge of each input edge up to the
+       output's delay threshold over the voltage moved (irna, section 3). The second method
+       reads the same charge through an integrator in its own deck and is held to 10% on
+       each level and to half of its own split rise / fall - 1 in the split.
        The swap test runs on xnor2_1 B, the CI pin with the smallest split.
      - ``tests/test_capacitance.py``; spec rows ``capacitance_CELL_split``; fault entry
        ``xnor2_1_capacitance_swapped_edges`` must fail ``spec:capacitance_xnor2_1_split``.
@@ -768,3 +768,8 @@ test or run that covers it. A row whose part is not built yet says so.
      - Each is an error naming its input; the difference step turns back at the top of the
        span.
      - ``tests/test_stage_guards.py``, ``tests/test_prediction.py``.
+   * - R29.1
+     - inv_1 driving four clkinv_8 inputs: OpenSTA 14.7% slower than ngspice (30 ps, 0.5 fF).
+     - high
+     - Pin capacitance counts charge until the cell's output crosses 50%, on a 1.5 ns ramp.
+     - Path ``slow_node`` (``signoff/paths.toml``); ``tests/test_pin_capacitance.py``.

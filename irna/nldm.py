@@ -22,23 +22,21 @@ MAX_ROUNDS = 2
 MAX_ADDED = 8
 ARC_SHARE = 0.05
 ARC_FLOOR = 2e-12
-CAP_SLEW = 100e-12
 # Not a whole number of steps in a run, as in immunity.max_step
 STEPS_PER_RUN = 1000
 
-# Pin capacitance window in shares of vdd, Liberty NCX's capacitance thresholds. Each edge
-# counts the first 79.5% of its swing and leaves out the Miller charge drawn after the input
-# has nearly settled, which is why rise and fall differ.
-CAP_LOWER_RISE = 0.005
-CAP_UPPER_RISE = 0.80
-CAP_LOWER_FALL = 0.20
-CAP_UPPER_FALL = 0.995
-CAP_WINDOWS = {"rise": (CAP_LOWER_RISE, CAP_UPPER_RISE), "fall": (CAP_UPPER_FALL, CAP_LOWER_FALL)}
+# Pin capacitance: the charge that the pin draws from the start of its input edge (Liberty
+# NCX's opening capacitance threshold) until the cell's output crosses its delay threshold,
+# over the voltage that the pin has moved by then, on the slowest ramp of the delay tables
+CAP_OPEN = {"rise": 0.005, "fall": 0.995}
+CAP_CLOSE = 0.5
+CAP_SLEW = SLEW_MAX
 
 SCHEMA = Schema({"irna-arc": {"run": float, "delay_ps": float, "slew_ps": float,
                               "charge_fc": float, "tend_ps": float, "tstop_ps": float}})
 CAP_SCHEMA = Schema({"irna-cap": {"run": float, "charge_fc": float, "from_ps": float,
-                                  "to_ps": float, "tend_ps": float, "tstop_ps": float}})
+                                  "to_ps": float, "to_mv": float, "tend_ps": float,
+                                  "tstop_ps": float}})
 
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
@@ -212,19 +210,43 @@ def characterise_pin(ctx: Context, probe: dict, pin: str, runner: Runner) -> dic
 # ------------------------------------------------------------------------------------------
 
 def capacitance_window(run: dict, vdd: float) -> dict:
-    """Levels (V) between which a capacitance run counts the pin's charge."""
-    start, end = CAP_WINDOWS[run["in_edge"]]
-    return {"from": start * vdd, "to": end * vdd}
+    """Pin level (V) at which a capacitance run starts counting the pin's charge, and output
+    level (V) whose crossing stops it."""
+    return {"from": CAP_OPEN[run["in_edge"]] * vdd, "output": CAP_CLOSE * vdd}
 
 
-def window_capacitance(charge: float, window: dict) -> float:
+def window_capacitance(charge: float, opened: float, closed: float) -> float:
     """Charge drawn into the pin over the voltage it moved, both negative on a falling edge."""
-    return charge / (window["to"] - window["from"])
+    return charge / (closed - opened)
+
+
+def ramp_end(run: dict) -> float:
+    """Time (s) at which a run's input ramp reaches its rail."""
+    return START + run["slew"] / RAMP_SHARE
+
+
+def window_value(record: dict, run: dict, where: str) -> float:
+    """Capacitance of one run's result line, after checking its window."""
+    opened, closed = run["window"]["from"], record["to_mv"] * 1e-3
+    start, stop = record["from_ps"] * 1e-12, record["to_ps"] * 1e-12
+    if not stop > start:
+        raise NldmError(f"{where}: the output crossed at {record['to_ps']} ps, before the pin "
+                        f"passed {opened:g} V at {record['from_ps']} ps")
+    if not stop < ramp_end(run):
+        raise NldmError(f"{where}: the output crossed at {record['to_ps']} ps, after the input "
+                        f"ramp ended at {ramp_end(run) * 1e12:g} ps")
+    if not (closed - opened) * (1 if run["in_edge"] == "rise" else -1) > 0:
+        raise NldmError(f"{where}: the pin stood at {closed:g} V when the output crossed, not "
+                        f"past {opened:g} V on its {run['in_edge']} edge")
+    value = window_capacitance(record["charge_fc"] * 1e-15, opened, closed)
+    if not value > 0:
+        raise NldmError(f"{where}: {value:g} F is not positive")
+    return value
 
 
 def pin_capacitance(ctx: Context, probe: dict, pin: str, runner: Runner) -> dict:
-    """Charge drawn in the threshold window of an ideal ramp over the voltage moved, mean over
-    sensitising states, per input edge."""
+    """Charge drawn from the start of the input edge until the output crosses its delay
+    threshold, over the voltage the pin moved, mean over sensitising states, per input edge."""
     states = probe["pins"][pin]["states"]
     load = probe["c_min"]
     runs = [make_run(ctx, probe, pin, state, edge, CAP_SLEW, load) for edge in TABLES for state in states]
@@ -238,13 +260,7 @@ def pin_capacitance(ctx: Context, probe: dict, pin: str, runner: Runner) -> dict
     for record in records:
         run = runs[int(record["run"])]
         where = f"{ctx.cell} pin {pin} state {run['state']} {run['in_edge']} capacitance"
-        if not record["to_ps"] > record["from_ps"]:
-            raise NldmError(f"{where}: window ends at {record['to_ps']} ps, before its start at "
-                            f"{record['from_ps']} ps")
-        value = window_capacitance(record["charge_fc"] * 1e-15, run["window"])
-        if not value > 0:
-            raise NldmError(f"{where}: {value:g} F is not positive")
-        found[run["in_edge"]].append(value)
+        found[run["in_edge"]].append(window_value(record, run, where))
     if not found["rise"] or not found["fall"]:
         raise NldmError(f"{ctx.cell} pin {pin}: capacitance runs missing")
     return {edge: float(np.mean(values)) for edge, values in found.items()}

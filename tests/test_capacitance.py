@@ -7,20 +7,19 @@ from pathlib import Path
 import pytest
 
 from irna.prove.capacitance import (CapacitanceError, PinResult, figures, measure, pin_results,
-                                    run_tasks, split_ratio, tasks_of, window_capacitance,
-                                    window_levels, worst)
+                                    ramp_end, run_tasks, split_ratio, tasks_of,
+                                    window_capacitance, window_opens, worst)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
 
 
 def record(pin, edge, capacitance, state="none"):
-    """Result line of a pin that draws `capacitance` over its whole window."""
-    opens, closes = window_levels(edge, VDD)
-    charge = capacitance * (closes - opens)
-    return ("run", {"pin": pin, "state": state, "edge": edge, "from_ps": "100.833",
-                    "to_ps": "233.333", "charge_fc": f"{charge * 1e15:.9g}",
-                    "tend_ps": "366.667", "tstop_ps": "366.666667"})
+    """Result line of a pin that draws `capacitance` over a window closing at 0.9 V."""
+    charge = capacitance * (0.9 - window_opens(edge, VDD))
+    return ("run", {"pin": pin, "state": state, "edge": edge, "from_ps": "108.333",
+                    "to_ps": "1350", "to_mv": "900", "charge_fc": f"{charge * 1e15:.9g}",
+                    "tend_ps": "2700", "tstop_ps": "2700"})
 
 
 def results_of(values: dict, written: dict) -> list[PinResult]:
@@ -33,32 +32,45 @@ def results_of(values: dict, written: dict) -> list[PinResult]:
 # Hand calculation
 # ------------------------------------------------------------------------------------------
 
-def test_linear_pin_gives_its_capacitor_on_both_edges(tmp_path):
+def test_miller_pin_against_the_hand_calculation(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* no models\n")
-    written = {("A", "rise"): 2e-15, ("A", "fall"): 2.2e-15}
+    written = {("A", "rise"): 4.5e-15, ("A", "fall"): 4.1e-15}
     tasks = tasks_of(["A"], {"A": [{}]}, VDD)
-    records = run_tasks(tmp_path, header, CASES / "linear_pin.spice", "linear_pin",
+    records = run_tasks(tmp_path, header, CASES / "miller_pin.spice", "miller_pin",
                         ["a", "vgnd", "vgnd", "vpwr", "vpwr", "y"], "Y", ["A"], 1e-15, tasks, VDD)
     results = {result.edge: result for result in pin_results(records, written, VDD, "test")}
 
-    # 2 fF over 79.5% of 1.8 V is 2.862 fC on either edge; the leak takes 0.01%
-    assert results["rise"].measured == pytest.approx(2e-15, rel=5e-4, abs=0)
-    assert results["fall"].measured == pytest.approx(2e-15, rel=5e-4, abs=0)
-    assert results["fall"].error == pytest.approx(100 * (2 / 2.2 - 1), abs=0.05)
+    # Rising A: 2 fF x 0.591 V and 1 fF x (0.591 + 0.9) V over 0.591 V, 4.5228 fF; falling A:
+    # 2 fF x 1.191 V and 1 fF x (1.191 + 0.9) V over 1.191 V, 3.7557 fF (the comparator
+    # switches at 0.6 V, where Y has moved 0.9 V); the leak takes 0.01%
+    assert results["rise"].measured == pytest.approx(4.5228e-15, rel=1e-3, abs=0)
+    assert results["fall"].measured == pytest.approx(3.7557e-15, rel=1e-3, abs=0)
+    assert results["fall"].error == pytest.approx(100 * (3.7557 / 4.1 - 1), abs=0.1)
 
 
-def test_windows_are_the_capacitance_thresholds():
-    assert window_levels("rise", VDD) == pytest.approx((0.009, 1.44))
-    assert window_levels("fall", VDD) == pytest.approx((1.791, 0.36))
+def test_pin_whose_output_never_crosses_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    tasks = tasks_of(["A"], {"A": [{}]}, VDD)
+    with pytest.raises(CapacitanceError, match="failed"):
+        run_tasks(tmp_path, header, CASES / "linear_pin.spice", "linear_pin",
+                  ["a", "vgnd", "vgnd", "vpwr", "vpwr", "y"], "Y", ["A"], 1e-15, tasks, VDD)
+
+
+def test_windows_open_at_the_ncx_thresholds():
+    assert window_opens("rise", VDD) == pytest.approx(0.009)
+    assert window_opens("fall", VDD) == pytest.approx(1.791)
     with pytest.raises(CapacitanceError):
-        window_levels("both", VDD)
+        window_opens("both", VDD)
+    tasks = tasks_of(["A"], {"A": [{}]}, VDD)
+    assert [task["closes"] for task in tasks] == pytest.approx([0.9, 0.9])
 
 
 def test_falling_edge_returns_charge():
-    assert window_capacitance(-2.862e-15, 1.791, 0.36) == pytest.approx(2e-15, rel=1e-6, abs=0)
+    assert window_capacitance(-2.382e-15, 1.791, 0.6) == pytest.approx(2e-15, rel=1e-6, abs=0)
     with pytest.raises(CapacitanceError, match="not a positive"):
-        window_capacitance(2.862e-15, 1.791, 0.36)
+        window_capacitance(2.382e-15, 1.791, 0.6)
 
 
 def test_tasks_ramp_each_way_and_hold_the_other_inputs():
@@ -66,10 +78,22 @@ def test_tasks_ramp_each_way_and_hold_the_other_inputs():
     by_edge = {task["edge"]: task for task in tasks}
     assert by_edge["rise"]["ramp"][1::2] == [0.0, 0.0, VDD, VDD]
     assert by_edge["fall"]["ramp"][1::2] == [VDD, VDD, 0.0, 0.0]
-    # 100 ps from 20% to 80% is 166.7 ps end to end
+    # 1.5 ns from 20% to 80% is 2.5 ns end to end
     edge = by_edge["rise"]["ramp"][4] - by_edge["rise"]["ramp"][2]
-    assert edge == pytest.approx(100e-12 / 0.6, rel=1e-9, abs=0)
+    assert edge == pytest.approx(1.5e-9 / 0.6, rel=1e-9, abs=0)
     assert by_edge["rise"]["levels"] == {"b": VDD}
+
+
+def test_output_crossing_just_before_and_just_after_the_ramp_end():
+    written = {("A", "rise"): 2e-15, ("A", "fall"): 2e-15}
+    good = record("A", "rise", 2e-15)
+    fall = record("A", "fall", 2e-15)
+    end_ps = ramp_end() * 1e12
+    inside = [("run", dict(good[1], to_ps=f"{end_ps - 0.01:.3f}")), fall]
+    assert len(pin_results(inside, written, VDD, "test")) == 2
+    with pytest.raises(CapacitanceError, match="after the input ramp ended"):
+        pin_results([("run", dict(good[1], to_ps=f"{end_ps + 0.01:.3f}")), fall], written, VDD,
+                    "test")
 
 
 # ------------------------------------------------------------------------------------------
@@ -195,6 +219,12 @@ def test_garbled_and_missing_results_fail():
         pin_results([("run", dict(good[1], to_ps="50"))], written, VDD, "test")
     with pytest.raises(CapacitanceError, match="not a positive"):
         pin_results([("run", dict(good[1], charge_fc="-2.8"))], written, VDD, "test")
+    with pytest.raises(CapacitanceError, match="not past 0.009 V"):
+        pin_results([("run", dict(good[1], to_mv="5", charge_fc="-0.01"))], written, VDD, "test")
+    with pytest.raises(CapacitanceError, match="not past 0.009 V"):
+        pin_results([("run", dict(good[1], to_mv="9"))], written, VDD, "test")
+    with pytest.raises(CapacitanceError, match="not a number"):
+        pin_results([("run", dict(good[1], to_mv="x"))], written, VDD, "test")
 
 
 def test_a_pin_with_one_edge_only_fails():

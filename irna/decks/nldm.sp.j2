@@ -13,18 +13,22 @@ alter @v{{ pin|lower }}[pwl] = [ {{ pwl|join(' ') }} ]
 alter cload = {{ run.load|n }}
 tran {{ run.tstep|n }} {{ run.tstop|n }} 0 {{ run.tstep|n }}
 {% if "window" in run %}
-* charge into the pin between the capacitance thresholds of its input edge
+* charge into the pin from the opening threshold of its input edge until the output crosses
+* its delay threshold, and the pin's voltage at that moment
 unlet tfrom
 unlet tto
+unlet vto
 unlet charge
 meas tran tfrom when v({{ run.pin|lower }})={{ run.window.from|n }} {{ run.in_edge }}=1
-meas tran tto when v({{ run.pin|lower }})={{ run.window.to|n }} {{ run.in_edge }}=1
+meas tran tto when v({{ output|lower }})={{ run.window.output|n }} {{ run.out_edge }}=1
+meas tran vto find v({{ run.pin|lower }}) at=$&tto
 meas tran charge integ i(v{{ run.pin|lower }}) from=$&tfrom to=$&tto
 let chargefc = -charge * 1e15
 let fromps = tfrom * 1e12
 let tops = tto * 1e12
+let tomv = vto * 1000
 let tend = time[length(time) - 1] * 1e12
-echo irna-cap run={{ loop.index0 }} charge_fc=$&chargefc from_ps=$&fromps to_ps=$&tops tend_ps=$&tend tstop_ps={{ (run.tstop * 1e12)|n }} >> results.txt
+echo irna-cap run={{ loop.index0 }} charge_fc=$&chargefc from_ps=$&fromps to_ps=$&tops to_mv=$&tomv tend_ps=$&tend tstop_ps={{ (run.tstop * 1e12)|n }} >> results.txt
 {% else %}
 unlet tdelay
 unlet tlow

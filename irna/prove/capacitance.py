@@ -16,19 +16,19 @@ from irna.liberty.function import sensitising_states
 from irna.prove.bench import (BenchError, bench_environment, bench_runner, cell_on_netlist,
                               library_cell, number_field, render, session)
 
-# Input ramp
-RAMP_SLEW = 100e-12
+# Input ramp: the slowest input transition of the delay tables, 1.5 ns from 20% to 80%
+RAMP_SLEW = 1.5e-9
 RAMP_SPAN = 0.6
 START = 100e-12
 TAIL = 100e-12
 STEP = 0.5e-12
 FAR = 1.0
 
-# Capacitance thresholds in percent of vdd, those of Liberty NCX
-LOWER_RISE_PCT = 0.5
-UPPER_RISE_PCT = 80.0
-LOWER_FALL_PCT = 20.0
-UPPER_FALL_PCT = 99.5
+# The window opens where the pin passes Liberty NCX's opening capacitance threshold (percent
+# of vdd) and closes where the cell's output crosses its delay threshold
+OPEN_RISE_PCT = 0.5
+OPEN_FALL_PCT = 99.5
+CLOSE_OUTPUT_PCT = 50.0
 
 # The integrator reads 1 V for each fC. Its leak resistor gives the node a DC path and
 # takes less than 0.01% of the charge over a window.
@@ -46,13 +46,18 @@ class CapacitanceError(Exception):
 # Thresholds
 # ------------------------------------------------------------------------------------------
 
-def window_levels(edge: str, vdd: float) -> tuple[float, float]:
-    """Pin voltages (V) at which the window of an input edge opens and closes."""
+def window_opens(edge: str, vdd: float) -> float:
+    """Pin voltage (V) at which the window of an input edge opens."""
     if edge == "rise":
-        return LOWER_RISE_PCT / 100 * vdd, UPPER_RISE_PCT / 100 * vdd
+        return OPEN_RISE_PCT / 100 * vdd
     if edge == "fall":
-        return UPPER_FALL_PCT / 100 * vdd, LOWER_FALL_PCT / 100 * vdd
+        return OPEN_FALL_PCT / 100 * vdd
     raise CapacitanceError(f"edge '{edge}' is neither rise nor fall")
+
+
+def ramp_end() -> float:
+    """Time (s) at which the input ramp reaches its rail."""
+    return START + RAMP_SLEW / RAMP_SPAN
 
 
 def ramp_levels(edge: str, vdd: float) -> tuple[float, float]:
@@ -64,7 +69,7 @@ def ramp_levels(edge: str, vdd: float) -> tuple[float, float]:
 # ------------------------------------------------------------------------------------------
 
 def window_capacitance(charge: float, opens: float, closes: float) -> float:
-    """Charge into the pin (C) over the voltage it moved in the window."""
+    """Charge into the pin (C) over the voltage it moved in the window (V at its ends)."""
     value = charge / (closes - opens)
     if not value > 0:
         raise CapacitanceError(f"{charge:g} C over {opens:g} V to {closes:g} V gives "
@@ -172,6 +177,7 @@ def pin_results(records: list[tuple[str, dict]], written: dict, vdd: float,
         try:
             opens = number_field(fields, "from_ps", origin) * 1e-12
             closes = number_field(fields, "to_ps", origin) * 1e-12
+            level = number_field(fields, "to_mv", origin) * 1e-3
             charge = number_field(fields, "charge_fc", origin) * 1e-15
             stop = number_field(fields, "tstop_ps", origin)
             end = number_field(fields, "tend_ps", origin)
@@ -183,8 +189,16 @@ def pin_results(records: list[tuple[str, dict]], written: dict, vdd: float,
         if not closes > opens:
             raise CapacitanceError(f"{where}: window closes at {closes:g} s, not after it "
                                    f"opens at {opens:g} s")
+        moved = (level - window_opens(edge, vdd)) * (1 if edge == "rise" else -1)
+        if not moved > 0:
+            raise CapacitanceError(f"{where}: the pin stood at {level:g} V when the output "
+                                   f"crossed, not past {window_opens(edge, vdd):g} V")
+        if not closes < ramp_end():
+            raise CapacitanceError(f"{where}: the output crossed at {closes:g} s, after the "
+                                   f"input ramp ended at {ramp_end():g} s")
         try:
-            found.setdefault(key, []).append(window_capacitance(charge, *window_levels(edge, vdd)))
+            found.setdefault(key, []).append(window_capacitance(charge, window_opens(edge, vdd),
+                                                                level))
         except CapacitanceError as error:
             raise CapacitanceError(f"{where}: {error}") from None
 
@@ -229,11 +243,11 @@ def tasks_of(inputs: list[str], states: dict[str, list[dict]], vdd: float) -> li
             levels = {name.lower(): vdd * state[name] for name in inputs if name != pin}
             for edge in EDGES:
                 begin, end = ramp_levels(edge, vdd)
-                opens, closes = window_levels(edge, vdd)
                 tasks.append({"pin": pin, "node": pin.lower(), "state": state_name(state),
                               "edge": edge, "levels": levels,
                               "ramp": [0.0, begin, START, begin, START + edge_time, end, FAR, end],
-                              "opens": opens, "closes": closes})
+                              "opens": window_opens(edge, vdd),
+                              "closes": CLOSE_OUTPUT_PCT / 100 * vdd})
     return tasks
 
 

@@ -1,7 +1,7 @@
 {#- ------------------------------------------------------------------------------------------ #}
 {#- capacitance.sp.j2 - pin charge read by an integrator                                      #}
 {#- ------------------------------------------------------------------------------------------ #}
-* irna capacitance {{ cell }}: pin charge between the capacitance thresholds of a ramp
+* irna capacitance {{ cell }}: pin charge from the start of a ramp until the output crosses its threshold
 .include {{ header }}
 .include {{ netlist }}
 
@@ -36,17 +36,20 @@ alter @vin_{{ task.node }}[pwl] = [ {% for value in task.ramp %}{{ value|n }} {%
 tran {{ step|n }} {{ stop|n }} 0 {{ step|n }}
 unlet topen
 unlet tclose
+unlet vclose
 unlet qopen
 unlet qclose
 meas tran topen when v({{ task.node }})={{ task.opens|n }} {{ task.edge }}=1
-meas tran tclose when v({{ task.node }})={{ task.closes|n }} {{ task.edge }}=1
+meas tran tclose when v({{ output }})={{ task.closes|n }} cross=1
+meas tran vclose find v({{ task.node }}) at=$&tclose
 meas tran qopen find v(integral_{{ task.node }}) at=$&topen
 meas tran qclose find v(integral_{{ task.node }}) at=$&tclose
 let chargefc = (qclose - qopen) * {{ (integrator * 1e15)|n }}
 let openps = topen * 1e12
 let closeps = tclose * 1e12
+let closemv = vclose * 1000
 let tend = time[length(time) - 1] * 1e12
-echo run pin={{ task.pin }} state={{ task.state }} edge={{ task.edge }} from_ps=$&openps to_ps=$&closeps charge_fc=$&chargefc tend_ps=$&tend tstop_ps={{ (stop * 1e12)|n }} >> {{ results }}
+echo run pin={{ task.pin }} state={{ task.state }} edge={{ task.edge }} from_ps=$&openps to_ps=$&closeps to_mv=$&closemv charge_fc=$&chargefc tend_ps=$&tend tstop_ps={{ (stop * 1e12)|n }} >> {{ results }}
 destroy all
 {% endfor %}
 echo end >> {{ results }}

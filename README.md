@@ -202,19 +202,18 @@ upward widening goes to vdd and its sixth downward widening to 1 mV. Both came f
 its DC immunity height at 0.5 fF, and one state of mux2i_1 pin S turns rail between two
 neighbouring widths at the greatest load.
 
-Each input pin's rise_capacitance and fall_capacitance is the charge drawn by the pin while
-its input ramp moves between the capacitance thresholds that Liberty NCX uses
-(capacitance_lower_threshold_pct_rise 0.5 and _upper_ 80, _fall 20 and 99.5), divided by the
-voltage moved. The window runs from 0.5% to 80% of vdd on a rising input and from 99.5% down
-to 20% on a falling input, so both cover the first 79.5% of the edge and leave out the Miller
-charge drawn after the input has nearly settled. The charge over a whole settled swing is the
-same in both directions, so it cannot tell the edges apart. The input is an ideal ramp of
-100 ps from 20% to 80% into the least load of the delay tables, and the value is the mean over
-the pin's sensitising states. In the whole-library run 20261220T174206Z-ec94409
-(`reports/library.md`, section 5) every written value lies 0.8% to 29.4% below the kit's, and
-the split rise / fall - 1 exceeds the kit's on 16 of 18 pins with the same sign on all. The
-kit does not publish the window or the models it measured with, so these differences are
-reported and never bound.
+Each input pin's rise_capacitance and fall_capacitance is the charge that the pin draws from
+the start of its input edge until the cell's output crosses its delay threshold (50% of vdd),
+divided by the voltage that the pin has moved by then. The edge starts where the input passes
+Liberty NCX's opening capacitance threshold, 0.5% of vdd on a rising input
+(capacitance_lower_threshold_pct_rise) and 99.5% on a falling one
+(capacitance_upper_threshold_pct_fall). The input is an ideal ramp of 1.5 ns from 20% to 80%,
+the slowest input transition of the delay tables, into the least load of the delay tables,
+and a run whose output crosses after the ramp has reached its rail is an error. The value is
+the mean over the pin's sensitising states. A receiver draws its Miller charge while its own
+output moves; the window counts the part drawn before that output's threshold, which a slow
+driving node delivers before the receiver has switched. The charge over a whole settled
+swing is the same in both directions and cannot tell the edges apart.
 
 A non-unate pin (xnor2_1 A and B, mux2i_1 S) is written as one timing group for each sense,
 as the kit writes it, each with the delay and slew of the slowest state of that sense. With
@@ -303,8 +302,8 @@ The proofs below run on every CI build.
 
 The second method reads the same charge by another route. Its own deck copies the pin's
 current through a current-controlled current source into a 1 fF integrator and takes the
-integrator's voltage step between the window times, which it finds on the pin voltage with
-its own threshold arithmetic. Each integrator starts its operating point at 0 V, because its
+integrator's voltage step between the window times, which it finds on the pin and output
+voltages with its own threshold arithmetic, over the pin voltage it reads at the close. Each integrator starts its operating point at 0 V, because its
 node holds the pin's leakage times the 1 GOhm leak, and without that start buf_1 with A high
 needed gmin stepping. The check judges the split as well as the levels, because the edges of
 some pins differ by less than the 10% level bound (xnor2_1 B by 4.8% in CI run
