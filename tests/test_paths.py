@@ -443,3 +443,14 @@ def test_fixed_path_name_used_twice_fails(tmp_path):
 def test_fixed_paths_file_without_paths_fails(tmp_path):
     with pytest.raises(paths.PathsError, match="not only \\[\\[path\\]\\] entries"):
         fixed_of(tmp_path, "[other]\nname = 1\n")
+
+
+def test_fixed_path_takes_the_chains_state_of_a_pin_with_several(tmp_path):
+    text = FIXED.replace('"case_nand2.B"]\n', '"case_xnor2.A"]\n', 1)
+    (plain,) = fixed_of(tmp_path, text)
+    assert plain.chain.stages[1].label == "case_xnor2.A(B0)"
+    path = tmp_path / "paths.toml"
+    (given,) = paths.read_fixed(path, paths.read_liberty(CASE_LIB), ["case_nand2", "case_xnor2"],
+                                {("case_xnor2", "A"): {"B": 1}})
+    assert given.chain.stages[1].label == "case_xnor2.A(B1)"
+    assert given.chain.stages[0].label == "case_nand2.A(B1)"

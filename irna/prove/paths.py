@@ -399,8 +399,10 @@ class Fixed:
     loads: tuple[float, ...]
 
 
-def fixed_stage(library: Library, cells: list[str], text, where: str) -> Stage:
-    """CELL.PIN in the pin's first sensitising state."""
+def fixed_stage(library: Library, cells: list[str], text, where: str,
+                states: dict | None = None) -> Stage:
+    """CELL.PIN in the side state that states gives the pin (that of the generated chains),
+    or in its first sensitising state."""
     if not isinstance(text, str) or text.count(".") != 1:
         raise PathsError(f"{where}: stage {text!r} is not CELL.PIN")
     name, pin = text.split(".")
@@ -409,7 +411,7 @@ def fixed_stage(library: Library, cells: list[str], text, where: str) -> Stage:
     cell = library.cells[name]
     if pin not in cell.inputs:
         raise PathsError(f"{where}: {name} has no input pin {pin}")
-    state = cell.logic.sensitising(pin)[0]
+    state = (states or {}).get((name, pin)) or cell.logic.sensitising(pin)[0]
     return Stage(name, pin, state, cell.logic.is_inverting(pin, state))
 
 
@@ -426,8 +428,10 @@ def positive_values(entry: dict, field_name: str, where: str) -> tuple[float, ..
     return tuple(float(value) for value in values)
 
 
-def read_fixed(path: Path, library: Library, cells: list[str]) -> list[Fixed]:
-    """The paths of a fixed-paths file ([[path]] entries; see signoff/paths.toml)."""
+def read_fixed(path: Path, library: Library, cells: list[str],
+               states: dict | None = None) -> list[Fixed]:
+    """The paths of a fixed-paths file ([[path]] entries; see signoff/paths.toml), each stage
+    in the side state that states gives its pin (see fixed_stage)."""
     path = Path(path)
     if not path.is_file():
         raise PathsError(f"fixed paths not found: {path}")
@@ -461,7 +465,7 @@ def read_fixed(path: Path, library: Library, cells: list[str]) -> list[Fixed]:
         stages = entry["stages"]
         if not isinstance(stages, list) or not stages:
             raise PathsError(f"{where}: stages is not a list of CELL.PIN")
-        chain = Chain(name, [fixed_stage(library, cells, text, where) for text in stages])
+        chain = Chain(name, [fixed_stage(library, cells, text, where, states) for text in stages])
         fanout = entry.get("fanout", {})
         if not isinstance(fanout, dict):
             raise PathsError(f"{where}: fanout is not a table of net numbers")
@@ -471,7 +475,8 @@ def read_fixed(path: Path, library: Library, cells: list[str]) -> list[Fixed]:
                                  f"(1 to {len(stages) - 1})")
             if not isinstance(loads, list) or not loads:
                 raise PathsError(f"{where}: fanout of net {net} is not a list of CELL.PIN")
-            chain.loads[int(net)] = [fixed_stage(library, cells, text, where) for text in loads]
+            chain.loads[int(net)] = [fixed_stage(library, cells, text, where, states)
+                                     for text in loads]
         found.append(Fixed(chain, entry["about"].strip(),
                            tuple(value * 1e-12 for value in positive_values(entry, "slews_ps", where)),
                            tuple(value * 1e-15 for value in positive_values(entry, "loads_ff", where))))
@@ -974,7 +979,9 @@ def prove(config: configmod.Config, corner_name: str, build: Path, fixed_path: P
                          f"is {corner.vdd} V")
 
     cells, notes = chain_cells(config, library)
-    fixed = read_fixed(fixed_path, library, cells) if fixed_path is not None else []
+    if fixed_path is not None:
+        # A garbled file fails before any simulation; its stages take their states below
+        read_fixed(fixed_path, library, cells)
     netlists = read_netlists(library, cells, build / "netlists")
     folder = build / "paths"
     models = kit.model_lines(corner)
@@ -984,6 +991,7 @@ def prove(config: configmod.Config, corner_name: str, build: Path, fixed_path: P
         notes.append(f"{short(cell)}.{pin} runs in state {cellmod.state_name(state)}, the slowest "
                      f"of {len(library.cells[cell].logic.sensitising(pin))} in one-stage runs")
     chains = build_chains(library, cells, states)
+    fixed = read_fixed(fixed_path, library, cells, states) if fixed_path is not None else []
     check_arcs(library, chains + [item.chain for item in fixed])
     arcs = non_unate_arcs(library, chains + [item.chain for item in fixed])
 
