@@ -213,7 +213,12 @@ and a run whose output crosses after the ramp has reached its rail is an error. 
 the mean over the pin's sensitising states. A receiver draws its Miller charge while its own
 output moves; the window counts the part drawn before that output's threshold, which a slow
 driving node delivers before the receiver has switched. The charge over a whole settled
-swing is the same in both directions and cannot tell the edges apart.
+swing is the same in both directions and cannot tell the edges apart. In the whole-library
+run 20261221T223052Z-e7a7845 (`reports/library.md`, section 5) the written values lie from
+26.5% below the kit's (xnor2_1 B fall) to 8.7% above them (a221oi_1 C1 rise, on its
+extraction), and the split rise / fall - 1 exceeds the kit's on 17 of 18 pins with the same
+sign on all. The kit does not publish how it measured, so these differences are reported and
+never bound.
 
 A non-unate pin (xnor2_1 A and B, mux2i_1 S) is written as one timing group for each sense,
 as the kit writes it, each with the delay and slew of the slowest state of that sense. With
@@ -306,10 +311,11 @@ integrator's voltage step between the window times, which it finds on the pin an
 voltages with its own threshold arithmetic, over the pin voltage it reads at the close. Each integrator starts its operating point at 0 V, because its
 node holds the pin's leakage times the 1 GOhm leak, and without that start buf_1 with A high
 needed gmin stepping. The check judges the split as well as the levels, because the edges of
-some pins differ by less than the 10% level bound (xnor2_1 B by 4.8% in CI run
-20261220T174231Z-ec94409), where a swapped edge would pass a level check. A planted swap on
-that pin must fail the split row. In that run both methods agreed within 0.03% on every
-level and within 0.002 of the split bound. The earlier second method, t_50 of a charge
+a pin may differ by less than the 10% level bound, where a swapped edge would pass a level
+check (xnor2_1 B differs by 10.9% in the whole-library run 20261221T223052Z-e7a7845, so a
+swap moves its rise by 9.8% and its fall by 11.0%). A planted swap on that pin must fail the
+split row. In that run both methods agreed within 0.09% on every level and within 0.006 of
+the split bound. The earlier second method, t_50 of a charge
 through a series resistor, weighed only the first half of the swing and read falling edges
 17% to 22% low, and it was dropped.
 
