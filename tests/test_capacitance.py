@@ -271,6 +271,13 @@ def test_a_written_pin_without_fall_capacitance_fails_in_the_bench_and_the_repor
         written_values(broken, cell)
     with pytest.raises(ReportError, match="pin A has no fall_capacitance"):
         written_capacitance(read_library(broken), cell)
-    written, _ = written_values(tmp_path / "inverter.lib", cell)
+    written = written_values(tmp_path / "inverter.lib", cell)
     assert written == {("A", "rise"): pytest.approx(2.3e-15, rel=1e-6, abs=0),
                        ("A", "fall"): pytest.approx(2.2e-15, rel=1e-6, abs=0)}
+
+
+def test_bench_load_is_the_characterisers_least_load():
+    from irna.probe import C_MIN
+    from irna.prove.capacitance import LOAD
+
+    assert LOAD == C_MIN

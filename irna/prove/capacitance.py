@@ -30,6 +30,11 @@ OPEN_RISE_PCT = 0.5
 OPEN_FALL_PCT = 99.5
 CLOSE_OUTPUT_PCT = 50.0
 
+# Load on the output: the least load of every delay table, the characteriser's load for pin
+# capacitance. It is the bench's own number, not read from the Liberty under test, so that a
+# Liberty written in the wrong unit does not move the measurement.
+LOAD = 0.5e-15
+
 # The integrator reads 1 V for each fC. Its leak resistor gives the node a DC path and
 # takes less than 0.01% of the charge over a window.
 INTEGRATOR = 1e-15
@@ -213,8 +218,8 @@ def pin_results(records: list[tuple[str, dict]], written: dict, vdd: float,
 # Liberty
 # ------------------------------------------------------------------------------------------
 
-def written_values(lib_path: Path, cell: str) -> tuple[dict, float]:
-    """(pin, edge) -> written capacitance in F, and the least load of the delay tables."""
+def written_values(lib_path: Path, cell: str) -> dict:
+    """(pin, edge) -> written capacitance in F."""
     try:
         view = library_cell(lib_path, cell)
     except BenchError as error:
@@ -224,11 +229,9 @@ def written_values(lib_path: Path, cell: str) -> tuple[dict, float]:
         written = view.input_capacitance()
     except LibertyError as error:
         raise CapacitanceError(f"{cell} {error} in {lib_path}") from None
-    loads = [float(timing.tables[group].index_2[0]) for timing in view.timing.values()
-             for group in ("cell_rise", "cell_fall") if group in timing.tables]
-    if not written or not loads:
-        raise CapacitanceError(f"{cell}: no input capacitance or delay table in {lib_path}")
-    return written, min(loads)
+    if not written:
+        raise CapacitanceError(f"{cell}: no input capacitance in {lib_path}")
+    return written
 
 
 # ------------------------------------------------------------------------------------------
@@ -257,7 +260,7 @@ def measure(lib_path: Path, cell: str, folder: Path, header: Path,
         facts, nodes = cell_on_netlist(lib_path, cell, header, netlist)
     except BenchError as error:
         raise CapacitanceError(str(error)) from None
-    written, load = written_values(lib_path, cell)
+    written = written_values(lib_path, cell)
 
     states = {pin: sensitising_states(facts.function, pin, facts.inputs) for pin in facts.inputs}
     for pin, pin_states in states.items():
@@ -268,7 +271,7 @@ def measure(lib_path: Path, cell: str, folder: Path, header: Path,
     if missing:
         raise CapacitanceError(f"{cell}: no written capacitance for {missing}")
     tasks = tasks_of(facts.inputs, states, vdd)
-    records = run_tasks(folder, header, netlist, cell, nodes, facts.output, facts.inputs, load,
+    records = run_tasks(folder, header, netlist, cell, nodes, facts.output, facts.inputs, LOAD,
                         tasks, vdd)
     return pin_results(records, written, vdd, str(folder / "capacitance.txt"))
 

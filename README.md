@@ -214,7 +214,7 @@ the mean over the pin's sensitising states. A receiver draws its Miller charge w
 output moves; the window counts the part drawn before that output's threshold, which a slow
 driving node delivers before the receiver has switched. The charge over a whole settled
 swing is the same in both directions and cannot tell the edges apart. In the whole-library
-run 20261221T223052Z-e7a7845 (`reports/library.md`, section 5) the written values lie from
+run 20261221T225627Z-865b7d2 (`reports/library.md`, section 5) the written values lie from
 26.5% below the kit's (xnor2_1 B fall) to 8.7% above them (a221oi_1 C1 rise, on its
 extraction), and the split rise / fall - 1 exceeds the kit's on 17 of 18 pins with the same
 sign on all. The kit does not publish how it measured, so these differences are reported and
@@ -312,7 +312,7 @@ voltages with its own threshold arithmetic, over the pin voltage it reads at the
 node holds the pin's leakage times the 1 GOhm leak, and without that start buf_1 with A high
 needed gmin stepping. The check judges the split as well as the levels, because the edges of
 a pin may differ by less than the 10% level bound, where a swapped edge would pass a level
-check (xnor2_1 B differs by 10.9% in the whole-library run 20261221T223052Z-e7a7845, so a
+check (xnor2_1 B differs by 10.9% in the whole-library run 20261221T225627Z-865b7d2, so a
 swap moves its rise by 9.8% and its fall by 11.0%). A planted swap on that pin must fail the
 split row. In that run both methods agreed within 0.09% on every level and within 0.006 of
 the split bound. The earlier second method, t_50 of a charge
