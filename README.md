@@ -305,19 +305,20 @@ The proofs below run on every CI build.
 | mapping of `tests/cases/small.v` with every written Liberty by ABC's area script, and in the whole library also by its default script as `abc -liberty` runs it, each Yosys run in its own empty TMPDIR, and each mapped netlist proved equal to the RTL with the cells' Liberty functions | maps and proves | `irna/prove/mapping.py`, signoff bench |
 | irna's decks at irna's simulator options against the same decks at signoff's, one NLDM point and one noise point | a tenth of the bounds above | `tests/test_options.py`, `reports/options.md` |
 
-The second method reads the same charge by another route. Its own deck copies the pin's
-current through a current-controlled current source into a 1 fF integrator and takes the
-integrator's voltage step between the window times, which it finds on the pin and output
-voltages with its own threshold arithmetic, over the pin voltage it reads at the close. Each integrator starts its operating point at 0 V, because its
-node holds the pin's leakage times the 1 GOhm leak, and without that start buf_1 with A high
+The second method reads the same charge by another route. Its own deck loads the output with
+its own 0.5 fF, copies the pin's current through a current-controlled current source into a
+1 fF integrator and takes the integrator's voltage step between the window times, which it
+finds on the pin and output voltages with its own threshold arithmetic, over the pin voltage
+it reads at the close. Each integrator starts its operating point at 0 V, because its node
+holds the pin's leakage times the 1 GOhm leak, and without that start buf_1 with A high
 needed gmin stepping. The check judges the split as well as the levels, because the edges of
 a pin may differ by less than the 10% level bound, where a swapped edge would pass a level
 check (xnor2_1 B differs by 10.9% in the whole-library run 20261221T225627Z-865b7d2, so a
 swap moves its rise by 9.8% and its fall by 11.0%). A planted swap on that pin must fail the
 split row. In that run both methods agreed within 0.09% on every level and within 0.006 of
-the split bound. The earlier second method, t_50 of a charge
-through a series resistor, weighed only the first half of the swing and read falling edges
-17% to 22% low, and it was dropped.
+the split bound. The earlier second method, t_50 of a charge through a series resistor,
+weighed only the first half of the swing and read falling edges 17% to 22% low, and it was
+dropped.
 
 `make test` also checks the documents' claims on every noise table of the library it has
 just built (`irna/prove/properties.py`) and prints each violation as a finding, which does
